@@ -1,0 +1,45 @@
+# ------------------------------------------------------------
+# Makefile : pudu-rx commands
+# ------------------------------------------------------------
+
+PYTHON   := .venv/bin/python
+SIGNOFF  ?= signoff
+JOBS     ?= $(shell nproc)
+CONFIGS  := $(wildcard signoff/*.toml)
+CORNERS  := tt,ss_cold,ss_hot,ff_hot
+
+.PHONY: all typical wake test pytest signoff clean
+
+all: typical
+
+include rtl/Makefile.seq
+
+# Python packages the measurements import, installed on first use
+$(PYTHON): requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+# whole receiver at typical: gain, phase error, supply current
+typical: $(PYTHON) seq-lib
+	$(SIGNOFF) sim signoff/rx.toml typical --corner tt
+
+# wake-up at every corner: wake time, gain, phase error
+wake: $(PYTHON) seq-lib
+	$(SIGNOFF) sim signoff/rx.toml wake --corner $(CORNERS) -j $(JOBS)
+
+# measurement tests, then every sign-off configuration
+test: pytest signoff
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(PYTHON) seq-lib
+	@status=0; for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,35 @@
+* hold.sp : receiver enabled from the start, tune held, tone on
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/lna.spice
+.include ../spice/preamp.spice
+.include ../spice/mixer.spice
+.include ../spice/qvco_core.spice
+.include ../spice/bias.spice
+.include ../spice/qvco.spice
+.include ../spice/rx.spice
+
+* tune from the search; measured over one IF period after t_meas
+.param t_max=5p
+.param vdd=1.8 vtc=0.9 vtf=0.9 arf=2m frf=2.45e9 t_rf=0 t_iref=1n t_noise=45n
+.param t_meas=150n t_stop={t_meas+105n}
+
+.include rx_bench.inc
+
+* every block enabled from the start
+VEB    en_bias_a 0         PWL(0 0 1n {vdd})
+VEV    en_vco_a  0         PWL(0 0 1n {vdd})
+VEM    en_mix_a  0         PWL(0 0 1n {vdd})
+
+* tune pins held
+VVTC   vtc_src   0         {vtc}
+VVTF   vtf_src   0         {vtf}
+
+.save v(ip) v(in) v(qp) v(qn) v(xrx.lip) v(xrx.lin) v(xrx.lqp) v(xrx.lqn) v(rfin)
+.tran 5p {t_stop} 0 {t_max}
+
+.control
+run
+write hold.raw v(ip) v(in) v(qp) v(qn) v(xrx.lip) v(xrx.lin) v(xrx.lqp) v(xrx.lqn) v(rfin)
+.endc
+.end

@@ -1,0 +1,56 @@
+* sleep.sp : supply current asleep, clock stopped, reference off
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/lna.spice
+.include ../spice/preamp.spice
+.include ../spice/mixer.spice
+.include ../spice/qvco_core.spice
+.include ../spice/bias.spice
+.include ../spice/qvco.spice
+.include ../spice/rx.spice
+
+* asleep from t = 0: PD high, CLK held low, IREF never on, no tone
+.param vdd=1.98 arf=0 frf=2.45e9 t_rf=0 t_iref=1 t_noise=1
+
+.include rx_bench.inc
+
+* tune pins held mid-range
+VVTC   vtc_src   0         0.9
+VVTF   vtf_src   0         0.9
+
+* CLK held low, PD high, through 50 ohm
+VCLK   clk_src   0         0
+RCLK   clk_src   clk       50
+VPD    pd_src    0         {vdd}
+RPD    pd_src    pd        50
+
+* sequencer through d_cosim
+.model to_logic  adc_bridge in_low={vdd/2} in_high={vdd/2}
+ABRIDGE [pd clk] [pd_d clk_d] to_logic
+.model seq_model d_cosim simulation="$ROOT/build/seq/seq_cosim.so"
+ASEQ   [pd_d clk_d] [en_bias_d en_vco_d en_mix_d ready_d] seq_model
+.model to_volts  dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+AOUT   [en_bias_d en_vco_d en_mix_d ready_d] [en_bias_a en_vco_a en_mix_a ready_a] to_volts
+XRDY1  ready_a   0 0 vdd vdd ready_n   sky130_fd_sc_hd__inv_2
+XRDY2  ready_n   0 0 vdd vdd ready     sky130_fd_sc_hd__inv_2
+CWRDY  ready     0         20f
+
+.tran 0.1n 300n 0 1n
+
+* supply, pins and tune sources, averaged once settled
+.meas tran idd_avg   avg i(vdd)   from=200n to=300n
+.meas tran ip_avg    avg v(ip)    from=200n to=300n
+.meas tran in_avg    avg v(in)    from=200n to=300n
+.meas tran qp_avg    avg v(qp)    from=200n to=300n
+.meas tran qn_avg    avg v(qn)    from=200n to=300n
+.meas tran ivtc_avg  avg i(vvtc)  from=200n to=300n
+.meas tran ivtf_avg  avg i(vvtf)  from=200n to=300n
+
+.control
+run
+let idd_ua = -idd_avg*1e6
+let pins_ua = (ip_avg + in_avg + qp_avg + qn_avg)/10e3*1e6
+let tune_ua = (abs(ivtc_avg) + abs(ivtf_avg))*1e6
+print idd_ua pins_ua tune_ua
+.endc
+.end
