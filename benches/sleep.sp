@@ -35,22 +35,25 @@ XRDY1  ready_a   0 0 vdd vdd ready_n   sky130_fd_sc_hd__inv_2
 XRDY2  ready_n   0 0 vdd vdd ready     sky130_fd_sc_hd__inv_2
 CWRDY  ready     0         20f
 
+.save i(vdd) v(ip) v(in) v(qp) v(qn) i(vvtc) i(vvtf)
 .tran 0.1n 300n 0 1n
-
-* supply, pins and tune sources, averaged once settled
-.meas tran idd_avg   avg i(vdd)   from=200n to=300n
-.meas tran ip_avg    avg v(ip)    from=200n to=300n
-.meas tran in_avg    avg v(in)    from=200n to=300n
-.meas tran qp_avg    avg v(qp)    from=200n to=300n
-.meas tran qn_avg    avg v(qn)    from=200n to=300n
-.meas tran ivtc_avg  avg i(vvtc)  from=200n to=300n
-.meas tran ivtf_avg  avg i(vvtf)  from=200n to=300n
 
 .control
 run
-let idd_ua = -idd_avg*1e6
+
+* supply, pins and tune sources, averaged once settled
+meas tran idd_avg   avg i(vdd)   from=200n to=300n
+meas tran ip_avg    avg v(ip)    from=200n to=300n
+meas tran in_avg    avg v(in)    from=200n to=300n
+meas tran qp_avg    avg v(qp)    from=200n to=300n
+meas tran qn_avg    avg v(qn)    from=200n to=300n
+meas tran ivtc_avg  avg i(vvtc)  from=200n to=300n
+meas tran ivtf_avg  avg i(vvtf)  from=200n to=300n
+
+let idd_analog_ua = -idd_avg*1e6
 let pins_ua = (ip_avg + in_avg + qp_avg + qn_avg)/10e3*1e6
 let tune_ua = (abs(ivtc_avg) + abs(ivtf_avg))*1e6
-print idd_ua pins_ua tune_ua
+print idd_analog_ua pins_ua tune_ua
+write sleep.raw i(vdd)
 .endc
 .end

@@ -1,4 +1,4 @@
-* tune.sp : LO frequency on eight held tune steps, receiver enabled
+* tune.sp : LO frequency on up to eight held tune steps, receiver enabled
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/lna.spice
@@ -12,7 +12,7 @@
 * start, hold of each step, and the steps (coarse, fine) set by the caller
 .param t_max=5p
 .param vdd=1.8 arf=0 frf=2.45e9 t_rf=0 t_iref=1n t_noise=45n
-.param t_start=100n t_hold=12n
+.param t_start=200n t_hold=20n n_steps=8
 .param c0=0.0  c1=0.3  c2=0.6  c3=0.9  c4=1.2  c5=1.5  c6=1.8  c7=1.8
 .param f0=0.9  f1=0.9  f2=0.9  f3=0.9  f4=0.9  f5=0.9  f6=0.9  f7=1.8
 
@@ -40,7 +40,7 @@ VVTF   vtf_src   0         PWL(0 {f0} {t_start+1*t_hold} {f0} {t_start+1*t_hold+
 +                              {t_start+7*t_hold} {f6} {t_start+7*t_hold+0.5n} {f7})
 
 .save v(xrx.lip) v(xrx.lin) v(xrx.lqp) v(xrx.lqn)
-.tran 5p {t_start+8*t_hold} 0 {t_max}
+.tran 5p {t_start+n_steps*t_hold} 0 {t_max}
 
 .control
 run

@@ -40,10 +40,13 @@ BAND_HIGH = 2.4835e9
 TUNE_MAX = 1.8
 TUNE_MID = 0.9
 
-# tune.sp
+# tune.sp: counting starts once the mixers' gate bias, part of the LO load,
+# has settled; the tune pins settle through 1 kohm into the varactors
+# (about 5 ns), so coarse steps are held 4 and fine steps 6 time constants
 STEPS = 8
-T_START = 100e-9
-T_HOLD = 12e-9
+T_START = 200e-9
+T_COARSE = 20e-9
+T_FINE = 30e-9
 T_COUNT = 6e-9
 REFINE_SPAN = 0.06
 
@@ -52,7 +55,7 @@ T_AFTER_READY = 100e-9
 T_SETTLED = 150e-9
 
 # hold.sp
-T_MEAS = 150e-9
+T_MEAS = 300e-9
 
 # ngspice 45 can stop with "Timestep too small" where an XSPICE bridge's
 # breakpoint falls a rounding error from a step; another maximum step passes
@@ -120,22 +123,27 @@ class Run:
 
 # ---- tune search ----
 
-def step_windows():
+def step_windows(count, hold):
     """Counting window of each tune step: its last T_COUNT, less the edge."""
-    ends = [T_START + (k + 1) * T_HOLD for k in range(STEPS)]
+    ends = [T_START + (k + 1) * hold for k in range(count)]
     return [(end - T_COUNT, end - 0.2e-9) for end in ends]
 
 
-def tune_steps(run, tag, coarse, fine):
-    """LO frequency and sense on each of eight held (VTC, VTF) steps."""
-    params = {f"c{k}": value for k, value in enumerate(coarse)}
-    params |= {f"f{k}": value for k, value in enumerate(fine)}
-    params |= {"t_start": T_START, "t_hold": T_HOLD}
+def tune_steps(run, tag, coarse, fine, hold):
+    """LO frequency and sense on each held (VTC, VTF) step, at most eight."""
+    count = len(coarse)
+    if not 1 <= count <= STEPS or len(fine) != count:
+        raise ValueError(f"tune_steps takes 1 to {STEPS} steps of both pins")
+    padded = list(coarse) + [coarse[-1]] * (STEPS - count)
+    padded_fine = list(fine) + [fine[-1]] * (STEPS - count)
+    params = {f"c{k}": value for k, value in enumerate(padded)}
+    params |= {f"f{k}": value for k, value in enumerate(padded_fine)}
+    params |= {"t_start": T_START, "t_hold": hold, "n_steps": count}
     data = run.simulate("tune", tag, params, "tune.raw")
     t = data["time"]
     vi = data["v(xrx.lip)"] - data["v(xrx.lin)"]
     found = []
-    for k, (t0, t1) in enumerate(step_windows()):
+    for k, (t0, t1) in enumerate(step_windows(count, hold)):
         window = (t >= t0) & (t <= t1)
         _, amp = cycle_amplitude(t[window], vi[window])
         if amp.size < 4 or amp.mean() < 0.05:
@@ -162,11 +170,11 @@ def solve_coarse(coarse, freqs, target, tag):
 
 
 def refine(run, tag, estimates):
-    """Close steps around each estimate; a quadratic fit gives the VTC."""
-    per = STEPS // len(estimates)
+    """Four close steps around each estimate; a quadratic fit gives the VTC."""
+    per = 4
     offsets = np.linspace(-REFINE_SPAN, REFINE_SPAN, per)
     coarse = [min(TUNE_MAX, max(0.0, vtc + offset)) for vtc, _ in estimates for offset in offsets]
-    freqs = tune_steps(run, tag, coarse, [TUNE_MID] * STEPS)
+    freqs = tune_steps(run, tag, coarse, [TUNE_MID] * len(coarse), T_FINE)
     solved = []
     for n, (vtc, target) in enumerate(estimates):
         x = np.array(coarse[n * per:(n + 1) * per])
@@ -183,7 +191,7 @@ def refine(run, tag, estimates):
 def tune_for(run, targets):
     """VTC for each target LO frequency, with VTF at mid-range."""
     coarse = list(np.linspace(0.0, TUNE_MAX, STEPS))
-    freqs = tune_steps(run, "tune_coarse", coarse, [TUNE_MID] * STEPS)
+    freqs = tune_steps(run, "tune_coarse", coarse, [TUNE_MID] * STEPS, T_COARSE)
     estimates = [(solve_coarse(coarse, freqs, target, "tune_coarse"), target) for target in targets]
     return refine(run, "tune_fine", estimates)
 
@@ -275,23 +283,24 @@ def wake(run):
 
 def edges(run):
     # tune extremes, then the coarse curve at mid fine tune
-    coarse = [0.0, TUNE_MAX] + list(np.linspace(0.0, TUNE_MAX, STEPS - 2))
-    fine = [0.0, TUNE_MAX] + [TUNE_MID] * (STEPS - 2)
-    freqs = tune_steps(run, "edges_search", coarse, fine)
-    f_min, f_max = freqs[0], freqs[1]
+    # (0, 0) first, the curve in rising order, (1.8, 1.8) last: small steps
+    coarse = [0.0] + list(np.linspace(0.0, TUNE_MAX, STEPS - 2)) + [TUNE_MAX]
+    fine = [0.0] + [TUNE_MID] * (STEPS - 2) + [TUNE_MAX]
+    freqs = tune_steps(run, "edges_search", coarse, fine, T_COARSE)
+    f_min, f_max = freqs[0], freqs[-1]
     figures = {"f_min_mhz": f_min / 1e6, "f_max_mhz": f_max / 1e6}
     show(figures)
-    if np.any(freqs[2:] < f_min) or np.any(freqs[2:] > f_max):
+    if np.any(freqs[1:-1] < f_min) or np.any(freqs[1:-1] > f_max):
         raise InvalidRun("edges: a mid-range step lies outside the tune extremes")
 
     # one held run at each band edge
-    estimates = [(solve_coarse(coarse[2:], freqs[2:], target, "edges_search"), target)
+    estimates = [(solve_coarse(coarse[1:-1], freqs[1:-1], target, "edges_search"), target)
                  for target in (BAND_LOW, BAND_HIGH)]
     solved = refine(run, "edges_refine", estimates)
     for name, vtc, target in (("low", solved[0], BAND_LOW), ("high", solved[1], BAND_HIGH)):
         data = run.simulate("hold", f"hold_{name}",
                             {"vtc": vtc, "vtf": TUNE_MID, "frf": target + F_IF,
-                             "t_meas": T_MEAS, "t_stop": T_MEAS + 1.05 / F_IF}, "hold.raw")
+                             "t_meas": T_MEAS, "t_stop": T_MEAS + 1.25 / F_IF}, "hold.raw")
         f_lo, sense, _, _ = lo_checks(data, T_MEAS, data["time"][-1], target)
         result = baseband(data, T_MEAS, target + F_IF - f_lo, 1, target + F_IF)
         show({f"phase_{name}_deg": result["phase_err_deg"], f"gain_{name}_db": result["gain_db"],

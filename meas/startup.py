@@ -6,8 +6,10 @@
 For each case (startup_<case>.raw): start-up time from EN rising (half
 VDD) to the later of the I and Q tank envelopes entering +-1 dB of their
 settled amplitude for good, the LO frequency and the quadrature sense
-(+1: LO_Q lags LO_I, the intended mode). From the centre case: the I tail's
-VDS - Vdsat and the QVCO supply current, both over the settled window.
+(+1: LO_Q lags LO_I, the intended mode). From the centre case: the QVCO
+supply current over the settled window, and the I tail's VDS (its drain
+node, startup_centre_tail.raw, mean over the settled window) less its
+Vdsat (operating point with EN high, startup_op.raw).
 A case whose tanks are not settled, or whose sense is not the intended one,
 or whose I/Q phase is not near 90 deg, makes the script exit non-zero.
 """
@@ -18,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .raw import read_raw
+from .raw import RawFileError, read_raw
 from .signal import cycle_amplitude, rising_crossings, settle_time
 from .iq import lo_sense
 from .valid import InvalidRun, check_sense, check_tanks
@@ -29,7 +31,8 @@ CASES = ("centre", "low", "high", "wrong")
 SETTLED_WINDOW = 20e-9
 SENSE_WINDOW = 10e-9
 LOCK_TOLERANCE_DEG = 10.0
-TAIL = "@m.xvco.xcore.xmti.msky130_fd_pr__nfet_01v8"
+TAIL_DRAIN = "v(xvco.xcore.dti)"
+TAIL_VDSAT = "@m.xvco.xcore.xmti.msky130_fd_pr__nfet_01v8[vdsat]"
 
 
 def _vector(data, name, path):
@@ -65,6 +68,28 @@ def _lock_time(t, vi, vq, t_en):
                          f"not 90 +- {LOCK_TOLERANCE_DEG:.0f}")
     last = np.nonzero(bad)[0]
     return float(ti[last[-1] + 1]) if last.size else float(ti[0])
+
+
+def _tail_vector(path, name):
+    """One vector of a tail file; a missing file or vector is an invalid run."""
+    try:
+        data = read_raw(path)
+    except RawFileError as error:
+        raise InvalidRun(f"tail headroom: {path.name} unreadable ({error}); the "
+                         f"deck writes it from the schematic's tail device") from None
+    if name not in data:
+        raise InvalidRun(f"tail headroom: no vector {name} in {path.name}")
+    return data[name]
+
+
+def tail_headroom(folder, t, window):
+    """I tail's mean VDS over the window and its operating-point Vdsat."""
+    vds = _tail_vector(folder / "startup_centre_tail.raw", TAIL_DRAIN)
+    if vds.size != t.size:
+        raise InvalidRun("tail headroom: startup_centre_tail.raw does not match "
+                         "startup_centre.raw in length")
+    vdsat = _tail_vector(folder / "startup_op.raw", TAIL_VDSAT)
+    return float(np.mean(vds[window])), float(vdsat[0])
 
 
 def analyse_case(path):
@@ -116,12 +141,12 @@ def main():
     centre = results["centre"]
     data, t = centre["data"], centre["data"]["time"]
     window = t >= centre["t0"]
-    vds = _vector(data, f"{TAIL}[vds]", "startup_centre.raw")
-    vdsat = _vector(data, f"{TAIL}[vdsat]", "startup_centre.raw")
-    headroom = float(np.mean(vds[window] - vdsat[window]))
-    print(f"tail_headroom_mv = {headroom * 1e3:.1f}")
     idd = -float(np.mean(data["i(vddv)"][window]))
     print(f"idd_qvco_ma = {idd * 1e3:.3f}")
+    vds, vdsat = tail_headroom(folder, t, window)
+    print(f"tail_vds_mv = {vds * 1e3:.1f}")
+    print(f"tail_vdsat_mv = {vdsat * 1e3:.1f}")
+    print(f"tail_headroom_mv = {(vds - vdsat) * 1e3:.1f}")
     return 0
 
 

@@ -43,6 +43,18 @@ def tone_envelope(t, y, f, t_start):
     return centre[span // 2: span // 2 + amp.size], amp
 
 
+def _schmitt_rising(t, v, threshold):
+    """Times where v rises through +threshold after being below -threshold."""
+    times, armed = [], False
+    for k in range(1, v.size):
+        if v[k] < -threshold:
+            armed = True
+        elif armed and v[k - 1] < threshold <= v[k]:
+            times.append(t[k - 1] + (threshold - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1]))
+            armed = False
+    return np.array(times)
+
+
 def _crossings(t, v, level):
     rise = rising_crossings(t, v, level)
     fall = rising_crossings(t, -v, -level)
@@ -102,10 +114,11 @@ def wake_time(t, pd, ready, i_diff, q_diff, f_if, t_settled0, t_settled1,
                          "not a whole number")
     vi = np.asarray(i_diff, dtype=np.float64)
     vq = np.asarray(q_diff, dtype=np.float64)
-    tc = rising_crossings(t, vi - vi[(t >= t_settled0) & (t <= t_settled1)]
-                          .mean())
-    tc = tc[(tc >= t_settled0) & (tc <= t_settled1)]
-    if tc.size < 3:
+    # a comparator with hysteresis, so LO ripple at the crossings counts once
+    window = (t >= t_settled0) & (t <= t_settled1)
+    swing = 0.5 * np.ptp(vi[window])
+    tc = _schmitt_rising(t[window], vi[window] - vi[window].mean(), 0.5 * swing)
+    if tc.size < 2:
         raise ValueError(f"{tc.size} rising crossings of I in the settled "
                          "window: no baseband tone")
     f_seen = (tc.size - 1) / (tc[-1] - tc[0])

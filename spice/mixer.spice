@@ -19,7 +19,7 @@ XMIP   ENB  EN    VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.2
 XMIN   ENB  EN    VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * load header (R1): opens the load pair only while EN is high
-XMH    HDR  ENB   VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=12.3 pd=92 ps=98  $ 50 mV at 1.2 mA
+XMH    HDR  ENB   VDD VDD sky130_fd_pr__pfet_01v8 l=0.35 w=160 nf=32 ad=23.2 as=23.9 pd=182 ps=188 $ l = 0.35: 9 pA off at ff_hot against 2.4 uA at 0.15
 
 * loads
 XRLP   HDR  BBP   VSS sky130_fd_pr__res_high_po w=2 l=6           $ 1.2 k: gain 2/pi gm RL with 0.7 V drop

@@ -96,3 +96,11 @@ def test_lo_sense(lag):
 def test_lo_sense_swapped_pair():
     t, ip, in_, qp, qn = _lo(90.0)
     assert lo_sense(t, qp, qn, ip, in_, 1e-9, 9e-9)["sense"] == -1
+
+
+@pytest.mark.parametrize("d", [-98.0, -82.0])
+def test_negative_error_prints_its_magnitude(d):
+    # D = -98 deg in the intended sense is an error of -8 deg: the figure is 8
+    result = phase_error(0.0, -d)
+    assert result["error"] == pytest.approx(d + 90.0)
+    assert result["figure"] == pytest.approx(8.0)

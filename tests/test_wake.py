@@ -27,13 +27,18 @@ def _bench(tau_i, tau_q, ready_after, ready=None):
     pd = _edge(t, T_PD, rising=False)
     if ready is None:
         ready = _edge(t, T_PD + ready_after, rising=True)
+    i, q = _tones(t, tau_i, tau_q)
+    return t, pd, ready, i, q
+
+
+def _tones(t, tau_i, tau_q):
     a = 2 * np.pi * F_IF * t + 0.7
     out = []
     for tau, amp, shift, offset in ((tau_i, 0.25, 0.0, 0.05),
                                     (tau_q, 0.24, np.pi / 2, -0.02)):
         x = np.maximum(t - T_PD - DELAY, 0.0)
         out.append(amp * (1 - np.exp(-x / tau)) * np.cos(a + shift) + offset)
-    return t, pd, ready, out[0], out[1]
+    return out
 
 
 def _wake(*args, **kw):
@@ -133,3 +138,16 @@ def test_pd_never_falling_is_refused():
     t, pd, ready, i, q = _bench(100e-9, 100e-9, 400e-9)
     with pytest.raises(ValueError, match="PD"):
         wake_time(t, np.full_like(t, VDD), ready, i, q, F_IF, *SETTLED)
+
+
+def test_lo_ripple_on_baseband_is_not_counted_as_crossings():
+    # 2 LO ripple of 20 mV on I and Q, as a Gilbert cell leaves at its pins
+    t = np.arange(0.0, 2e-6, 0.02e-9)
+    pd = _edge(t, T_PD, rising=False)
+    ready = _edge(t, T_PD + 400e-9, rising=True)
+    i, q = _tones(t, 100e-9, 100e-9)
+    ripple = 0.02 * np.sin(2 * np.pi * 4.88e9 * t)
+    clean = wake_time(t, pd, ready, i, q, F_IF, *SETTLED)
+    noisy = wake_time(t, pd, ready, i + ripple, q + ripple, F_IF, *SETTLED)
+    assert noisy["amp_i"] == pytest.approx(clean["amp_i"], rel=1e-3)
+    assert noisy["settle_ns"] == pytest.approx(clean["settle_ns"], abs=2.0)
