@@ -157,16 +157,23 @@ def tune_steps(run, tag, coarse, fine, hold):
 
 
 def solve_coarse(coarse, freqs, target, tag):
-    """VTC for the target on a monotonic curve at one VTF."""
+    """VTC for the target at one VTF, on the rising part of the curve below it.
+
+    The varactors stop tuning once VTC passes the tank's low point, so the
+    curve may flatten above the target; only the steps up to the first one
+    past the target must rise.
+    """
     order = np.argsort(coarse)
     x, y = np.asarray(coarse)[order], freqs[order]
-    if np.any(np.diff(y) <= 0):
-        raise InvalidRun(f"tune search {tag}: frequency not monotonic in VTC: "
-                         + ", ".join(f"{f / 1e6:.1f}" for f in y) + " MHz")
-    if not y[0] <= target <= y[-1]:
+    above = np.nonzero(y >= target)[0]
+    if y[0] > target or above.size == 0:
         raise InvalidRun(f"tune search {tag}: {target / 1e6:.1f} MHz outside "
-                         f"{y[0] / 1e6:.1f} to {y[-1] / 1e6:.1f} MHz at VTF {TUNE_MID} V")
-    return float(np.interp(target, y, x))
+                         f"{y.min() / 1e6:.1f} to {y.max() / 1e6:.1f} MHz at VTF {TUNE_MID} V")
+    last = int(above[0])
+    if last == 0 or np.any(np.diff(y[:last + 1]) <= 0):
+        raise InvalidRun(f"tune search {tag}: frequency not rising in VTC up to the target: "
+                         + ", ".join(f"{f / 1e6:.1f}" for f in y) + " MHz")
+    return float(np.interp(target, y[:last + 1], x[:last + 1]))
 
 
 def refine(run, tag, estimates):

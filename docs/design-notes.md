@@ -43,11 +43,12 @@ is now 0.10 uA simulated plus 0.26 uA of sequencer leakage from Liberty.
 - Capacitive source degeneration of the coupling pairs did not select the mode: with a full-swing
   drive the pairs switch hard and the phase lead collapses; the wrong mode stayed stable, or the
   oscillator settled at I/Q lags of 218 to 315 deg with unequal amplitudes.
-- With no network, or with a lag at the coupling gates, the QVCO locked with Q leading within
+- With the plan's wiring (I drives Q directly) and no network, or a lag at the coupling gates,
+  the QVCO locked with Q leading within
   about 10 ns even from a kick toward Q lagging. With I driving Q directly and Q driving I crossed,
   a lag favours Q leading, and the coupling pairs' own large-signal delay is a lag.
-- The fix is an RC lead of about 45 deg at each coupling gate; the header of `qvco_core.spice`
-  gives the mode equations.
+- The first fix was an RC lead of about 45 deg at each coupling gate. It selected the mode but
+  cost too much loop gain at ss_cold, and note 8 replaces it.
 - A 4.5 nH tank was voltage-limited: a 1.6 V differential swing put the pairs in deep triode,
   and both modes stayed stable even with a 60 deg lead. 3 nH gives about 0.8 V, where a burst
   toward the wrong mode is corrected within 25 ns.
@@ -58,12 +59,29 @@ With the enable device below the tail, EN's rise pulled the tail's source and, t
 mirror gate down by 0.64 V; 20 uA then took 25 ns to recharge it. The enable now sits above the
 tail.
 
-## 8. QVCO does not start at ss_cold
+## 8. QVCO did not start at ss_cold
 
-At ss_cold (1.62 V, -20 C) |VGS,p| + VGS,n is about 1.6 V at only 0.7 mA a VCO: the tail is in
-triode and the loop gain was about 1.07. The lead network, a series RC from one tank into the
-other tank's node, also loaded each tank with about 3.5 mS against 2 mS of coil loss. Open; see
-`signoff/pending`.
+At ss_cold (1.62 V, -20 C) |VGS,p| + VGS,n is about 1.6 V at only 0.7 mA a VCO: the tail was in
+triode and the loop gain was about 1.07, so three of the four start-up cases decayed. The lead
+network, a series RC from one tank into the other tank's node, loaded each tank with about
+3.5 mS against 2 mS of coil loss.
+
+- Taking the lead network's resistor to a common-mode node instead lowered the load and the
+  oscillator started at ss_cold, but the gate swing fell to a third, the two modes' loop gains
+  came within 25 % of each other, and the QVCO locked in the wrong mode at ss_hot (burst case)
+  and ff_hot (high tune case).
+- The fix turns the selection round: the coupling wiring is mirrored (Q drives I directly, I
+  drives Q crossed) and a 400 ohm series resistor into each coupling gate gives a lag of about
+  40 deg. With this wiring a lag selects LO_Q lagging LO_I, and the pairs' own large-signal
+  delay adds to it instead of fighting it. The resistor loads the driving tank with about
+  0.5 mS and keeps three quarters of the gate swing. Start-up is now 3.5 to 9.4 ns at every
+  corner in the intended mode, including the burst toward the other mode, and the tail has
+  135 mV of headroom at ss_cold.
+- The network's capacitance left the tank, so a 0.22 pF MIM across each tank puts the band back
+  (f_min 2244 to 2287 MHz, f_max 2715 to 2766 MHz over the corners).
+
+The plan's block diagram writes the coupling the other way round (I drives Q directly); the two
+are the same circuit with LQP and LQN exchanged, and the mode that the mixers see is the plan's.
 
 ## 9. Tune search landed 2 to 3 MHz off
 
@@ -72,14 +90,21 @@ about 5 pF of varactor channel, so each step was still moving when counted. The 
 runs landed 2.4 to 3.0 MHz from 2400 MHz (edges bench, tt). Coarse steps are now held 20 ns and
 fine steps 30 ns (4 and 6 time constants).
 
-## 10. Wake measurement counted LO ripple as baseband crossings
+## 10. Tune search refused a flat top
+
+At ss_cold the coarse curve at VTF = 0.9 V flattened above VTC = 1 V (2706.5, 2709.9, 2710.1,
+2710.1 MHz), since a varactor with its gate on the tank stops tuning once VTC passes the tank's
+low point, and the search's check that the whole curve rises refused the run. The search now
+needs the curve to rise only up to the first step past its target.
+
+## 11. Wake measurement counted LO ripple as baseband crossings
 
 The wake bench's check of the baseband frequency read 177.6 MHz for a 9.6 MHz tone: residual LO
 at the pins crossed zero several times at each baseband crossing. The check now uses a
 comparator with hysteresis at half the tone's swing, and a test with 20 mV of ripple at 4.88 GHz
 guards it.
 
-## 11. Tool limits met
+## 12. Tool limits met
 
 - ngspice 45 stops with "Timestep too small" where an XSPICE bridge's breakpoint falls a rounding
   error from a time step (seen at tt with a 5 ps and a 10 ps maximum step, with and without the

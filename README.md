@@ -1,0 +1,117 @@
+# pudu-rx
+
+pudu-rx is a hard macro for a wearable patient-monitor SoC: a 2.4 GHz direct-conversion receive
+front-end on SKY130 at 1.8 V. RF from a 50 ohm port becomes differential I and Q baseband with at
+least 25 dB of conversion gain across 2.400 to 2.4835 GHz, and the macro wakes within 500 ns so
+that the radio can sleep between packets. Every block is hand-written SPICE on the kit's
+`nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and `res_high_po`; the wake-up sequencer is
+synthesisable SystemVerilog that runs inside the ngspice transient through `d_cosim` and
+Verilator.
+
+## 1. Block diagram
+
+```
+             LNA                    pre-amp                  mixer I (gated load header)
+RFIN --||--Lg--M1/M2 cascode--||--M1   M2 (gate AC ground)--+==||== RF pair + quad --> IP, IN
+ 50 ohm    Ls   Ld tank        tail, two coil tanks         |            ^ LO_I
+                                                            +==||== mixer Q -------> QP, QN
+                                                                         ^ LO_Q (lags LO_I by 90 deg)
+     VTC, VTF --> QVCO core: two complementary cross-coupled VCOs, coupling pairs with a
+                  40 deg lag (Q drives I directly, I drives Q crossed), nfet varactors,
+                  tail and tail capacitor; one 3 nH coil per tank outside the core
+IREF --> bias: mirrors --> a bias line into each block     PD, CLK --> seq --> EN_BIAS, EN_VCO, EN_MIX, READY
+```
+
+## 2. Pins
+
+The macro's pins are listed in the table below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| RFIN | input | RF from a 50 ohm port, DC-blocked inside |
+| IP, IN, QP, QN | output | differential I and Q baseband, 0 V asleep |
+| VTC, VTF | input | coarse and fine tune, 0 to 1.8 V |
+| IREF | input | 20 uA reference current, sunk by the macro |
+| CLK | input | 32 MHz sequencer clock |
+| PD | input | power-down, high asleep |
+| READY | output | high once the receiver is settled |
+
+## 3. Results
+
+The table below gives every row of the specification at its worst corner, from
+`signoff run signoff/rx.toml` on 2026-12-22 (corners tt, ss_cold, ss_hot, ff_hot; eight fixed-seed
+mismatch samples at tt for the mismatch rows). Every block is simulated from its schematic with
+estimated wire loads; the QVCO core is not drawn yet, so no figure is from an extracted layout.
+
+| Row | Limit | Result | Worst corner | Bench |
+|---|---|---|---|---|
+| Conversion gain, typical | >= 25 dB | 52.0 dB | tt | typical |
+| I/Q phase error, typical | <= 3 deg | 0.004 deg | tt | typical |
+| Active power, typical | <= 36 mW | 27.9 mW | tt | typical |
+| Conversion gain after wake-up | >= 25 dB | 46.8 dB | ss_hot | wake |
+| I/Q phase error after wake-up | <= 3 deg | 0.003 deg | tt | wake |
+| Wake-up time | <= 500 ns | 375.8 ns | ss_cold | wake |
+| Lowest LO frequency | <= 2400 MHz | 2287 MHz | ss_cold | edges |
+| Highest LO frequency | >= 2483.5 MHz | 2715 MHz | ss_cold | edges |
+| I/Q phase error at 2.400 GHz | <= 3 deg | 0.03 deg | ss_cold | edges |
+| I/Q phase error at 2.4835 GHz | <= 3 deg | 0.02 deg | ss_cold | edges |
+| Phase error at 2.400 GHz, mismatch | <= 3 deg | 1.62 deg | tt, sample 6 | edges |
+| Phase error at 2.4835 GHz, mismatch | <= 3 deg | 1.42 deg | tt, sample 6 | edges |
+| Gain at 2.400 GHz (own row) | >= 25 dB | 44.7 dB | ss_hot | edges |
+| Gain at 2.4835 GHz (own row) | >= 25 dB | 45.7 dB | ss_cold | edges |
+| Noise figure, LNA and pre-amp | <= 5 dB | 2.99 dB | ss_hot | noise |
+| Sleep current | <= 5 uA | 0.36 uA | ff_hot | sleep |
+| QVCO start-up | <= 200 ns | 9.4 ns | ss_cold | startup |
+| S11 across the band (stretch) | <= -10 dB | -13.3 dB | ff_hot | s11 |
+| Sequencer bench failures | 0 | 0 of 487,358 checks | - | seq |
+| Unknown outputs after reset | 0 | 0 | - | seq |
+| Model gain against transistors | <= 1 dB | not built | - | model |
+| IIP3 on the model (stretch) | >= -20 dBm | not built | - | model |
+| Sequencer slack and routing | >= 0 ns, 0 | not built | - | flow |
+
+The sleep current is 0.10 uA simulated plus 0.26 uA of sequencer leakage estimated from the
+kit's Liberty at ff, 100 C, since the `d_cosim` model draws no current. The noise figure is a
+schematic `.noise` result with the source resistor noiseless and its noise added back at 290 K.
+What is not built yet is listed in `signoff/pending`.
+
+## 4. Commands
+
+`make typical` runs the whole receiver at tt and prints gain, I/Q phase error and supply current.
+`make wake` steps PD low at every corner and prints wake-up time, gain and phase error.
+`make test` runs the measurement tests and then `signoff run` on every configuration in
+`signoff/`. On first use the Makefile builds a local Python environment (`.venv`) with the
+packages in `requirements.txt`, and builds the sequencer's `d_cosim` library and benches into
+`build/seq`.
+
+| Command | What it runs | Time on 8 cores |
+|---|---|---|
+| `make typical` | tune search, then the receiver waking from PD at tt | about 3 min |
+| `make wake` | the same from sleep with the clock stopped, four corners | about 4 min |
+| `make test` | pytest, then `signoff run signoff/rx.toml` | about 9 min |
+
+Example: `make wake`, then `signoff run signoff/rx.toml`.
+
+## 5. Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine. Only `SIGNOFF PASS` on
+the last line of `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is
+on `signoff/pending`. The locked corners and rows are `signoff/rx.limits.toml`, an unchanged copy
+of the lock.
+
+## 6. Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one block a file: `coil`, `lna`, `preamp`, `mixer`, `qvco_core`, `qvco`, `bias`, `rx` |
+| `rtl/` | `seq.sv`, its `d_cosim` wrapper, the Verilator bench and the Icarus reset test |
+| `benches/` | plain ngspice decks and the generators of their seeded start-up noise |
+| `meas/` | measurements: raw-file reader, sine fits, phase error, wake time, noise figure, validity rules, and the receiver benches' tune search |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest of the measurements; inputs in `tests/cases/` |
+| `doc/`, `docs/` | design review, review results and design notes |
+
+## 7. Tools
+
+ngspice 45, Verilator 5, Icarus Verilog, Yosys (for the sequencer's leakage estimate) and Python 3
+with numpy, scipy and pytest, all from the machine or from PyPI.
