@@ -42,5 +42,11 @@ write noise.raw inoise_spectrum onoise_spectrum
 ac lin 3 2.40e9 2.48e9
 let gain = v(rfp,rfn)
 write gain.raw gain
+
+* stage gains, pin to LNA drain and LNA drain to pre-amp outputs
+let gain_lna = db(v(lnaout)/v(rfin))
+let gain_pre = db(v(rfp,rfn)/v(lnaout))
+meas ac gain_lna_db find gain_lna at=2.44e9
+meas ac gain_pre_db find gain_pre at=2.44e9
 .endc
 .end

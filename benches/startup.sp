@@ -4,9 +4,9 @@
 * The QVCO drives two mixers as its LO load (I on LIP/LIN, Q on LQP/LQN,
 * RF inputs idle, baseband pins loaded as at the macro's pins). EN rises at
 * 2 ns with a 1 ns edge. Only seeded noise currents at the tanks start it
-* (startup_noise.inc, 2 to 22 ns; 2.32e-11 A/sqrt(Hz), from .noise at tt, EN
+* (startup_noise.inc, 2 to 22 ns; 2.45e-11 A/sqrt(Hz), from .noise at tt, EN
 * high, tune 0.9 V, this load: inoise of a 1 A AC current across LIP-LIN at
-* 2.44 GHz; see make_startup_noise.py). Cases: tune centre, both tune extremes,
+* 2.44 GHz; see make_qvco_noise.py). Cases: tune centre, both tune extremes,
 * and a burst with Q leading I that must still end with Q lagging.
 * One raw file per case in the run folder, the I tail's drain in its own
 * file, and the tail's Vdsat from an operating point with EN high
@@ -18,7 +18,7 @@
 .include ../spice/qvco.spice
 
 .param vdd=1.8
-.param vtc=0.9 vtf=0.9 kick=0 en_dc=0
+.param vtc=0.9 vtf=0.9 kick=0 en_dc=0 t_noise=2n
 
 * supplies: the QVCO on its own source for its current
 VDDV   vddv      0         {vdd}

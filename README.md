@@ -62,7 +62,7 @@ estimated wire loads; the QVCO core is not drawn yet, so no figure is from an ex
 | Gain at 2.4835 GHz (own row) | >= 25 dB | 45.7 dB | ss_cold | edges |
 | Noise figure, LNA and pre-amp | <= 5 dB | 2.99 dB | ss_hot | noise |
 | Sleep current | <= 5 uA | 0.36 uA | ff_hot | sleep |
-| QVCO start-up | <= 200 ns | 9.4 ns | ss_cold | startup |
+| QVCO start-up | <= 200 ns | 9.1 ns | ss_cold | startup |
 | S11 across the band (stretch) | <= -10 dB | -13.3 dB | ff_hot | s11 |
 | Sequencer bench failures | 0 | 0 of 487,358 checks | - | seq |
 | Unknown outputs after reset | 0 | 0 | - | seq |

@@ -74,9 +74,9 @@ network, a series RC from one tank into the other tank's node, loaded each tank 
   drives Q crossed) and a 400 ohm series resistor into each coupling gate gives a lag of about
   40 deg. With this wiring a lag selects LO_Q lagging LO_I, and the pairs' own large-signal
   delay adds to it instead of fighting it. The resistor loads the driving tank with about
-  0.5 mS and keeps three quarters of the gate swing. Start-up is now 3.5 to 9.4 ns at every
+  0.5 mS and keeps three quarters of the gate swing. Start-up is now 3.4 to 9.1 ns at every
   corner in the intended mode, including the burst toward the other mode, and the tail has
-  135 mV of headroom at ss_cold.
+  155 mV of headroom at ss_cold.
 - The network's capacitance left the tank, so a 0.22 pF MIM across each tank puts the band back
   (f_min 2244 to 2287 MHz, f_max 2715 to 2766 MHz over the corners).
 

@@ -18,10 +18,10 @@ The table below lists each finding with its evidence and result so far.
 | R4 | `tests/test_valid.py`; edges and startup benches | A decaying tank, a missing oscillation and an LO 2 MHz off are refused in pytest. Every receiver run checked tanks, sense and the LO within 1 MHz; the first edges runs were refused for an LO 2.4 to 3.0 MHz off (design note 9). |
 | R5 | seq bench and Icarus reset test | 487,358 checks, 0 failures; 0 unknown outputs after reset. |
 | R6 | wake bench, ready_margin_ns | READY comes 65 to 75 ns after I and Q are within 1 dB, at every corner. The LNA gate bias settled too slowly at first (design note 2). |
-| R7 | startup bench, tail_headroom_mv | Met at every corner: tail VDS less Vdsat of 135 mV at ss_cold (248 mV against 114 mV, average while oscillating), 189 mV at ss_hot. |
+| R7 | startup bench, tail_headroom_mv | Met at every corner: tail VDS less Vdsat (VDS averaged while oscillating) of 155 mV at ss_cold, 205 mV at ss_hot, 403 mV at tt and 661 mV at ff_hot. |
 | R8 | edges bench, rows band_low and band_high | f_min 2244 to 2287 MHz and f_max 2715 to 2766 MHz over the four corners: both edges reached with more than 1 % margin, on the schematic with estimated wire loads. The extracted core is not drawn yet. |
 | R9 | bench run times (section 2) | The whole `signoff run` took 8.6 min on 8 cores (63 CPU-minutes). |
-| R10 | wake bench, row gain | 46.8 dB at ss_hot against 52.0 dB at tt, so 21.8 dB of margin. Per-stage gains at ss_hot are not printed by a block bench yet. |
+| R10 | wake bench, row gain; noise bench, stage gains | 46.8 dB at ss_hot against 52.0 dB at tt, 21.8 dB above the limit. At ss_hot the LNA gives 26.1 dB (pin to drain) and the pre-amp 11.9 dB (noise bench); the mixers, by difference, about 8.8 dB. |
 | S1 | `tests/test_iq.py`, negative-error case | A -8 deg error prints 8 deg; every phase row now bounds a magnitude. |
 | S2 | rows band_gain_low and band_gain_high | Met: 44.7 dB at 2.400 GHz (ss_hot) and 45.7 dB at 2.4835 GHz (ss_cold). |
 
