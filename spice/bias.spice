@@ -9,8 +9,8 @@
 .subckt bias VDD VSS IREF EN IBLNA IBPRE IBMXI IBMXQ IBVCO
 
 * enable inverter
-XMIP   ENB  EN    VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIN   ENB  EN    VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMIP   ENB  EN    VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enable inverter, minimum size: drives two gates
+XMIN   ENB  EN    VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ enable inverter, minimum size
 
 * reference diode and its copy into the PMOS diode
 XMN0   IREF IREF  VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=8 nf=4 ad=1.16 as=1.45 pd=9.2 ps=11.5      $ 20 uA reference, two units
@@ -26,8 +26,8 @@ XMP4   IBMXQ PD   VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=40 nf=10 ad=5.8 as=6.4 p
 XMP5   IBVCO PD   VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9     $ 20 uA, two units
 
 * asleep: mirror gates to their rails
-XMNG   IREF ENB   VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPG   PD   EN    VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNG   IREF ENB   VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ asleep: reference diode to VSS, small, off awake
+XMPG   PD   EN    VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ asleep: PMOS gates to VDD, small, off awake
 
 * estimated wire loads
 CWP    PD   VSS  20f

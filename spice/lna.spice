@@ -9,8 +9,8 @@
 .subckt lna VDD VSS RFIN OUT IB EN
 
 * enable inverter
-XMIP   ENB  EN    VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIN   ENB  EN    VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMIP   ENB  EN    VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enable inverter, minimum size
+XMIN   ENB  EN    VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ enable inverter, minimum size
 
 * input match: DC block, Lg, added gate capacitance, Ls
 XCDC   RFIN INC   sky130_fd_pr__cap_mim_m3_1 w=32 l=32             $ 2 pF DC block: in the series resonance, and
@@ -34,8 +34,8 @@ XCB    IB   VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10             $ 0.2 pF: qui
 XMBD   IB   ENB   VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ pulls M1's gate to VSS asleep
 
 * cascode gate: VDD awake, VSS asleep
-XMCP   GC   ENB   VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCN   GC   ENB   VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMCP   GC   ENB   VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode gate to VDD: no DC current, 2 um for a fast wake
+XMCN   GC   ENB   VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ cascode gate to VSS asleep, small, off awake
 XCC    GC   VSS   sky130_fd_pr__cap_mim_m3_1 w=20 l=20             $ 0.8 pF: cascode gate at AC ground
 
 * estimated wire loads

@@ -23,7 +23,7 @@ XRG2   IB   G2    VSS sky130_fd_pr__res_high_po w=2 l=10          $ 1.7 k: at mo
 
 * pair
 XM1    OUTN G1    TL  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52   $ gm about 20 mS at 1.5 mA
-XM2    OUTP G2    TL  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52
+XM2    OUTP G2    TL  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52  $ matched to XM1
 
 * tail and its enable
 XMT    TL   TB    TE  VSS sky130_fd_pr__nfet_01v8 l=0.3 w=450 nf=90 ad=65.3 as=66 pd=513 ps=519 $ 3 mA: 60 fingers, 30 more for its low VDS
@@ -33,7 +33,7 @@ XMEN   TE   EN    VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=1
 XLP    VDD  OUTP  coil l=4n                                        $ Rp about 600 ohm
 XLN    VDD  OUTN  coil l=4n
 XCTP   OUTP VSS   sky130_fd_pr__cap_mim_m3_1 w=21 l=21             $ trim to 2.44 GHz with both mixers' RF load
-XCTN   OUTN VSS   sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCTN   OUTN VSS   sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ matched to XCTP
 
 * estimated wire loads
 CWP    OUTP VSS  30f

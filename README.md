@@ -40,8 +40,9 @@ The macro's pins are listed in the table below.
 ## 3. Results
 
 The table below gives every row of the specification at its worst corner, from
-`signoff run signoff/rx.toml` on 2026-12-22 (corners tt, ss_cold, ss_hot, ff_hot; eight fixed-seed
-mismatch samples at tt for the mismatch rows). Every block is simulated from its schematic with
+`signoff run signoff/rx.toml` as `.ci/run` ran it in a fresh clone of commit 98acf86 on 2026-12-22
+(corners tt, ss_cold, ss_hot, ff_hot; eight fixed-seed mismatch samples at tt for the mismatch
+rows). Every block is simulated from its schematic with
 estimated wire loads; the QVCO core is not drawn yet, so no figure is from an extracted layout.
 
 | Row | Limit | Result | Worst corner | Bench |
@@ -50,12 +51,12 @@ estimated wire loads; the QVCO core is not drawn yet, so no figure is from an ex
 | I/Q phase error, typical | <= 3 deg | 0.004 deg | tt | typical |
 | Active power, typical | <= 36 mW | 27.9 mW | tt | typical |
 | Conversion gain after wake-up | >= 25 dB | 46.8 dB | ss_hot | wake |
-| I/Q phase error after wake-up | <= 3 deg | 0.003 deg | tt | wake |
+| I/Q phase error after wake-up | <= 3 deg | 0.009 deg | tt | wake |
 | Wake-up time | <= 500 ns | 375.8 ns | ss_cold | wake |
 | Lowest LO frequency | <= 2400 MHz | 2287 MHz | ss_cold | edges |
 | Highest LO frequency | >= 2483.5 MHz | 2715 MHz | ss_cold | edges |
-| I/Q phase error at 2.400 GHz | <= 3 deg | 0.03 deg | ss_cold | edges |
-| I/Q phase error at 2.4835 GHz | <= 3 deg | 0.02 deg | ss_cold | edges |
+| I/Q phase error at 2.400 GHz | <= 3 deg | 0.04 deg | ss_cold | edges |
+| I/Q phase error at 2.4835 GHz | <= 3 deg | 0.04 deg | ss_cold | edges |
 | Phase error at 2.400 GHz, mismatch | <= 3 deg | 1.62 deg | tt, sample 6 | edges |
 | Phase error at 2.4835 GHz, mismatch | <= 3 deg | 1.42 deg | tt, sample 6 | edges |
 | Gain at 2.400 GHz (own row) | >= 25 dB | 44.7 dB | ss_hot | edges |
@@ -88,7 +89,7 @@ packages in `requirements.txt`, and builds the sequencer's `d_cosim` library and
 |---|---|---|
 | `make typical` | tune search, then the receiver waking from PD at tt | about 3 min |
 | `make wake` | the same from sleep with the clock stopped, four corners | about 4 min |
-| `make test` | pytest, then `signoff run signoff/rx.toml` | about 9 min |
+| `make test` | pytest, then `signoff run signoff/rx.toml` | about 10 min |
 
 Example: `make wake`, then `signoff run signoff/rx.toml`.
 
