@@ -311,7 +311,8 @@ def edges(run):
         f_lo, sense, _, _ = lo_checks(data, T_MEAS, data["time"][-1], target)
         result = baseband(data, T_MEAS, target + F_IF - f_lo, 1, target + F_IF)
         show({f"phase_{name}_deg": result["phase_err_deg"], f"gain_{name}_db": result["gain_db"],
-              f"lo_{name}_mhz": f_lo / 1e6, f"vtc_{name}_v": vtc})
+              f"lo_{name}_mhz": f_lo / 1e6, f"lo_sense_{name}": sense["sense"],
+              f"vtc_{name}_v": vtc})
 
 
 def main():

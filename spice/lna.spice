@@ -20,7 +20,7 @@ XCEX   G1   S1    sky130_fd_pr__cap_mim_m3_1 w=16 l=16             $ 0.5 pF: tra
 XLS    S1   VSS   coil l=1n                                        $ Re(Zin) = wT Ls = 50 ohm
 
 * gain and cascode devices
-XM1    D1   G1    S1  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29 as=29.7 pd=232 ps=238 $ gm 45 mS at 5 mA: NF 2.2 dB at tt
+XM1    D1   G1    S1  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29 as=29.7 pd=232 ps=238 $ gm 51 mS at 4.7 mA: NF 2.3 dB at tt
 XM2    OUT  GC    D1  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=8.7 as=9.4 pd=70 ps=76       $ cascode, half width for less drain C
 
 * drain tank

@@ -44,7 +44,7 @@ XM1    DP   GRP   TL  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5
 XM2    DN   GRN   TL  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52  $ matched to XM1
 
 * tail and its enable
-XMT    TL   TB    TE  VSS sky130_fd_pr__nfet_01v8 l=0.3 w=170 nf=34 ad=24.7 as=25.4 pd=194 ps=200 $ 1.1 mA: 24 fingers, 10 more for its lower VDS
+XMT    TL   TB    TE  VSS sky130_fd_pr__nfet_01v8 l=0.3 w=170 nf=34 ad=24.7 as=25.4 pd=194 ps=200 $ 1.0 mA: 34 fingers of the diode's, at a lower VDS
 XMEN   TE   EN    VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52   $ enable, 20 mV in triode
 
 * estimated wire loads

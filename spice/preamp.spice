@@ -22,11 +22,11 @@ XCG2   G2   VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ 1.8 pF: AC 
 XRG2   IB   G2    VSS sky130_fd_pr__res_high_po w=2 l=10          $ 1.7 k: at most 2 k, tau 3 ns
 
 * pair
-XM1    OUTN G1    TL  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52   $ gm about 20 mS at 1.5 mA
+XM1    OUTN G1    TL  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52   $ gm 13 mS at 1.2 mA
 XM2    OUTP G2    TL  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52  $ matched to XM1
 
 * tail and its enable
-XMT    TL   TB    TE  VSS sky130_fd_pr__nfet_01v8 l=0.3 w=450 nf=90 ad=65.3 as=66 pd=513 ps=519 $ 3 mA: 60 fingers, 30 more for its low VDS
+XMT    TL   TB    TE  VSS sky130_fd_pr__nfet_01v8 l=0.3 w=450 nf=90 ad=65.3 as=66 pd=513 ps=519 $ 2.4 mA: 90 fingers of the diode's, at a lower VDS
 XMEN   TE   EN    VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=12.3 pd=92 ps=98  $ enable, 20 mV in triode
 
 * tanks

@@ -14,9 +14,9 @@
 * large-signal delay is a lag too, so the two add.
 * Lag network: a series res_high_po into each coupling gate,
 * H = 1 / (1 + j*w*R*Cg); with R = 400 ohm and Cg about 140 fF, a lag of
-* about 40 deg at |H| 0.77. It loads the driving tank with about 0.5 mS,
-* a quarter of the coil's loss, where a lead network of equal angle costs
-* several times that (an RC high-pass dissipates the gate's charge at its
+* about 40 deg at |H| 0.77. It loads the driving tank with about 1 mS,
+* half the coil's loss, where the lead network it replaced cost about
+* 3.5 mS (an RC high-pass dissipates the gate's charge at its
 * own resistor and still attenuates).
 *
 * MOS junctions: finger width wf = w/nf, strips k = int(nf/2) + 1,

@@ -1,0 +1,61 @@
+# ------------------------------------------------------------
+# test_rx.py : tune solve and baseband figures of the receiver benches
+# ------------------------------------------------------------
+import numpy as np
+import pytest
+
+from meas.rx import baseband, solve_coarse
+from meas.valid import InvalidRun
+
+COARSE = np.linspace(0.0, 1.8, 8)
+
+
+def test_solve_coarse_interpolates_a_known_line():
+    freqs = 2.2e9 + 0.2e9 * COARSE
+    assert solve_coarse(COARSE, freqs, 2.44e9, "case") == pytest.approx(1.2, abs=1e-9)
+
+
+def test_solve_coarse_accepts_a_flat_top_past_the_target():
+    freqs = np.array([2.36, 2.45, 2.56, 2.66, 2.7065, 2.7099, 2.7101, 2.7101]) * 1e9
+    vtc = solve_coarse(COARSE, freqs, 2.40e9, "case")
+    assert COARSE[0] < vtc < COARSE[1]
+
+
+def test_solve_coarse_refuses_a_fall_below_the_target():
+    freqs = np.array([2.30, 2.38, 2.35, 2.50, 2.60, 2.65, 2.70, 2.72]) * 1e9
+    with pytest.raises(InvalidRun, match="not rising"):
+        solve_coarse(COARSE, freqs, 2.44e9, "case")
+
+
+@pytest.mark.parametrize("target", [2.20e9, 2.80e9])
+def test_solve_coarse_refuses_a_target_out_of_range(target):
+    freqs = 2.3e9 + 0.2e9 * COARSE
+    with pytest.raises(InvalidRun, match="outside"):
+        solve_coarse(COARSE, freqs, target, "case")
+
+
+def _tones(amp_i, amp_q, phase_q_deg, f_if=10e6, f_rf=2.45e9, amp_rf=1e-3):
+    t = np.arange(0.0, 300e-9, 5e-12)
+    i = amp_i * np.cos(2 * np.pi * f_if * t)
+    q = amp_q * np.cos(2 * np.pi * f_if * t + np.radians(phase_q_deg))
+    return {"time": t, "v(ip)": 0.9 + i / 2, "v(in)": 0.9 - i / 2,
+            "v(qp)": 0.9 + q / 2, "v(qn)": 0.9 - q / 2,
+            "v(rfin)": amp_rf * np.cos(2 * np.pi * f_rf * t)}
+
+
+@pytest.mark.parametrize("amp_i, amp_q", [(0.40, 0.20), (0.20, 0.40)])
+def test_baseband_gain_is_the_lesser_of_i_and_q(amp_i, amp_q):
+    result = baseband(_tones(amp_i, amp_q, 90.0), 50e-9, 10e6, 2, 2.45e9)
+    assert result["gain_db"] == pytest.approx(20 * np.log10(200.0), abs=0.01)
+
+
+def test_baseband_phase_error_of_a_known_offset():
+    # Q leads I by 92 deg: D = -92, an error of 2 deg in the intended sense
+    result = baseband(_tones(0.3, 0.3, 92.0), 50e-9, 10e6, 2, 2.45e9)
+    assert result["phase_err_deg"] == pytest.approx(2.0, abs=0.01)
+    assert result["phase_signed_deg"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_baseband_refuses_a_window_past_the_run():
+    with pytest.raises(InvalidRun, match="before the window"):
+        baseband(_tones(0.3, 0.3, 90.0), 150e-9, 10e6, 2, 2.45e9)

@@ -74,7 +74,7 @@ network, a series RC from one tank into the other tank's node, loaded each tank 
   drives Q crossed) and a 400 ohm series resistor into each coupling gate gives a lag of about
   40 deg. With this wiring a lag selects LO_Q lagging LO_I, and the pairs' own large-signal
   delay adds to it instead of fighting it. The resistor loads the driving tank with about
-  0.5 mS and keeps three quarters of the gate swing. Start-up is now 3.4 to 9.1 ns at every
+  1 mS and keeps three quarters of the gate swing. Start-up is now 3.4 to 9.1 ns at every
   corner in the intended mode, including the burst toward the other mode, and the tail has
   155 mV of headroom at ss_cold.
 - The network's capacitance left the tank, so a 0.22 pF MIM across each tank puts the band back
@@ -83,28 +83,36 @@ network, a series RC from one tank into the other tank's node, loaded each tank 
 The plan's block diagram writes the coupling the other way round (I drives Q directly); the two
 are the same circuit with LQP and LQN exchanged, and the mode that the mixers see is the plan's.
 
-## 9. Tune search landed 2 to 3 MHz off
+## 9. Start-up noise spent before the tail current flowed
+
+In the first tune runs, every block enabled at t = 0, the QVCO's tail current came up only at
+45 to 55 ns, because 20 uA of bias charges the tail mirror's gate (about 1 pF) slowly. The seeded
+noise window (1 to 21 ns) was over by then, and the oscillator grew from numerical noise at 70
+ns. The noise window of the tune and held runs now opens at 45 ns; in the sequenced decks it
+opens with EN_VCO, 62.5 ns after EN_BIAS.
+
+## 10. Tune search landed 2 to 3 MHz off
 
 The first tune steps were held 12 ns, but the tune pins settle through the bench's 1 kohm into
 about 5 pF of varactor channel, so each step was still moving when counted. The LO of the held
 runs landed 2.4 to 3.0 MHz from 2400 MHz (edges bench, tt). Coarse steps are now held 20 ns and
 fine steps 30 ns (4 and 6 time constants).
 
-## 10. Tune search refused a flat top
+## 11. Tune search refused a flat top
 
 At ss_cold the coarse curve at VTF = 0.9 V flattened above VTC = 1 V (2706.5, 2709.9, 2710.1,
 2710.1 MHz), since a varactor with its gate on the tank stops tuning once VTC passes the tank's
 low point, and the search's check that the whole curve rises refused the run. The search now
 needs the curve to rise only up to the first step past its target.
 
-## 11. Wake measurement counted LO ripple as baseband crossings
+## 12. Wake measurement counted LO ripple as baseband crossings
 
 The wake bench's check of the baseband frequency read 177.6 MHz for a 9.6 MHz tone: residual LO
 at the pins crossed zero several times at each baseband crossing. The check now uses a
 comparator with hysteresis at half the tone's swing, and a test with 20 mV of ripple at 4.88 GHz
 guards it.
 
-## 12. Tool limits met
+## 13. Tool limits met
 
 - ngspice 45 stops with "Timestep too small" where an XSPICE bridge's breakpoint falls a rounding
   error from a time step (seen at tt with a 5 ps and a 10 ps maximum step, with and without the

@@ -16,7 +16,7 @@ The table below lists each finding with its evidence and result so far.
 | R1 | sleep bench at ff_hot, row sleep_current | Met: 0.36 uA (0.10 uA simulated, 0.26 uA sequencer estimate from Liberty). The first run read 5.02 uA through leaking headers; see design note 5. |
 | R2 | `tests/test_iq.py` | 56 cases pass: +-2 deg at both senses, phases across +-180 deg, the swap flips the signed error, a wrong sense reads near 180 deg. |
 | R3 | startup bench, wrong-mode burst, every corner | Intended sense in all four cases at all four corners; the burst toward Q leading is pulled into Q lagging within 3.5 ns. Mismatch samples of the edges bench all ran in the intended sense (the bench exits non-zero otherwise). |
-| R4 | `tests/test_valid.py`; edges and startup benches | A decaying tank, a missing oscillation and an LO 2 MHz off are refused in pytest. Every receiver run checked tanks, sense and the LO within 1 MHz; the first edges runs were refused for an LO 2.4 to 3.0 MHz off (design note 9). |
+| R4 | `tests/test_valid.py`; edges and startup benches | A decaying tank, a missing oscillation and an LO 2 MHz off are refused in pytest. Every receiver run checked tanks, sense and the LO within 1 MHz; the first edges runs were refused for an LO 2.4 to 3.0 MHz off (design note 10). |
 | R5 | seq bench and Icarus reset test | 487,358 checks, 0 failures; 0 unknown outputs after reset. |
 | R6 | wake bench, ready_margin_ns | READY comes 65 to 75 ns after I and Q are within 1 dB, at every corner. The LNA gate bias settled too slowly at first (design note 2). |
 | R7 | startup bench, tail_headroom_mv | Met at every corner: tail VDS less Vdsat (VDS averaged while oscillating) of 155 mV at ss_cold, 205 mV at ss_hot, 403 mV at tt and 661 mV at ff_hot. |
