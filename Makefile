@@ -8,7 +8,7 @@ JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
 CORNERS  := tt,ss_cold,ss_hot,ff_hot
 
-.PHONY: all typical wake test pytest signoff clean
+.PHONY: all typical wake crossings test pytest signoff clean
 
 all: typical
 
@@ -28,6 +28,14 @@ typical: $(PYTHON) seq-lib
 # wake-up at every corner: wake time, gain, phase error
 wake: $(PYTHON) seq-lib
 	$(SIGNOFF) sim signoff/rx.toml wake --corner $(CORNERS) -j $(JOBS)
+
+# block benches once at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_lo,ss_cold_hv,ff_hot_lv,ff_hot_lv_lo,ss_hot_hi,ff_cold_hi,ff_cold_lo,sf_cold,fs_cold,sf_hot,fs_hot
+CROSSING_BENCHES := noise s11 startup
+crossings: $(PYTHON) seq-lib
+	@for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) || exit 1; \
+	done
 
 # measurement tests, then every sign-off configuration
 test: pytest signoff
