@@ -6,9 +6,9 @@ PYTHON   := .venv/bin/python
 SIGNOFF  ?= signoff
 JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
-CORNERS  := tt,ss_cold,ss_hot,ff_hot
+CORNERS  := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv
 
-.PHONY: all typical wake crossings test pytest signoff clean
+.PHONY: all kit typical wake crossings test pytest signoff clean
 
 all: typical
 
@@ -21,18 +21,30 @@ $(PYTHON): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	@touch $@
 
+# the kit's models and standard cells for the decks, found through PDK_ROOT
+KIT := build/kit/sky130.spice build/kit/sky130_fd_sc_hd.spice
+kit: $(KIT)
+build/kit/sky130.spice:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p $(dir $@)
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > $@
+build/kit/sky130_fd_sc_hd.spice:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p $(dir $@)
+	echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > $@
+
 # whole receiver at typical: gain, phase error, supply current
-typical: $(PYTHON) seq-lib
+typical: $(PYTHON) seq-lib kit
 	$(SIGNOFF) sim signoff/rx.toml typical --corner tt
 
 # wake-up at every corner: wake time, gain, phase error
-wake: $(PYTHON) seq-lib
+wake: $(PYTHON) seq-lib kit
 	$(SIGNOFF) sim signoff/rx.toml wake --corner $(CORNERS) -j $(JOBS)
 
 # block benches once at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_lo,ss_cold_hv,ff_hot_lv,ff_hot_lv_lo,ss_hot_hi,ff_cold_hi,ff_cold_lo,sf_cold,fs_cold,sf_hot,fs_hot
 CROSSING_BENCHES := noise s11 startup
-crossings: $(PYTHON) seq-lib
+crossings: $(PYTHON) seq-lib kit
 	@for bench in $(CROSSING_BENCHES); do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) || exit 1; \
 	done
@@ -43,7 +55,7 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON) seq-lib
+signoff: $(PYTHON) seq-lib kit
 	@status=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \

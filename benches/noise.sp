@@ -1,5 +1,5 @@
 * noise.sp : LNA and pre-amp noise figure, loaded by both mixers
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/kit/sky130.spice
 .include ../spice/lna.spice
 .include ../spice/preamp.spice
 .include ../spice/mixer.spice

@@ -1,5 +1,5 @@
 * s11.sp : LNA input match across the band, loaded by the pre-amp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/kit/sky130.spice
 .include ../spice/lna.spice
 .include ../spice/preamp.spice
 .include ../spice/mixer.spice

@@ -6,8 +6,8 @@
 *   sed "s#\$ROOT#$PWD#" benches/seq_cosim.sp > /tmp/x/seq_cosim.sp
 * PD falls twice: a first wake, then a second one after a power-down.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/kit/sky130.spice
+.include ../build/kit/sky130_fd_sc_hd.spice
 .param vdd=1.8
 
 * supply

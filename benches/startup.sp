@@ -11,7 +11,7 @@
 * One raw file per case in the run folder, the I tail's drain in its own
 * file, and the tail's Vdsat from an operating point with EN high
 * (startup_op.raw); meas/startup.py reads them.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/kit/sky130.spice
 .include ../spice/coil.spice
 .include ../spice/mixer.spice
 .include ../spice/qvco_core.spice

@@ -1,6 +1,6 @@
 * typical.sp : whole receiver waking from PD, LO tuned to 2.44 GHz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/kit/sky130.spice
+.include ../build/kit/sky130_fd_sc_hd.spice
 .include ../spice/lna.spice
 .include ../spice/preamp.spice
 .include ../spice/mixer.spice

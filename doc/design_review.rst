@@ -6,7 +6,7 @@ The plan was reviewed before any circuit existed, by reading it against the requ
 working concrete cases through it. Findings R1 to R10 came from the first round and were folded
 into the plan. S1 and S2 came from a second reading of the plan and the specification and are
 handled in the benches and measurements. Results of the tests and runs named here are kept in
-``docs/review.md``.
+``doc/review.md``.
 
 .. list-table:: Findings, fixes and the tests that cover them
    :header-rows: 1
@@ -72,7 +72,7 @@ handled in the benches and measurements. Results of the tests and runs named her
      - Medium
      - One transient for the tune search, noise stimulus only at start-up, held runs started
        enabled, faults on short benches.
-     - Bench run times and CI wall time in ``docs/review.md``.
+     - Bench run times and CI wall time in ``doc/review.md``.
    * - R10
      - The gain drop from tt to ss_hot was optimistic: 25.3 to 26.7 dB from a 32 dB typical.
      - Medium

@@ -32,6 +32,7 @@ from meas.wake import wake_time
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = {"lna", "preamp", "mixer", "qvco_core", "bias"}
+KIT_MODELS = "build/kit/sky130.spice"
 
 F_LO = 2.44e9
 F_IF = 10e6
@@ -82,6 +83,8 @@ class Run:
         for line in lines[1:]:
             words = line.split()
             if words and words[0].lower() == ".lib":
+                continue
+            if words and words[0].lower().startswith(".inc") and words[1].endswith(KIT_MODELS):
                 continue
             if words and words[0].lower() == ".end":
                 continue

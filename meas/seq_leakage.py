@@ -17,8 +17,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
-               "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib")
+LIBERTY_IN_KIT = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib"
 
 
 def cell_leakage(text):
@@ -29,11 +28,17 @@ def cell_leakage(text):
     return found
 
 
-def mapped_cells():
+def liberty():
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("seq_leakage: PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"], LIBERTY_IN_KIT)
+
+
+def mapped_cells(path):
     """Cell counts of the sequencer mapped onto the library."""
     with tempfile.TemporaryDirectory() as folder:
         script = (f"read_slang {ROOT / 'rtl/seq.sv'}; synth -top seq; "
-                  f"dfflibmap -liberty {LIBERTY}; abc -liberty {LIBERTY}; opt_clean; "
+                  f"dfflibmap -liberty {path}; abc -liberty {path}; opt_clean; "
                   f"tee -o {folder}/stat.txt stat")
         done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,
                               env=os.environ | {"TMPDIR": "/tmp"})
@@ -47,13 +52,14 @@ def mapped_cells():
 
 
 def main():
-    text = LIBERTY.read_text()
+    path = liberty()
+    text = path.read_text()
     unit = re.search(r'leakage_power_unit\s*:\s*"1nW"', text)
     volts = re.search(r"nom_voltage\s*:\s*([\d.]+)", text)
     if not unit or not volts:
-        raise SystemExit(f"seq_leakage: {LIBERTY} gives no nW leakage unit or voltage")
+        raise SystemExit(f"seq_leakage: {path} gives no nW leakage unit or voltage")
     leakage = cell_leakage(text)
-    counts = mapped_cells()
+    counts = mapped_cells(path)
     missing = [name for name in counts if name not in leakage]
     if missing:
         raise SystemExit(f"seq_leakage: no leakage for {', '.join(missing)}")

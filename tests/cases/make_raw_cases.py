@@ -3,7 +3,7 @@
 # ------------------------------------------------------------
 """Run ngspice 45 on an RC low-pass deck and write the raw cases beside this file.
 
-    cd /work/main && .venv/bin/python tests/cases/make_raw_cases.py
+    .venv/bin/python tests/cases/make_raw_cases.py      (from the project's root)
 
 Writes rc_tran.raw, rc_ac.raw (binary), rc_tran_ascii.raw, rc_ac_ascii.raw
 and rc_two_plots.raw (binary, transient then ac).  R = 1 kohm, C = 2 pF
