@@ -55,8 +55,12 @@ REFINE_SPAN = 0.06
 T_AFTER_READY = 100e-9
 T_SETTLED = 150e-9
 
-# hold.sp
+# hold.sp: two IF periods, so that the settling check has two whole halves
 T_MEAS = 300e-9
+HOLD_PERIODS = 2
+
+# baseband settling: the two halves of a window within this
+SETTLED_DB = 0.1
 
 # ngspice 45 can stop with "Timestep too small" where an XSPICE bridge's
 # breakpoint falls a rounding error from a step; another maximum step passes
@@ -121,7 +125,12 @@ class Run:
         if done.returncode != 0 or errors:
             detail = "; ".join(line.strip()[:200] for line in errors[:3]) or f"exit code {done.returncode}"
             raise SystemExit(f"rx: ngspice run {name} failed: {detail} (see {log})")
-        return read_raw(self.folder / raw)
+
+        # every run keeps its own waveform in the run folder
+        kept = self.folder / f"{tag}.raw"
+        if kept.name != raw:
+            (self.folder / raw).replace(kept)
+        return read_raw(kept)
 
 
 # ---- tune search ----
@@ -223,15 +232,38 @@ def lo_checks(data, t0, t1, target):
     return f_lo, sense, amp_i, amp_q
 
 
+def settled_tone(t, v, f_if, t0, periods):
+    """Sine fit over the window, refused unless its two halves agree.
+
+    A baseband that is still settling, or that carries a component at half
+    the IF, reads differently in the two halves of the window; each half is
+    a whole number of IF periods, so the window must hold an even number.
+    """
+    t1 = t0 + periods / f_if
+    middle = t0 + periods / (2 * f_if)
+    amp, phase, _ = fit_sine(t, v, f_if, t0, t1)
+    first, _, _ = fit_sine(t, v, f_if, t0, middle)
+    second, _, _ = fit_sine(t, v, f_if, middle, t1)
+    drift = 20 * np.log10(second / first)
+    if abs(drift) > SETTLED_DB:
+        raise InvalidRun(f"baseband not settled: the second half of [{t0 * 1e9:.1f}, "
+                         f"{t1 * 1e9:.1f}] ns reads {drift:+.3f} dB against the first "
+                         f"(limit +-{SETTLED_DB} dB)")
+    return amp, phase
+
+
 def baseband(data, t0, f_if, periods, f_rf):
     """Gain and phase error from sine fits over whole IF periods from t0."""
+    if periods < 2 or periods % 2:
+        raise InvalidRun(f"a window of {periods} IF periods cannot be checked for "
+                         "settling; an even number, at least 2, is needed")
     t = data["time"]
     t1 = t0 + periods / f_if
     if t1 > t[-1]:
         raise InvalidRun(f"the run ends at {t[-1] * 1e9:.1f} ns, before the window "
                          f"[{t0 * 1e9:.1f}, {t1 * 1e9:.1f}] ns")
-    amp_i, phi_i, _ = fit_sine(t, data["v(ip)"] - data["v(in)"], f_if, t0, t1)
-    amp_q, phi_q, _ = fit_sine(t, data["v(qp)"] - data["v(qn)"], f_if, t0, t1)
+    amp_i, phi_i = settled_tone(t, data["v(ip)"] - data["v(in)"], f_if, t0, periods)
+    amp_q, phi_q = settled_tone(t, data["v(qp)"] - data["v(qn)"], f_if, t0, periods)
     amp_rf, _, _ = fit_sine(t, data["v(rfin)"], f_rf, t0, t1)
     gain_i = 20 * np.log10(amp_i / amp_rf)
     gain_q = 20 * np.log10(amp_q / amp_rf)
@@ -310,9 +342,10 @@ def edges(run):
     for name, vtc, target in (("low", solved[0], BAND_LOW), ("high", solved[1], BAND_HIGH)):
         data = run.simulate("hold", f"hold_{name}",
                             {"vtc": vtc, "vtf": TUNE_MID, "frf": target + F_IF,
-                             "t_meas": T_MEAS, "t_stop": T_MEAS + 1.25 / F_IF}, "hold.raw")
+                             "t_meas": T_MEAS, "t_stop": T_MEAS + (HOLD_PERIODS + 0.25) / F_IF},
+                            "hold.raw")
         f_lo, sense, _, _ = lo_checks(data, T_MEAS, data["time"][-1], target)
-        result = baseband(data, T_MEAS, target + F_IF - f_lo, 1, target + F_IF)
+        result = baseband(data, T_MEAS, target + F_IF - f_lo, HOLD_PERIODS, target + F_IF)
         show({f"phase_{name}_deg": result["phase_err_deg"], f"gain_{name}_db": result["gain_db"],
               f"lo_{name}_mhz": f_lo / 1e6, f"lo_sense_{name}": sense["sense"],
               f"vtc_{name}_v": vtc})

@@ -59,3 +59,49 @@ def test_baseband_phase_error_of_a_known_offset():
 def test_baseband_refuses_a_window_past_the_run():
     with pytest.raises(InvalidRun, match="before the window"):
         baseband(_tones(0.3, 0.3, 90.0), 150e-9, 10e6, 2, 2.45e9)
+
+
+def _settling(tau):
+    data = _tones(0.3, 0.3, 90.0)
+    t = data["time"]
+    grow = 1 - np.exp(-t / tau)
+    for plus, minus in (("v(ip)", "v(in)"), ("v(qp)", "v(qn)")):
+        half = (data[plus] - data[minus]) / 2 * grow
+        data[plus], data[minus] = 0.9 + half, 0.9 - half
+    return data
+
+
+def test_baseband_refuses_a_settling_tone():
+    # tau 100 ns: 0.56 dB low at 100 ns, still rising through the window
+    with pytest.raises(InvalidRun, match="not settled"):
+        baseband(_settling(100e-9), 50e-9, 10e6, 2, 2.45e9)
+
+
+def test_baseband_accepts_a_tone_that_has_settled():
+    result = baseband(_settling(5e-9), 50e-9, 10e6, 2, 2.45e9)
+    assert result["gain_db"] == pytest.approx(20 * np.log10(300.0), abs=0.01)
+
+
+def _half_if_ripple(data, f_if=10e6, ripple=0.1):
+    t = data["time"]
+    extra = ripple * np.cos(np.pi * f_if * t + 0.7) / 2
+    for plus, minus in (("v(ip)", "v(in)"), ("v(qp)", "v(qn)")):
+        data[plus], data[minus] = data[plus] + extra, data[minus] - extra
+    return data
+
+
+def test_baseband_refuses_a_half_if_ripple_in_one_period():
+    with pytest.raises(InvalidRun, match="IF periods"):
+        baseband(_half_if_ripple(_tones(0.3, 0.3, 90.0)), 50e-9, 10e6, 1, 2.45e9)
+
+
+def test_baseband_refuses_a_strong_half_if_ripple_in_two_periods():
+    # the two halves see the ripple with opposite signs
+    with pytest.raises(InvalidRun, match="not settled"):
+        baseband(_half_if_ripple(_tones(0.3, 0.3, 90.0)), 50e-9, 10e6, 2, 2.45e9)
+
+
+@pytest.mark.parametrize("periods", [3, 0])
+def test_baseband_refuses_an_odd_or_empty_window(periods):
+    with pytest.raises(InvalidRun, match="IF periods"):
+        baseband(_tones(0.3, 0.3, 90.0), 50e-9, 10e6, periods, 2.45e9)
