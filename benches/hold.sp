@@ -1,4 +1,6 @@
+* ------------------------------------------------------------
 * hold.sp : receiver enabled from the start, tune held, tone on
+* ------------------------------------------------------------
 .include ../build/kit/sky130.spice
 .include ../build/kit/sky130_fd_sc_hd.spice
 .include ../spice/lna.spice

@@ -1,4 +1,6 @@
-* tune.sp : LO frequency on up to eight held tune steps, receiver enabled
+* ------------------------------------------------------------
+* tune.sp : LO frequency on held tune steps, receiver enabled
+* ------------------------------------------------------------
 .include ../build/kit/sky130.spice
 .include ../build/kit/sky130_fd_sc_hd.spice
 .include ../spice/lna.spice

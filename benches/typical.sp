@@ -1,4 +1,6 @@
+* ------------------------------------------------------------
 * typical.sp : whole receiver waking from PD, LO tuned to 2.44 GHz
+* ------------------------------------------------------------
 .include ../build/kit/sky130.spice
 .include ../build/kit/sky130_fd_sc_hd.spice
 .include ../spice/lna.spice

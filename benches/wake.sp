@@ -1,4 +1,6 @@
+* ------------------------------------------------------------
 * wake.sp : wake-up from sleep with the clock stopped, LO at 2.44 GHz
+* ------------------------------------------------------------
 .include ../build/kit/sky130.spice
 .include ../build/kit/sky130_fd_sc_hd.spice
 .include ../spice/lna.spice
