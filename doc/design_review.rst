@@ -92,3 +92,81 @@ handled in the benches and measurements. Results of the tests and runs named her
      - Medium
      - The edges bench measures the gain in its two held runs at the band edges.
      - Rows band_gain_low and band_gain_high of ``signoff/rx.toml``, every corner.
+   * - L1
+     - At ss, 1.62 V, -20 C, res and cap low the lowest LO with VTF at 0.9 V was 2420 MHz: the
+       varactors' C-V rode on the tank's common mode (0.90 to 1.41 V over corners), and Kvco ran
+       from 45 to 449 MHz/V.
+     - High
+     - FIX_L1
+     - QVCO tune bench at every locked corner and crossing (``make crossings``); rows band_low
+       and band_high; the crossing kept as corner ss_cold_lo of ``benches/crossings.toml``.
+   * - L2
+     - The -50 dBm test tone was already in compression (input P1dB about -49 dBm at tt), so the
+       gain rows measured a compressed mixer.
+     - High
+     - FIX_L2
+     - ``make compression`` at tt and ff_hot_lv (``doc/compression.md``); row gain at every
+       corner.
+   * - L3
+     - No res_high_po was drawable (1 and 2 um wide), the coupling lag was 30.7 to 38.9 deg over
+       the crossings, and the LNA's 32 um MIM exceeded the kit generator's 30 um side.
+     - High
+     - Every res_high_po at a kit width and every MIM at most 30 um a side, with the values that
+       the models give in the comments; the coupling network recomputed with the real gate
+       capacitance.
+     - LVS of the drawn core (``signoff/qvco.toml``); netlists read against the kit widths.
+   * - L4
+     - At ff_hot_lv the baseband pins sat at 0.764 V and the quad was in triode while switching:
+       41.5 dB against 45.6 dB at 1.98 V.
+     - Medium-High
+     - FIX_L4
+     - wake bench at ff_hot_lv, row gain; ``make compression`` at ff_hot_lv.
+   * - L5
+     - The QVCO tail was in triode at the operating point that start-up begins from (VDS 25 mV at
+       ss_cold); the bench subtracted the operating Vdsat from the oscillating VDS.
+     - Medium
+     - FIX_L5
+     - startup bench, tail_headroom_op_mv at every corner and crossing.
+   * - L6
+     - The pre-amp's outputs were unbalanced (ratio 0.56 to 0.61, 149 to 165 deg apart).
+     - Medium-Low
+     - FIX_L6
+     - noise bench, pre-amp balance figures.
+   * - L7
+     - Mirror outputs ran up to 10.8 % low at ss_cold, replicas had other finger widths than the
+       devices that they copy, and the startup bench fed the QVCO an ideal 20 uA.
+     - Medium-Low
+     - FIX_L7
+     - noise and startup benches at the crossings (``make crossings``).
+   * - L8
+     - Each start-up noise source held its first sample (about 3 uA) from t = 0, and that offset
+       started the QVCO; the noise window was placed by hand at the enable.
+     - Low
+     - FIX_L8
+     - startup bench and every receiver bench at every corner.
+   * - L9
+     - 15 fF more on one tank gives 1.0 deg of quadrature error, and the LO nets to the mixers lay
+       outside the core.
+     - Low, layout
+     - I and Q halves mirrored in the drawn core, tank nets routed symmetrically, LO routes to the
+       mixers matched I against Q in ``rx.spice``.
+     - Extracted tank capacitance, I against Q (``doc/design-notes.md``); rows phase_low,
+       phase_high and both mismatch rows on the extracted core.
+   * - L10
+     - A baseband that is still settling was measured silently low (tau 100 ns: -0.56 dB).
+     - Medium
+     - Every baseband window is fitted in two halves, which must agree within 0.1 dB, or the run
+       is refused.
+     - pytest ``tests/test_rx.py`` (a settling tone refused, a settled one measured).
+   * - L11
+     - A one-period hold window passed a half-IF ripple as 31.01 dB and 15.9 deg.
+     - Medium
+     - Held runs fit two whole IF periods; a window that is not an even number of periods is
+       refused, and the halves check refuses a strong half-IF component.
+     - pytest ``tests/test_rx.py`` (half-IF ripple in one and in two periods, both refused).
+   * - L12
+     - Both held runs of the edges bench wrote ``hold.raw``, so the low edge's waveform was lost.
+     - Low
+     - Every receiver run keeps its raw file under its own name (``hold_low.raw``,
+       ``hold_high.raw``, ``tune_coarse.raw``).
+     - edges bench run folders.

@@ -110,7 +110,7 @@ of the lock.
 | `meas/` | measurements: raw-file reader, sine fits, phase error, wake time, noise figure, validity rules, and the receiver benches' tune search |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest of the measurements; inputs in `tests/cases/` |
-| `doc/`, `docs/` | design review, review results and design notes |
+| `doc/` | design review, review results, design notes and records |
 
 ## 7. Tools
 
