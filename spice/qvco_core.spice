@@ -10,14 +10,14 @@
 * the Q-lagging mode and takes it from the other (design note 8). The lag comes
 * from a series res_high_po into each coupling gate, H = 1 / (1 + j*w*R*Cg).
 *
-* Varactor gates are AC-coupled to the tank through MIM and biased by their own
-* dividers from VDD, so the C-V no longer follows the tank's common mode. Each
-* tank side has two banks whose gates sit at different levels (A high, B low),
-* so their C-V steps fall at different tune voltages and Kvco stays within a
-* narrow range. The dividers share one enable switch at the bottom and draw
-* nothing asleep. Every gate node has its own divider because a shared bias
-* node would have to carry the common-mode charge of all the gate nodes, which
-* the tank's common-mode step at enable puts there.
+* Varactor gates are AC-coupled to the tank through MIM and biased from fixed
+* levels, so the C-V no longer follows the tank's common mode. Each tank side
+* has two banks: A with its gates at VDD through a resistor, B on a divider
+* from VDD. Their C-V steps fall at different tune voltages, so Kvco stays
+* within a narrow range. The B dividers share one enable switch at the bottom
+* and draw nothing asleep. Every gate node has its own bias path because a
+* shared bias node would have to carry the common-mode charge of all the gate
+* nodes, which the tank's common-mode step at enable puts there.
 *
 * MOS junctions: finger width wf = w/nf, strips k = int(nf/2) + 1,
 * ad = as = 0.29*wf*k, pd = ps = 2*(wf + 0.29)*k (um, um^2).
@@ -49,8 +49,7 @@ XCTI    TAILI VSS              sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tail cap
 XCFI    LIP   LIN               sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ band centre
 XCVIPA1 VGIPA LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ varactor coupling
 XCVIPA2 VGIPA LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPA1
-XRTIPA  VDD   VGIPA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ bank A gate level, top
-XRBIPA  VGIPA VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=81 $ bank A gate level, bottom
+XRTIPA  VDD   VGIPA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ bank A gate at VDD
 XVCIPA  VTC   VGIPA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse
 XVFIPA  VTF   VGIPA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine
 XCVIPB1 VGIPB LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ varactor coupling
@@ -62,7 +61,6 @@ XVFIPB  VTF   VGIPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.
 XCVINA1 VGINA LIN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCVIPA1
 XCVINA2 VGINA LIN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
 XRTINA  VDD   VGINA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ matched to XRTIPA
-XRBINA  VGINA VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=81 $ matched to XRBIPA
 XVCINA  VTC   VGINA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ matched to XVCIPA
 XVFINA  VTF   VGINA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ matched to XVFIPA
 XCVINB1 VGINB LIN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCVIPB1
@@ -94,7 +92,6 @@ XCFQ    LQP   LQN               sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ as XC
 XCVQPA1 VGQPA LQP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
 XCVQPA2 VGQPA LQP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
 XRTQPA  VDD   VGQPA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ as XRTIPA
-XRBQPA  VGQPA VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=81 $ as XRBIPA
 XVCQPA  VTC   VGQPA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPA
 XVFQPA  VTF   VGQPA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPA
 XCVQPB1 VGQPB LQP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
@@ -106,7 +103,6 @@ XVFQPB  VTF   VGQPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.
 XCVQNA1 VGQNA LQN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
 XCVQNA2 VGQNA LQN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
 XRTQNA  VDD   VGQNA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ as XRTIPA
-XRBQNA  VGQNA VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=81 $ as XRBIPA
 XVCQNA  VTC   VGQNA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPA
 XVFQNA  VTF   VGQNA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPA
 XCVQNB1 VGQNB LQN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
