@@ -11,7 +11,7 @@
 
 * tune from the search; measured over one IF period after t_meas
 .param t_max=5p
-.param vdd=1.8 vtc=0.9 vtf=0.9 arf=2m frf=2.45e9 t_rf=0 t_iref=1n t_noise=45n
+.param vdd=1.8 vtc=0.9 vtf=0.9 arf=2m frf=2.45e9 t_rf=0 t_iref=1n
 .param t_meas=300n t_stop={t_meas+125n}
 
 .include rx_bench.inc

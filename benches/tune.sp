@@ -11,7 +11,7 @@
 
 * start, hold of each step, and the steps (coarse, fine) set by the caller
 .param t_max=5p
-.param vdd=1.8 arf=0 frf=2.45e9 t_rf=0 t_iref=1n t_noise=45n
+.param vdd=1.8 arf=0 frf=2.45e9 t_rf=0 t_iref=1n
 .param t_start=200n t_hold=20n n_steps=8
 .param c0=0.0  c1=0.3  c2=0.6  c3=0.9  c4=1.2  c5=1.5  c6=1.8  c7=1.8
 .param f0=0.9  f1=0.9  f2=0.9  f3=0.9  f4=0.9  f5=0.9  f6=0.9  f7=1.8

@@ -12,7 +12,7 @@
 * tune from the search; PD high for two clocks, then low
 .param t_max=5p
 .param vdd=1.8 vtc=0.9 vtf=0.9 arf=2m frf=2.45e9 t_rf=0 t_iref=1n
-.param t_pd=62.5n t_noise={t_pd+122.5n} t_stop={t_pd+700n}
+.param t_pd=62.5n t_stop={t_pd+700n}
 
 .include rx_bench.inc
 

@@ -7,9 +7,14 @@ For each case (startup_<case>.raw): start-up time from EN rising (half
 VDD) to the later of the I and Q tank envelopes entering +-1 dB of their
 settled amplitude for good, the LO frequency and the quadrature sense
 (+1: LO_Q lags LO_I, the intended mode). From the centre case: the QVCO
-supply current over the settled window, and the I tail's VDS (its drain
-node, startup_centre_tail.raw, mean over the settled window) less its
-Vdsat (operating point with EN high, startup_op.raw).
+supply current over the settled window.
+
+The I tail's headroom is its VDS less its Vdsat twice over. At the operating
+point that start-up begins from (EN high, not oscillating) both come from
+startup_op.raw, the drain node and the bench's one-finger replica of the
+tail. Oscillating, the drain's mean over the settled window of the centre
+case (startup_centre_tail.raw) is taken against the same Vdsat. The coupling
+lag at 2.44 GHz from the same operating point is in startup_lag.raw.
 A case whose tanks are not settled, or whose sense is not the intended one,
 or whose I/Q phase is not near 90 deg, makes the script exit non-zero.
 """
@@ -32,7 +37,8 @@ SETTLED_WINDOW = 20e-9
 SENSE_WINDOW = 10e-9
 LOCK_TOLERANCE_DEG = 10.0
 TAIL_DRAIN = "v(xvco.xcore.dti)"
-TAIL_VDSAT = "@m.xvco.xcore.xmti.msky130_fd_pr__nfet_01v8[vdsat]"
+TAIL_VDSAT = "@m.xmrep.msky130_fd_pr__nfet_01v8[vdsat]"
+LAG = "lag_deg"
 
 
 def _vector(data, name, path):
@@ -71,25 +77,31 @@ def _lock_time(t, vi, vq, t_en):
 
 
 def _tail_vector(path, name):
-    """One vector of a tail file; a missing file or vector is an invalid run."""
+    """One vector of a file; a missing file or vector is an invalid run."""
     try:
         data = read_raw(path)
     except RawFileError as error:
-        raise InvalidRun(f"tail headroom: {path.name} unreadable ({error}); the "
-                         f"deck writes it from the schematic's tail device") from None
+        raise InvalidRun(f"{path.name} unreadable ({error})") from None
     if name not in data:
-        raise InvalidRun(f"tail headroom: no vector {name} in {path.name}")
+        raise InvalidRun(f"no vector {name} in {path.name}")
     return data[name]
 
 
 def tail_headroom(folder, t, window):
-    """I tail's mean VDS over the window and its operating-point Vdsat."""
+    """I tail's mean VDS over the window, its operating-point VDS and Vdsat."""
     vds = _tail_vector(folder / "startup_centre_tail.raw", TAIL_DRAIN)
     if vds.size != t.size:
         raise InvalidRun("tail headroom: startup_centre_tail.raw does not match "
                          "startup_centre.raw in length")
+    vds_op = _tail_vector(folder / "startup_op.raw", TAIL_DRAIN)
     vdsat = _tail_vector(folder / "startup_op.raw", TAIL_VDSAT)
-    return float(np.mean(vds[window])), float(vdsat[0])
+    return float(np.mean(vds[window])), float(vds_op[0]), float(vdsat[0])
+
+
+def coupling_lag(folder):
+    """Lag of a coupling gate behind its driving tank node, in degrees."""
+    lag = _tail_vector(folder / "startup_lag.raw", LAG)
+    return float(np.real(lag[0]))
 
 
 def analyse_case(path):
@@ -143,10 +155,13 @@ def main():
     window = t >= centre["t0"]
     idd = -float(np.mean(data["i(vddv)"][window]))
     print(f"idd_qvco_ma = {idd * 1e3:.3f}")
-    vds, vdsat = tail_headroom(folder, t, window)
-    print(f"tail_vds_mv = {vds * 1e3:.1f}")
+    vds, vds_op, vdsat = tail_headroom(folder, t, window)
     print(f"tail_vdsat_mv = {vdsat * 1e3:.1f}")
+    print(f"tail_vds_op_mv = {vds_op * 1e3:.1f}")
+    print(f"tail_headroom_op_mv = {(vds_op - vdsat) * 1e3:.1f}")
+    print(f"tail_vds_mv = {vds * 1e3:.1f}")
     print(f"tail_headroom_mv = {(vds - vdsat) * 1e3:.1f}")
+    print(f"coupling_lag_deg = {coupling_lag(folder):.1f}")
     return 0
 
 
