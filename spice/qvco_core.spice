@@ -25,8 +25,8 @@
 .subckt qvco_core VDD VSS LIP LIN LQP LQN VTC VTF IB EN
 
 * ---- bias ----
-XMBD    IB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=5   nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ one tail finger at 20 uA
-XMVB    VBS   EN    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10  nf=2   ad=2.9    as=2.9    pd=21.16  ps=21.16  $ divider enable
+XMBD    IB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=5   nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ one tail finger: same wf and l as XMTI, 20 uA
+XMVB    VBS   EN    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10  nf=2   ad=2.9    as=2.9    pd=21.16  ps=21.16  $ B dividers off asleep: 20 mV at 0.45 mA
 
 * ---- I oscillator ----
 XMPIP   LIP   LIN   VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=400 nf=80  ad=59.45  as=59.45  pd=433.78 ps=433.78 $ wide: low |VGS| at ss_cold
@@ -37,27 +37,27 @@ XMNIN   LIN   LIP   TAILI VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40  ad=30
 * I coupling pair, Q drives I directly
 XMCIP   LIP   GIP   TAILI VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20  ad=15.95  as=15.95  pd=116.38 ps=116.38 $ half the pair width: m = 0.5
 XMCIN   LIN   GIN   TAILI VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20  ad=15.95  as=15.95  pd=116.38 ps=116.38 $ matched to XMCIP
-XRCIP   LQP   GIP   VSS        sky130_fd_pr__res_high_po w=2.85 l=2.1 $ lag resistor
+XRCIP   LQP   GIP   VSS        sky130_fd_pr__res_high_po w=2.85 l=2.1 $ 382 ohm at tt with its heads: lag 31 to 39 deg over corners
 XRCIN   LQN   GIN   VSS        sky130_fd_pr__res_high_po w=2.85 l=2.1 $ matched to XRCIP
 
 * I tail, enable above the mirror
 XMEI    TAILI EN    DTI   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=30  ad=23.2   as=23.2   pd=169.28 ps=169.28 $ enable switch
-XMTI    DTI   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=680 nf=136 ad=100.05 as=100.05 pd=730.02 ps=730.02 $ 136 x XMBD
-XCTI    TAILI VSS              sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tail cap
+XMTI    DTI   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=680 nf=136 ad=100.05 as=100.05 pd=730.02 ps=730.02 $ 136 x XMBD: 2.2 mA at tt, l=0.15 for low Vdsat (64 mV)
+XCTI    TAILI VSS              sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
 * I tank: fixed cap and two AC-coupled varactor banks
-XCFI    LIP   LIN               sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ band centre
-XCVIPA1 VGIPA LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ varactor coupling
+XCFI    LIP   LIN               sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 0.22 pF: band 2261 to 2661 MHz at tt
+XCVIPA1 VGIPA LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF: two per bank keep the tuning ratio
 XCVIPA2 VGIPA LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPA1
-XRTIPA  VDD   VGIPA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ bank A gate at VDD
-XVCIPA  VTC   VGIPA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse
-XVFIPA  VTF   VGIPA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine
-XCVIPB1 VGIPB LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ varactor coupling
+XRTIPA  VDD   VGIPA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ 4.30 kohm at tt with its heads: gate at VDD, tau about 20 ns
+XVCIPA  VTC   VGIPA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse: 1.35 pF inverted, 0.22 pF depleted
+XVFIPA  VTF   VGIPA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine: half on each bank, -2.0 / +1.5 % at tt
+XCVIPB1 VGIPB LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF: two per bank keep the tuning ratio
 XCVIPB2 VGIPB LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPB1
-XRTIPB  VDD   VGIPB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ bank B gate level, top
-XRBIPB  VGIPB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ bank B gate level, bottom
-XVCIPB  VTC   VGIPB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse
-XVFIPB  VTF   VGIPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine
+XRTIPB  VDD   VGIPB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ 8.89 kohm at tt with its heads: 0.45 VDD
+XRBIPB  VGIPB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ 7.27 kohm at tt with its heads
+XVCIPB  VTC   VGIPB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse: 1.35 pF inverted, 0.22 pF depleted
+XVFIPB  VTF   VGIPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine: half on each bank, -2.0 / +1.5 % at tt
 XCVINA1 VGINA LIN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCVIPA1
 XCVINA2 VGINA LIN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
 XRTINA  VDD   VGINA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ matched to XRTIPA
