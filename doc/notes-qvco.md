@@ -55,3 +55,34 @@ of about 17 ns behind the bench's 1 kohm (tune bench at tt, VTC 0.9 to 0 V). The
 each step 60 ns and refuses a step whose frequency moves more than 1 MHz between the halves of
 its last 10 ns. The receiver's tune search holds 20 and 30 ns and will need longer holds with this
 core.
+
+## 7. Tuning over the corners
+
+The table below is from `signoff sim benches/crossings.toml qvco_tune -j 2 --out
+build/signoff/qt_all --corner ...` on the schematic with estimated wire loads. Frequencies are in
+MHz, fine range in % about VTC = VTF = 0.9 V, Kvco in MHz/V over 0.3 V steps of VTC at
+VTF = 0.9 V. The band edges hold at every corner run. Kvco varies by more than ten at every
+1.62 V corner (note 3). The run was stopped before fs_cold, sf_hot and fs_hot, and sf_cold was
+refused because its last step still moved 1.01 MHz.
+
+| corner | f_min | f_max | both 0 V | both 1.8 V | fine | Kvco min / max | ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 2260.7 | 2661.3 | 2230.8 | 2714.5 | -2.01 / 1.45 | 80 / 304 | 3.8 |
+| ss_cold | 2273.0 | 2681.9 | 2237.9 | 2719.6 | -2.46 / 1.13 | 9 / 332 | 38.4 |
+| ss_hot | 2306.4 | 2703.7 | 2271.9 | 2746.2 | -2.35 / 1.12 | 29 / 315 | 10.8 |
+| ff_hot | 2249.6 | 2625.7 | 2223.7 | 2682.4 | -1.73 / 1.48 | 151 / 277 | 1.8 |
+| ff_hot_lv | 2221.4 | 2605.6 | 2186.8 | 2647.0 | -2.18 / 1.31 | 28 / 317 | 11.1 |
+| ss_cold_lo | 2348.6 | 2768.8 | 2311.6 | 2808.8 | -2.59 / 1.02 | 8 / 343 | 41.2 |
+| ss_cold_hv | 2228.1 | 2628.1 | 2201.6 | 2685.4 | -1.79 / 1.65 | 170 / 280 | 1.6 |
+| ff_hot_lv_lo | 2292.2 | 2687.6 | 2258.4 | 2731.4 | -2.30 / 1.19 | 28 / 328 | 11.7 |
+| ss_hot_hi | 2235.8 | 2620.7 | 2200.6 | 2660.8 | -2.24 / 1.22 | 30 / 304 | 10.3 |
+| ff_cold_hi | 2205.8 | 2594.5 | 2179.5 | 2651.7 | -1.74 / 1.64 | 177 / 279 | 1.6 |
+| ff_cold_lo | 2282.4 | 2687.4 | 2255.4 | 2749.4 | -1.85 / 1.53 | 177 / 298 | 1.7 |
+| sf_cold | qvco_tune: invalid run: step 10: LO moves -1.01 MHz within its window |
+
+Start-up (`signoff sim signoff/rx.toml startup --corner CORNER`) was run at two corners only.
+
+| corner | t_start (ns) | idd (mA) | op headroom (mV) | oscillating headroom (mV) | lag (deg) |
+|---|---|---|---|---|---|
+| ss_cold | 42.6 | 4.30 | -30.1 | 338.4 | 38.2 |
+| tt | 18.9 | 5.30 | not valid (bias enable low in that run's op) | 563.8 | not valid |
