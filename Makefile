@@ -8,7 +8,7 @@ JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
 CORNERS  := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv
 
-.PHONY: all kit typical wake crossings test pytest signoff clean
+.PHONY: all kit typical wake layout crossings test pytest signoff clean
 
 all: typical
 
@@ -41,6 +41,12 @@ typical: $(PYTHON) seq-lib kit
 wake: $(PYTHON) seq-lib kit
 	$(SIGNOFF) sim signoff/rx.toml wake --corner $(CORNERS) -j $(JOBS)
 
+# QVCO core drawn for DRC, LVS and extraction
+layout: build/layout/qvco_core.gds
+build/layout/qvco_core.gds: layout/qvco_core.py
+	@mkdir -p $(dir $@)
+	$${PYTHON_EXE:-python3} layout/qvco_core.py $@
+
 # block benches once at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_lo,ss_cold_hv,ff_hot_lv,ff_hot_lv_lo,ss_hot_hi,ff_cold_hi,ff_cold_lo,sf_cold,fs_cold,sf_hot,fs_hot
 CROSSING_BENCHES := noise s11 startup
@@ -55,7 +61,7 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON) seq-lib kit
+signoff: $(PYTHON) seq-lib kit layout
 	@status=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \

@@ -21,7 +21,6 @@
 *
 * MOS junctions: finger width wf = w/nf, strips k = int(nf/2) + 1,
 * ad = as = 0.29*wf*k, pd = ps = 2*(wf + 0.29)*k (um, um^2).
-* Wire loads are estimates (plain C, labelled), to be replaced by extraction.
 
 .subckt qvco_core VDD VSS LIP LIN LQP LQN VTC VTF IB EN
 
@@ -75,18 +74,5 @@ XVCQP   VTC   LQP   VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=300 nf=60 ad=44.
 XVCQN   VTC   LQN   VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=300 nf=60 ad=44.95 as=44.95 pd=328 ps=328 $ as XVCIP
 XVFQP   VTF   LQP   VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=90  nf=18 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ as XVFIP
 XVFQN   VTF   LQN   VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=90  nf=18 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ as XVFIP
-
-* estimated wire loads
-CWLIP   LIP   VSS   20f  $ estimated wire load: tank, varactors, LO pin
-CWLIN   LIN   VSS   20f  $ estimated wire load: tank, varactors, LO pin
-CWLQP   LQP   VSS   20f  $ estimated wire load: tank, varactors, LO pin
-CWLQN   LQN   VSS   20f  $ estimated wire load: tank, varactors, LO pin
-CWGIP   GIP   VSS   10f  $ estimated wire load: coupling gate, route from Q
-CWGIN   GIN   VSS   10f  $ estimated wire load: coupling gate, route from Q
-CWGQP   GQP   VSS   10f  $ estimated wire load: coupling gate, route from I
-CWGQN   GQN   VSS   10f  $ estimated wire load: coupling gate, route from I
-CWTI    TAILI VSS   10f  $ estimated wire load: tail
-CWTQ    TAILQ VSS   10f  $ estimated wire load: tail
-CWIB    IB    VSS   20f  $ estimated wire load: bias line to four tails
 
 .ends qvco_core

@@ -1,0 +1,439 @@
+# ------------------------------------------------------------
+# qvco_core.py : drawn QVCO core for signoff
+# ------------------------------------------------------------
+import sys
+
+import klayout.db as db
+
+# ------------------------------------------------------------
+# Devices of the I half and the bias diode
+# ------------------------------------------------------------
+# MOS: type, finger width, fingers, length, drain gate source body
+# res_high_po: type, width, length, ends
+# cap_mim_m3_1: type, width, length, top plate, bottom plate
+DEVICES = {
+    "XMBD":  ("nfet", 1.8, 1,  0.25, "IB",    "IB",  "VSS",   "VSS"),
+    "XMPIP": ("pfet", 5.0, 80, 0.15, "LIP",   "LIN", "VDD",   "VDD"),
+    "XMPIN": ("pfet", 5.0, 80, 0.15, "LIN",   "LIP", "VDD",   "VDD"),
+    "XMNIP": ("nfet", 5.0, 40, 0.15, "LIP",   "LIN", "TAILI", "VSS"),
+    "XMNIN": ("nfet", 5.0, 40, 0.15, "LIN",   "LIP", "TAILI", "VSS"),
+    "XMCIP": ("nfet", 5.0, 20, 0.15, "LIP",   "GIP", "TAILI", "VSS"),
+    "XMCIN": ("nfet", 5.0, 20, 0.15, "LIN",   "GIN", "TAILI", "VSS"),
+    "XRCIP": ("res",  1.41, 1.2, "LQP", "GIP"),
+    "XRCIN": ("res",  1.41, 1.2, "LQN", "GIN"),
+    "XMEI":  ("nfet", 5.0, 30, 0.15, "TAILI", "EN",  "DTI",   "VSS"),
+    "XMTI":  ("nfet", 5.0, 48, 0.25, "DTI",   "IB",  "VSS",   "VSS"),
+    "XCTI":  ("mim",  22.0, 22.0, "TAILI", "VSS"),
+    "XCFI":  ("mim",  10.5, 10.5, "LIP",   "LIN"),
+    "XVCIP": ("nfet", 5.0, 60, 0.5,  "VTC",   "LIP", "VTC",   "VSS"),
+    "XVCIN": ("nfet", 5.0, 60, 0.5,  "VTC",   "LIN", "VTC",   "VSS"),
+    "XVFIP": ("nfet", 5.0, 18, 0.5,  "VTF",   "LIP", "VTF",   "VSS"),
+    "XVFIN": ("nfet", 5.0, 18, 0.5,  "VTF",   "LIN", "VTF",   "VSS"),
+}
+
+# Q half: the I half mirrored about the axis, every net renamed by this map.
+# The tank nets rotate (LIP to LQP to LIN to LQN) because Q drives I directly
+# and I drives Q crossed.
+Q_NETS = {"LIP": "LQP", "LQP": "LIN", "LIN": "LQN", "LQN": "LIP",
+          "TAILI": "TAILQ", "DTI": "DTQ", "GIP": "GQP", "GIN": "GQN"}
+
+PORTS = ["VDD", "VSS", "LIP", "LIN", "LQP", "LQN", "VTC", "VTF", "IB", "EN"]
+TANKS = ["LIP", "LIN", "LQP", "LQN"]
+PROBES = ["DTI", "DTQ", "TAILI", "TAILQ"]
+
+
+def pattern(a, b, order, fingers):
+    return [(a if c == "A" else b, fingers) for c in order]
+
+
+# ------------------------------------------------------------
+# Floorplan of the I half, top row first
+# ------------------------------------------------------------
+# Each row lists its elements from the axis outwards: MOS blocks (device,
+# fingers), resistors and capacitors by name.
+ROWS = [
+    ("pfet", pattern("XMPIP", "XMPIN", "ABBAABBA", 10)),
+    ("pfet", pattern("XMPIN", "XMPIP", "ABBAABBA", 10)),
+    ("nfet", pattern("XMNIP", "XMNIN", "ABBAABBA", 10)),
+    ("nfet", ["XRCIP", "XRCIN"] + pattern("XMCIP", "XMCIN", "ABBA", 10)),
+    ("nfet", pattern("XMEI", "XMEI", "AAA", 10) + pattern("XMTI", "XMTI", "AAAA", 12)),
+    ("nfet", pattern("XVFIP", "XVFIN", "ABBA", 9)),
+    ("nfet", pattern("XVCIP", "XVCIN", "ABBAAB", 10)),
+    ("nfet", pattern("XVCIN", "XVCIP", "ABBAAB", 10)),
+    ("nfet", ["XCFI", "XCTI"]),
+]
+
+# Trunks on metal 3 in the channel at the axis, from the axis outwards
+TRUNKS = [("LIP", 2.0), ("LIN", 2.0), ("LQP", 2.0), ("LQN", 2.0),
+          ("TAILI", 1.2), ("VTC", 0.8), ("VTF", 0.8), ("EN", 0.8),
+          ("IB", 0.8), ("VSS", 3.0), ("VDD", 3.0)]
+
+# ------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "rbody": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+}
+LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+GRID = 0.005
+SD = 0.33           # source/drain strip between gates
+END = 0.31          # end strip, diffusion edge to first gate
+TAP_H = 0.29
+TAP_GAP = 0.4       # tap to diffusion
+BLOCK_GAP = 0.6
+ELEMENT_GAP = 1.5
+TRACK_H = 0.5
+TRACK_PITCH = 0.9
+ROW_GAP = 1.2
+TRUNK_GAP = 0.6
+HEAD = 2.08         # res_high_po head
+
+# ------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("qvco_core")
+index = {name: layout.layer(*ld) for name, ld in LAYERS.items()}
+label_index = {name: layout.layer(*ld) for name, ld in LABELS.items()}
+half = {name: db.Region() for name in LAYERS}
+core = {name: db.Region() for name in LAYERS}
+
+
+def snap(v):
+    return int(round(round(v / GRID) * GRID * 1000))
+
+
+def rect(target, layer, x1, y1, x2, y2):
+    target[layer].insert(db.Box(snap(min(x1, x2)), snap(min(y1, y2)),
+                                snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def cuts(target, layer, x1, y1, x2, y2, size, space, margin):
+    # fill a box with a centred array of square cuts
+    x1, x2 = min(x1, x2) + margin, max(x1, x2) - margin
+    y1, y2 = min(y1, y2) + margin, max(y1, y2) - margin
+    pitch = size + space
+    nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    x0 = x1 + (x2 - x1 - size - (nx - 1) * pitch) / 2
+    y0 = y1 + (y2 - y1 - size - (ny - 1) * pitch) / 2
+    x0 = round(x0 / GRID) * GRID
+    y0 = round(y0 / GRID) * GRID
+    for i in range(nx):
+        for j in range(ny):
+            x, y = x0 + i * pitch, y0 + j * pitch
+            rect(target, layer, x, y, x + size, y + size)
+
+
+def licons(t, *box):
+    cuts(t, "licon", *box, 0.17, 0.17, 0)
+
+
+def mcons(t, *box):
+    cuts(t, "mcon", *box, 0.17, 0.19, 0)
+
+
+def via1s(t, *box):
+    cuts(t, "via1", *box, 0.15, 0.17, 0.085)
+
+
+def via2s(t, *box):
+    cuts(t, "via2", *box, 0.2, 0.2, 0.1)
+
+
+def via3s(t, *box):
+    cuts(t, "via3", *box, 0.2, 0.2, 0.1)
+
+
+# ------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------
+# Each drawing function places its element with its right edge at x_right
+# and its bottom at y, and returns its left edge and its pins: nets at
+# met1 strips (x, y1, y2) reached by vias from tracks overhead, and nets at
+# pads that a stub carries up to a track above the row.
+
+def mos(t, device, fingers, x_right, y):
+    kind, wf, _, length, drain, gate, source, _ = DEVICES[device]
+    pitch = length + SD
+    width = 2 * END + fingers * length + (fingers - 1) * SD
+    x0 = x_right - width
+    top_y = y + wf
+    rect(t, "diff", x0, y, x_right, top_y)
+
+    # source and drain strips
+    strips = []
+    for j in range(fingers + 1):
+        cx = x0 + 0.145 + j * pitch if j < fingers else x_right - 0.145
+        net = source if j % 2 == 0 else drain
+        n = int((wf - 0.41 - 0.17) / 0.34 + 1e-6) + 1
+        off = round((wf - (n - 1) * 0.34 - 0.17) / 2 / GRID) * GRID
+        for k in range(n):
+            rect(t, "licon", cx - 0.085, y + off + k * 0.34, cx + 0.085, y + off + k * 0.34 + 0.17)
+        rect(t, "li", cx - 0.085, y - 0.02, cx + 0.085, top_y + 0.02)
+        mcons(t, cx - 0.085, y + 0.06, cx + 0.085, top_y - 0.06)
+        rect(t, "met1", cx - 0.13, y, cx + 0.13, top_y)
+        strips.append((net, cx))
+
+    # gate fingers and the contacted bar above the diffusion
+    first = x0 + END
+    last = x0 + END + (fingers - 1) * pitch + length
+    for i in range(fingers):
+        gx = first + i * pitch
+        rect(t, "poly", gx, y - 0.13, gx + length, top_y + 0.49)
+    mid = (first + last) / 2
+    bar_l, bar_r = min(first, mid - 0.165), max(last, mid + 0.165)
+    rect(t, "poly", bar_l, top_y + 0.16, bar_r, top_y + 0.49)
+    n = int((bar_r - bar_l - 0.16 - 0.17) / 0.34 + 1e-6) + 1
+    lx = round((mid - ((n - 1) * 0.34 + 0.17) / 2) / GRID) * GRID
+    rx = lx + (n - 1) * 0.34 + 0.17
+    for k in range(n):
+        rect(t, "licon", lx + k * 0.34, top_y + 0.24, lx + k * 0.34 + 0.17, top_y + 0.41)
+    rect(t, "npc", lx - 0.1, top_y + 0.14, rx + 0.1, top_y + 0.51)
+    rect(t, "li", lx - 0.08, top_y + 0.24, rx + 0.08, top_y + 0.41)
+    mcons(t, lx, top_y + 0.24, rx, top_y + 0.41)
+    ml, mr = min(lx, mid - 0.2) - 0.06, max(rx, mid + 0.2) + 0.06
+    rect(t, "met1", ml, top_y + 0.165, mr, top_y + 0.485)
+
+    # implant, wide enough to merge across block gaps
+    implant = "nsdm" if kind == "nfet" else "psdm"
+    rect(t, implant, x0 - BLOCK_GAP / 2, y - 0.125, x_right + BLOCK_GAP / 2, top_y + 0.125)
+    if kind == "pfet":
+        rect(t, "nwell", x0 - BLOCK_GAP / 2, y - 0.3, x_right + BLOCK_GAP / 2, top_y + 0.6)
+
+    pads = [(gate, mid, top_y + 0.165)]
+    return x0, strips, pads
+
+
+def resistor(t, device, x_right, y):
+    _, w, length, end_a, end_b = DEVICES[device]
+    y = y + 0.5
+    x0 = x_right - 0.31 - 2 * HEAD - length
+    x1 = x0 + 2 * HEAD + length
+    rect(t, "poly", x0, y, x1, y + w)
+    rect(t, "rbody", x0 + HEAD, y, x1 - HEAD, y + w)
+    rect(t, "rpm", x0 - 0.2, y - 0.2, x1 + 0.2, y + w + 0.2)
+    rect(t, "npc", x0 - 0.095, y - 0.095, x1 + 0.095, y + w + 0.095)
+    rect(t, "psdm", x0 - 0.31, y - 0.31, x1 + 0.31, y + w + 0.31)
+    slots = max(1, int((w - 0.51 - 0.19) / 0.71 + 1e-6) + 1)
+    sy = y + round((w - 0.19 - (slots - 1) * 0.71) / 2 / GRID) * GRID
+    pads = []
+    for net, ex, sign in ((end_b, x0, 1), (end_a, x1, -1)):
+        inner = ex + sign * HEAD
+        for k in range(slots):
+            rect(t, "licon", ex + sign * 0.08, sy + k * 0.71, inner, sy + k * 0.71 + 0.19)
+        rect(t, "li", ex, y, inner + sign * 0.08, y + w)
+        mcons(t, ex + sign * 0.1, y + 0.1, inner - sign * 0.02, y + w - 0.1)
+        rect(t, "met1", ex + sign * 0.03, y + 0.03, inner + sign * 0.05, y + w - 0.03)
+        pads.append((net, (ex + inner) / 2, y + 0.03))
+    return x0 - 0.31, [], pads
+
+
+def capacitor(t, device, x_right, y):
+    _, w, length, plate_top, plate_bottom = DEVICES[device]
+    x1 = x_right - 0.2
+    x0 = x1 - w
+    y0 = y + 0.2
+    rect(t, "capm", x0, y0, x1, y0 + length)
+    rect(t, "met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y0 + length + 0.2)
+    rect(t, "met4", x0 + 0.195, y0 + 0.195, x1 - 0.195, y0 + length - 0.195)
+    cuts(t, "via3", x0, y0, x1, y0 + length, 0.2, 0.2, 0.35)
+    # the bottom plate leaves on metal 3 at the left, the top plate on metal 4 at the right
+    pads = [(plate_bottom, "met3", x0 - 0.2, x0 + 1.2, y0 + length + 0.2),
+            (plate_top, "met4", x1 - 1.6, x1 - 0.195, y0 + length - 0.195)]
+    return x0 - 0.2, [], pads
+
+
+# ------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------
+
+def draw_row(t, kind, elements, x_right, y_base, trunk_x):
+    """Draw one row; return its top edge and its tracks (net, y1, y2, x_left)."""
+    y_dev = y_base + TAP_H + TAP_GAP
+    x = x_right
+    strips, pads, caps = [], [], []
+    device_top = y_dev
+    for element in elements:
+        if isinstance(element, tuple):
+            device, fingers = element
+            x0, s, p = mos(t, device, fingers, x, y_dev)
+            strips.append((DEVICES[device][1], s))
+            pads += p
+            device_top = max(device_top, y_dev + DEVICES[device][1] + 0.49)
+            x = x0 - BLOCK_GAP
+        elif DEVICES[element][0] == "res":
+            x0, _, p = resistor(t, element, x - ELEMENT_GAP + BLOCK_GAP, y_dev)
+            pads += p
+            device_top = max(device_top, y_dev + 0.5 + DEVICES[element][1])
+            x = x0 - ELEMENT_GAP
+        else:
+            x0, _, p = capacitor(t, element, x - ELEMENT_GAP + BLOCK_GAP, y_dev)
+            caps += p
+            device_top = max(device_top, y_dev + DEVICES[element][2] + 0.6)
+            x = x0 - ELEMENT_GAP
+    x_left = x + BLOCK_GAP
+
+    tracks = []
+
+    # body tap along the row
+    body = "VDD" if kind == "pfet" else "VSS"
+    rect(t, "tap", x_left, y_base, x_right, y_base + TAP_H)
+    cy = y_base + TAP_H / 2
+    licons(t, x_left + 0.12, cy - 0.085, x_right - 0.12, cy + 0.085)
+    rect(t, "li", x_left, cy - 0.085, x_right, cy + 0.085)
+    mcons(t, x_left + 0.1, cy - 0.085, x_right - 0.1, cy + 0.085)
+    rect(t, "met1", x_left, y_base, x_right, y_base + TAP_H)
+    via1s(t, x_left, y_base - 0.015, x_right, y_base + TAP_H + 0.015)
+    implant = "nsdm" if kind == "pfet" else "psdm"
+    rect(t, implant, x_left - 0.125, y_base - 0.125, x_right + 0.125, y_base + TAP_H + 0.125)
+    if kind == "pfet":
+        rect(t, "nwell", x_left - 0.3, y_base - 0.3, x_right + 0.3, y_base + TAP_H + 0.5)
+    tracks.append((body, y_base + TAP_H / 2 - 0.25, y_base + TAP_H / 2 + 0.25))
+
+    # tracks over the diffusion, one for each source or drain net
+    if strips:
+        wf = strips[0][0]
+        nets = []
+        for _, s in strips:
+            for net, _ in s:
+                if net not in nets:
+                    nets.append(net)
+        gap = 0.3
+        h = int(((wf - (len(nets) - 1) * gap) / len(nets)) / GRID) * GRID
+        span = {}
+        for k, net in enumerate(nets):
+            y1 = y_dev + k * (h + gap)
+            span[net] = (y1, y1 + h)
+            tracks.append((net, y1, y1 + h))
+        for _, s in strips:
+            for net, cx in s:
+                y1, y2 = span[net]
+                via1s(t, cx - 0.075, y1, cx + 0.075, y2)
+
+    # tracks above the devices, one for each net of a gate, resistor or capacitor
+    upper = []
+    for pin in pads + caps:
+        if pin[0] not in upper:
+            upper.append(pin[0])
+    span = {}
+    for k, net in enumerate(upper):
+        y1 = device_top + 0.35 + k * TRACK_PITCH
+        span[net] = (y1, y1 + TRACK_H)
+        tracks.append((net, y1, y1 + TRACK_H))
+    for net, cx, y_pad in pads:
+        y1, y2 = span[net]
+        rect(t, "met1", cx - 0.13, y_pad, cx + 0.13, y2)
+        via1s(t, cx - 0.075, y1, cx + 0.075, y2)
+    for net, layer, x1, x2, y_pad in caps:
+        y1, y2 = span[net]
+        if layer == "met3":
+            rect(t, "met3", x1, y_pad - 0.5, x2, y2)
+            via2s(t, x1, y1 - 0.04, x2, y2 + 0.04)
+        else:
+            rect(t, "met4", x1, y_pad - 0.5, x2, y2 + 0.1)
+            rect(t, "met3", x1, y1 - 0.1, x2, y2 + 0.1)
+            via3s(t, x1, y1 - 0.1, x2, y2 + 0.1)
+            via2s(t, x1, y1 - 0.04, x2, y2 + 0.04)
+
+    # every track runs to its trunk, or across the row alone
+    for net, y1, y2 in tracks:
+        x1, x2 = x_left, x_right
+        if net in trunk_x:
+            t1, t2 = trunk_x[net]
+            via2s(t, t1, y1 - 0.04, t2, y2 + 0.04)
+            x1, x2 = min(x1, t1), max(x2, t2)
+        rect(t, "met2", x1, y1, x2, y2)
+    top_y = max([y2 for _, _, y2 in tracks] + [device_top])
+    return top_y, tracks
+
+
+# ------------------------------------------------------------
+# Core
+# ------------------------------------------------------------
+
+def build():
+    # trunk positions left of the axis: (x1, x2)
+    trunk_x = {}
+    x = -0.5
+    for net, width in TRUNKS:
+        trunk_x[net] = (x - width, x)
+        x -= width + TRUNK_GAP
+    channel = -x - TRUNK_GAP + ELEMENT_GAP
+
+    # rows of the I half, top first, built downwards
+    y = 0.0
+    rows = []
+    for kind, elements in ROWS:
+        scratch = {name: db.Region() for name in LAYERS}
+        height, _ = draw_row(scratch, kind, elements, -channel, 0.0, trunk_x)
+        y -= height + ROW_GAP
+        _, tracks = draw_row(half, kind, elements, -channel, y, trunk_x)
+        rows.append(tracks)
+    bottom = y
+
+    # bias diode on the axis below the rows, its tracks to the left trunks
+    y_diode = bottom - 4.0
+    _, diode_tracks = draw_row(core, "nfet", [("XMBD", 1)], 0.6, y_diode, trunk_x)
+
+    # trunks: from the lowest track of each net up to the bridges
+    low = {}
+    for net, y1, _ in [t for tracks in rows for t in tracks] + diode_tracks:
+        if net in trunk_x:
+            low[net] = min(low.get(net, 0.0), y1)
+    bridge_y = 2.0
+    top_edge = bridge_y + 2.0 * len(TRUNKS) + 2.0
+    for net, (x1, x2) in trunk_x.items():
+        rect(half, "met3", x1, low[net] - 0.1, x2, top_edge)
+        if net in TANKS:
+            rect(half, "met4", x1, low[net] - 0.1, x2, top_edge)
+            via3s(half, x1, low[net] - 0.1, x2, top_edge)
+
+    # Q half by mirror
+    mirror = db.Trans(db.Trans.M90, 0, 0)
+    for name in LAYERS:
+        core[name] += half[name]
+        core[name] += half[name].transformed(mirror)
+
+    # bridges across the axis between the trunks of one net on both sides
+    right = {Q_NETS.get(net, net): (-x2, -x1) for net, (x1, x2) in trunk_x.items()}
+    yb = bridge_y
+    for net, (x1, x2) in trunk_x.items():
+        if net not in right:
+            continue
+        r1, r2 = right[net]
+        width = 1.0 if net in ("VDD", "VSS") else 0.6
+        rect(core, "met2", x1, yb, r2, yb + width)
+        via2s(core, x1, yb - 0.04, x2, yb + width + 0.04)
+        via2s(core, r1, yb - 0.04, r2, yb + width + 0.04)
+        yb += width + 0.9
+
+    for name, region in core.items():
+        top.shapes(index[name]).insert(region.merged())
+
+    # port labels at the top edge, probes on the tail tracks
+    for net in PORTS:
+        x1, x2 = right[net] if net in ("LQP", "LQN") else trunk_x[net]
+        text = db.DText(net, db.DTrans((x1 + x2) / 2, top_edge - 0.5))
+        top.shapes(label_index["met3"]).insert(text)
+    for net in ("TAILI", "DTI"):
+        for tracks in rows:
+            found = [t for t in tracks if t[0] == net]
+            if found:
+                _, y1, y2 = found[0]
+                x_probe = -channel - 2.0
+                top.shapes(label_index["met2"]).insert(
+                    db.DText(net, db.DTrans(x_probe, (y1 + y2) / 2)))
+                top.shapes(label_index["met2"]).insert(
+                    db.DText(Q_NETS[net], db.DTrans(-x_probe, (y1 + y2) / 2)))
+                break
+
+
+build()
+layout.write(sys.argv[1] if len(sys.argv) > 1 else "qvco_core.gds")
