@@ -12,34 +12,42 @@ import klayout.db as db
 # res_high_po: type, width, length, ends
 # cap_mim_m3_1: type, width, length, top plate, bottom plate
 DEVICES = {
-    "XMBD":  ("nfet", 1.8, 1,  0.25, "IB",    "IB",  "VSS",   "VSS"),
-    "XMPIP": ("pfet", 5.0, 80, 0.15, "LIP",   "LIN", "VDD",   "VDD"),
-    "XMPIN": ("pfet", 5.0, 80, 0.15, "LIN",   "LIP", "VDD",   "VDD"),
-    "XMNIP": ("nfet", 5.0, 40, 0.15, "LIP",   "LIN", "TAILI", "VSS"),
-    "XMNIN": ("nfet", 5.0, 40, 0.15, "LIN",   "LIP", "TAILI", "VSS"),
-    "XMCIP": ("nfet", 5.0, 20, 0.15, "LIP",   "GIP", "TAILI", "VSS"),
-    "XMCIN": ("nfet", 5.0, 20, 0.15, "LIN",   "GIN", "TAILI", "VSS"),
-    "XRCIP": ("res",  1.41, 1.2, "LQP", "GIP"),
-    "XRCIN": ("res",  1.41, 1.2, "LQN", "GIN"),
-    "XMEI":  ("nfet", 5.0, 30, 0.15, "TAILI", "EN",  "DTI",   "VSS"),
-    "XMTI":  ("nfet", 5.0, 48, 0.25, "DTI",   "IB",  "VSS",   "VSS"),
-    "XCTI":  ("mim",  22.0, 22.0, "TAILI", "VSS"),
-    "XCFI":  ("mim",  10.5, 10.5, "LIP",   "LIN"),
-    "XVCIP": ("nfet", 5.0, 60, 0.5,  "VTC",   "LIP", "VTC",   "VSS"),
-    "XVCIN": ("nfet", 5.0, 60, 0.5,  "VTC",   "LIN", "VTC",   "VSS"),
-    "XVFIP": ("nfet", 5.0, 18, 0.5,  "VTF",   "LIP", "VTF",   "VSS"),
-    "XVFIN": ("nfet", 5.0, 18, 0.5,  "VTF",   "LIN", "VTF",   "VSS"),
+    "XMBD":   ("nfet", 5.0,  1,    0.15, "IB",    "IB",   "VSS",   "VSS"),
+    "XRBT":   ("res",  0.35, 30.0, "EN",  "VBV"),
+    "XRBB":   ("res",  0.35, 30.0, "VBV", "VSS"),
+    "XMPIP":  ("pfet", 5.0,  80,   0.15, "LIP",   "LIN",  "VDD",   "VDD"),
+    "XMPIN":  ("pfet", 5.0,  80,   0.15, "LIN",   "LIP",  "VDD",   "VDD"),
+    "XMNIP":  ("nfet", 5.0,  40,   0.15, "LIP",   "LIN",  "TAILI", "VSS"),
+    "XMNIN":  ("nfet", 5.0,  40,   0.15, "LIN",   "LIP",  "TAILI", "VSS"),
+    "XMCIP":  ("nfet", 5.0,  20,   0.15, "LIP",   "GIP",  "TAILI", "VSS"),
+    "XMCIN":  ("nfet", 5.0,  20,   0.15, "LIN",   "GIN",  "TAILI", "VSS"),
+    "XRCIP":  ("res",  1.41, 1.4,  "LQP", "GIP"),
+    "XRCIN":  ("res",  1.41, 1.4,  "LQN", "GIN"),
+    "XMEI":   ("nfet", 5.0,  30,   0.15, "TAILI", "EN",   "DTI",   "VSS"),
+    "XMTI":   ("nfet", 5.0,  136,  0.15, "DTI",   "IB",   "VSS",   "VSS"),
+    "XCTI":   ("mim",  22.0, 22.0, "TAILI", "VSS"),
+    "XCFI":   ("mim",  10.5, 10.5, "LIP",   "LIN"),
+    "XCVIP1": ("mim",  30.0, 30.0, "VGIP",  "LIP"),
+    "XCVIP2": ("mim",  30.0, 30.0, "VGIP",  "LIP"),
+    "XCVIN1": ("mim",  30.0, 30.0, "VGIN",  "LIN"),
+    "XCVIN2": ("mim",  30.0, 30.0, "VGIN",  "LIN"),
+    "XRVIP":  ("res",  0.35, 10.0, "VBV", "VGIP"),
+    "XRVIN":  ("res",  0.35, 10.0, "VBV", "VGIN"),
+    "XVCIP":  ("nfet", 5.0,  60,   0.5,  "VTC",   "VGIP", "VTC",   "VSS"),
+    "XVCIN":  ("nfet", 5.0,  60,   0.5,  "VTC",   "VGIN", "VTC",   "VSS"),
+    "XVFIP":  ("nfet", 5.0,  18,   0.5,  "VTF",   "VGIP", "VTF",   "VSS"),
+    "XVFIN":  ("nfet", 5.0,  18,   0.5,  "VTF",   "VGIN", "VTF",   "VSS"),
 }
 
 # Q half: the I half mirrored about the axis, every net renamed by this map.
 # The tank nets rotate (LIP to LQP to LIN to LQN) because Q drives I directly
 # and I drives Q crossed.
 Q_NETS = {"LIP": "LQP", "LQP": "LIN", "LIN": "LQN", "LQN": "LIP",
-          "TAILI": "TAILQ", "DTI": "DTQ", "GIP": "GQP", "GIN": "GQN"}
+          "TAILI": "TAILQ", "DTI": "DTQ", "GIP": "GQP", "GIN": "GQN",
+          "VGIP": "VGQP", "VGIN": "VGQN"}
 
 PORTS = ["VDD", "VSS", "LIP", "LIN", "LQP", "LQN", "VTC", "VTF", "IB", "EN"]
 TANKS = ["LIP", "LIN", "LQP", "LQN"]
-PROBES = ["DTI", "DTQ", "TAILI", "TAILQ"]
 
 
 def pattern(a, b, order, fingers):
@@ -56,17 +64,24 @@ ROWS = [
     ("pfet", pattern("XMPIN", "XMPIP", "ABBAABBA", 10)),
     ("nfet", pattern("XMNIP", "XMNIN", "ABBAABBA", 10)),
     ("nfet", ["XRCIP", "XRCIN"] + pattern("XMCIP", "XMCIN", "ABBA", 10)),
-    ("nfet", pattern("XMEI", "XMEI", "AAA", 10) + pattern("XMTI", "XMTI", "AAAA", 12)),
-    ("nfet", pattern("XVFIP", "XVFIN", "ABBA", 9)),
+    ("nfet", pattern("XMEI", "XMEI", "AAA", 10) + pattern("XMTI", "XMTI", "AAAA", 17)),
+    ("nfet", pattern("XMTI", "XMTI", "AAAA", 17)),
+    ("nfet", ["XRVIP", "XRVIN"] + pattern("XVFIP", "XVFIN", "ABBA", 9)),
     ("nfet", pattern("XVCIP", "XVCIN", "ABBAAB", 10)),
     ("nfet", pattern("XVCIN", "XVCIP", "ABBAAB", 10)),
+    ("nfet", ["XCVIP1", "XCVIN1"]),
+    ("nfet", ["XCVIN2", "XCVIP2"]),
     ("nfet", ["XCFI", "XCTI"]),
 ]
 
+# shared bias below both halves, centred on the axis
+CENTRE_ROW = ("nfet", ["XRBB", ("XMBD", 1), "XRBT"])
+
 # Trunks on metal 3 in the channel at the axis, from the axis outwards
 TRUNKS = [("LIP", 2.0), ("LIN", 2.0), ("LQP", 2.0), ("LQN", 2.0),
-          ("TAILI", 1.2), ("VTC", 0.8), ("VTF", 0.8), ("EN", 0.8),
-          ("IB", 0.8), ("VSS", 3.0), ("VDD", 3.0)]
+          ("VGIP", 1.0), ("VGIN", 1.0), ("TAILI", 1.2), ("DTI", 1.2), ("VTC", 0.8),
+          ("VTF", 0.8), ("VBV", 0.8), ("EN", 0.8), ("IB", 0.8),
+          ("VSS", 3.0), ("VDD", 3.0)]
 
 # ------------------------------------------------------------
 # Layers and rules
@@ -218,7 +233,9 @@ def resistor(t, device, x_right, y):
     x1 = x0 + 2 * HEAD + length
     rect(t, "poly", x0, y, x1, y + w)
     rect(t, "rbody", x0 + HEAD, y, x1 - HEAD, y + w)
-    rect(t, "rpm", x0 - 0.2, y - 0.2, x1 + 0.2, y + w + 0.2)
+    # rpm is at least 1.27 um wide, which a narrow body does not give
+    rpm = max(0.2, (1.27 - w) / 2)
+    rect(t, "rpm", x0 - 0.2, y - rpm, x1 + 0.2, y + w + rpm)
     rect(t, "npc", x0 - 0.095, y - 0.095, x1 + 0.095, y + w + 0.095)
     rect(t, "psdm", x0 - 0.31, y - 0.31, x1 + 0.31, y + w + 0.31)
     slots = max(1, int((w - 0.51 - 0.19) / 0.71 + 1e-6) + 1)
@@ -378,9 +395,13 @@ def build():
         rows.append(tracks)
     bottom = y
 
-    # bias diode on the axis below the rows, its tracks to the left trunks
-    y_diode = bottom - 4.0
-    _, diode_tracks = draw_row(core, "nfet", [("XMBD", 1)], 0.6, y_diode, trunk_x)
+    # shared bias on the axis below the rows, its tracks to the left trunks
+    kind, elements = CENTRE_ROW
+    scratch = {name: db.Region() for name in LAYERS}
+    height, _ = draw_row(scratch, kind, elements, 0.0, 0.0, {})
+    width = scratch["tap"].bbox().width() / 1000
+    y_centre = bottom - height - 2 * ROW_GAP
+    _, diode_tracks = draw_row(core, kind, elements, width / 2, y_centre, trunk_x)
 
     # trunks: from the lowest track of each net up to the bridges
     low = {}
