@@ -63,25 +63,26 @@ ROWS = [
     ("pfet", pattern("XMPIP", "XMPIN", "ABBAABBA", 10)),
     ("pfet", pattern("XMPIN", "XMPIP", "ABBAABBA", 10)),
     ("nfet", pattern("XMNIP", "XMNIN", "ABBAABBA", 10)),
-    ("nfet", ["XRCIP", "XRCIN"] + pattern("XMCIP", "XMCIN", "ABBA", 10)),
-    ("nfet", pattern("XMEI", "XMEI", "AAA", 10) + pattern("XMTI", "XMTI", "AAAA", 17)),
-    ("nfet", pattern("XMTI", "XMTI", "AAAA", 17)),
-    ("nfet", ["XRVIP", "XRVIN"] + pattern("XVFIP", "XVFIN", "ABBA", 9)),
-    ("nfet", pattern("XVCIP", "XVCIN", "ABBAAB", 10)),
-    ("nfet", pattern("XVCIN", "XVCIP", "ABBAAB", 10)),
+    ("nfet", ["XRCIP", "XRCIN"] + pattern("XMCIP", "XMCIN", "ABBA", 10) + ["XCFI"]),
     ("nfet", ["XCVIP1", "XCVIN1"]),
     ("nfet", ["XCVIN2", "XCVIP2"]),
-    ("nfet", ["XCFI", "XCTI"]),
+    ("nfet", pattern("XVCIP", "XVCIN", "ABBAAB", 10)),
+    ("nfet", pattern("XVCIN", "XVCIP", "ABBAAB", 10)),
+    ("nfet", ["XRVIP", "XRVIN"] + pattern("XVFIP", "XVFIN", "ABBA", 9)),
+    ("nfet", pattern("XMEI", "XMEI", "AAA", 10) + pattern("XMTI", "XMTI", "AAAA", 17)),
+    ("nfet", pattern("XMTI", "XMTI", "AAAA", 17) + ["XCTI"]),
 ]
 
 # shared bias below both halves, centred on the axis
 CENTRE_ROW = ("nfet", ["XRBB", ("XMBD", 1), "XRBT"])
 
-# Trunks on metal 3 in the channel at the axis, from the axis outwards
-TRUNKS = [("LIP", 2.0), ("LIN", 2.0), ("LQP", 2.0), ("LQN", 2.0),
-          ("VGIP", 1.0), ("VGIN", 1.0), ("TAILI", 1.2), ("DTI", 1.2), ("VTC", 0.8),
-          ("VTF", 0.8), ("VBV", 0.8), ("EN", 0.8), ("IB", 0.8),
-          ("VSS", 3.0), ("VDD", 3.0)]
+# Trunks in the channel at the axis, from the axis outwards: width, gap
+# beyond. Tank trunks are metal 4, the rest metal 3. The tanks take the outer
+# places, so their many wide tracks cross no other trunk.
+TRUNKS = [("VSS", 3.0, 0.6), ("VDD", 3.0, 0.6), ("IB", 0.8, 0.6), ("EN", 0.8, 0.6),
+          ("VBV", 0.8, 0.6), ("VTF", 0.8, 0.6), ("VTC", 0.8, 0.6), ("DTI", 1.2, 0.6),
+          ("TAILI", 1.2, 0.6), ("VGIN", 1.0, 0.6), ("VGIP", 1.0, 1.5), ("LQN", 1.0, 1.5),
+          ("LQP", 1.0, 1.5), ("LIN", 2.0, 1.5), ("LIP", 2.0, 0.6)]
 
 # ------------------------------------------------------------
 # Layers and rules
@@ -105,7 +106,6 @@ ELEMENT_GAP = 1.5
 TRACK_H = 0.5
 TRACK_PITCH = 0.9
 ROW_GAP = 1.2
-TRUNK_GAP = 0.6
 HEAD = 2.08         # res_high_po head
 
 # ------------------------------------------------------------
@@ -271,6 +271,14 @@ def capacitor(t, device, x_right, y):
 # Rows
 # ------------------------------------------------------------
 
+def landing(t, net, x1, y1, x2, y2):
+    # a metal 2 track onto its trunk
+    via2s(t, x1, y1 - 0.04, x2, y2 + 0.04)
+    if net in TANKS:
+        rect(t, "met3", x1, y1 - 0.1, x2, y2 + 0.1)
+        via3s(t, x1, y1 - 0.1, x2, y2 + 0.1)
+
+
 def draw_row(t, kind, elements, x_right, y_base, trunk_x):
     """Draw one row; return its top edge and its tracks (net, y1, y2, x_left)."""
     y_dev = y_base + TAP_H + TAP_GAP
@@ -322,11 +330,12 @@ def draw_row(t, kind, elements, x_right, y_base, trunk_x):
             for net, _ in s:
                 if net not in nets:
                     nets.append(net)
-        gap = 0.3
-        h = int(((wf - (len(nets) - 1) * gap) / len(nets)) / GRID) * GRID
+        # narrow tracks, spread evenly: less overlap with the strips of other nets
+        h = min(1.0, int(((wf - (len(nets) - 1) * 0.3) / len(nets)) / GRID) * GRID)
+        gap = (wf - len(nets) * h) / max(1, len(nets) - 1)
         span = {}
         for k, net in enumerate(nets):
-            y1 = y_dev + k * (h + gap)
+            y1 = round((y_dev + k * (h + gap)) / GRID) * GRID
             span[net] = (y1, y1 + h)
             tracks.append((net, y1, y1 + h))
         for _, s in strips:
@@ -364,7 +373,7 @@ def draw_row(t, kind, elements, x_right, y_base, trunk_x):
         x1, x2 = x_left, x_right
         if net in trunk_x:
             t1, t2 = trunk_x[net]
-            via2s(t, t1, y1 - 0.04, t2, y2 + 0.04)
+            landing(t, net, t1, y1, t2, y2)
             x1, x2 = min(x1, t1), max(x2, t2)
         rect(t, "met2", x1, y1, x2, y2)
     top_y = max([y2 for _, _, y2 in tracks] + [device_top])
@@ -379,10 +388,10 @@ def build():
     # trunk positions left of the axis: (x1, x2)
     trunk_x = {}
     x = -0.5
-    for net, width in TRUNKS:
+    for net, width, gap in TRUNKS:
         trunk_x[net] = (x - width, x)
-        x -= width + TRUNK_GAP
-    channel = -x - TRUNK_GAP + ELEMENT_GAP
+        x -= width + gap
+    channel = -x + ELEMENT_GAP
 
     # rows of the I half, top first, built downwards
     y = 0.0
@@ -409,12 +418,9 @@ def build():
         if net in trunk_x:
             low[net] = min(low.get(net, 0.0), y1)
     bridge_y = 2.0
-    top_edge = bridge_y + 2.0 * len(TRUNKS) + 2.0
+    top_edge = bridge_y + 1.5 * len(TRUNKS) + 2.0
     for net, (x1, x2) in trunk_x.items():
-        rect(half, "met3", x1, low[net] - 0.1, x2, top_edge)
-        if net in TANKS:
-            rect(half, "met4", x1, low[net] - 0.1, x2, top_edge)
-            via3s(half, x1, low[net] - 0.1, x2, top_edge)
+        rect(half, "met4" if net in TANKS else "met3", x1, low[net] - 0.1, x2, top_edge)
 
     # Q half by mirror
     mirror = db.Trans(db.Trans.M90, 0, 0)
@@ -431,8 +437,8 @@ def build():
         r1, r2 = right[net]
         width = 1.0 if net in ("VDD", "VSS") else 0.6
         rect(core, "met2", x1, yb, r2, yb + width)
-        via2s(core, x1, yb - 0.04, x2, yb + width + 0.04)
-        via2s(core, r1, yb - 0.04, r2, yb + width + 0.04)
+        landing(core, net, x1, yb, x2, yb + width)
+        landing(core, net, r1, yb, r2, yb + width)
         yb += width + 0.9
 
     for name, region in core.items():
@@ -442,7 +448,7 @@ def build():
     for net in PORTS:
         x1, x2 = right[net] if net in ("LQP", "LQN") else trunk_x[net]
         text = db.DText(net, db.DTrans((x1 + x2) / 2, top_edge - 0.5))
-        top.shapes(label_index["met3"]).insert(text)
+        top.shapes(label_index["met4" if net in TANKS else "met3"]).insert(text)
     for net in ("TAILI", "DTI"):
         for tracks in rows:
             found = [t for t in tracks if t[0] == net]
