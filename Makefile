@@ -8,7 +8,7 @@ JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
 CORNERS  := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv
 
-.PHONY: all kit typical wake layout crossings test pytest signoff clean
+.PHONY: all kit typical wake layout layout-plot crossings test pytest signoff clean
 
 all: typical
 
@@ -43,9 +43,15 @@ wake: $(PYTHON) seq-lib kit
 
 # QVCO core drawn for DRC, LVS and extraction
 layout: build/layout/qvco_core.gds
+layout-plot: doc/plots/qvco_core.png
 build/layout/qvco_core.gds: layout/qvco_core.py
 	@mkdir -p $(dir $@)
 	$${PYTHON_EXE:-python3} layout/qvco_core.py $@
+
+# picture of the drawn core, from the same GDS
+doc/plots/qvco_core.png: build/layout/qvco_core.gds
+	@mkdir -p $(dir $@)
+	$${PYTHON_EXE:-python3} layout/qvco_core.py --plot $< $@
 
 # block benches once at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_lo,ss_cold_hv,ff_hot_lv,ff_hot_lv_lo,ss_hot_hi,ff_cold_hi,ff_cold_lo,sf_cold,fs_cold,sf_hot,fs_hot

@@ -462,5 +462,19 @@ def build():
                 break
 
 
-build()
-layout.write(sys.argv[1] if len(sys.argv) > 1 else "qvco_core.gds")
+def plot(gds, png):
+    import os
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, 0)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 800, 800)
+
+
+if len(sys.argv) == 4 and sys.argv[1] == "--plot":
+    plot(sys.argv[2], sys.argv[3])
+else:
+    build()
+    layout.write(sys.argv[1] if len(sys.argv) > 1 else "qvco_core.gds")
