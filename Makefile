@@ -42,11 +42,13 @@ wake: $(PYTHON) seq-lib kit
 	$(SIGNOFF) sim signoff/rx.toml wake --corner $(CORNERS) -j $(JOBS)
 
 # QVCO core drawn for DRC, LVS and extraction
-layout: build/layout/qvco_core.gds
+layout: build/layout/qvco_core.gds build/layout/qvco_core.pex.spice
 layout-plot: doc/plots/qvco_core.png
 build/layout/qvco_core.gds: layout/qvco_core.py
 	@mkdir -p $(dir $@)
 	$${PYTHON_EXE:-python3} layout/qvco_core.py $@
+build/layout/qvco_core.pex.spice: build/layout/qvco_core.gds
+	$${PYTHON_EXE:-python3} layout/qvco_core.py --extract $< $@
 
 # picture of the drawn core, from the same GDS
 doc/plots/qvco_core.png: build/layout/qvco_core.gds

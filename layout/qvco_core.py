@@ -444,22 +444,18 @@ def build():
     for name, region in core.items():
         top.shapes(index[name]).insert(region.merged())
 
-    # port labels at the top edge, probes on the tail tracks
+    # port labels at the top edge, every inner net on its first track
     for net in PORTS:
         x1, x2 = right[net] if net in ("LQP", "LQN") else trunk_x[net]
         text = db.DText(net, db.DTrans((x1 + x2) / 2, top_edge - 0.5))
         top.shapes(label_index["met4" if net in TANKS else "met3"]).insert(text)
-    for net in ("TAILI", "DTI"):
-        for tracks in rows:
-            found = [t for t in tracks if t[0] == net]
-            if found:
-                _, y1, y2 = found[0]
-                x_probe = -channel - 2.0
-                top.shapes(label_index["met2"]).insert(
-                    db.DText(net, db.DTrans(x_probe, (y1 + y2) / 2)))
-                top.shapes(label_index["met2"]).insert(
-                    db.DText(Q_NETS[net], db.DTrans(-x_probe, (y1 + y2) / 2)))
-                break
+    named = set(PORTS)
+    x_label = channel + 2.0
+    for net, y1, y2 in [t for tracks in rows for t in tracks]:
+        if net not in named:
+            named.add(net)
+            for name, x in ((net, -x_label), (Q_NETS.get(net, net), x_label)):
+                top.shapes(label_index["met2"]).insert(db.DText(name, db.DTrans(x, (y1 + y2) / 2)))
 
 
 def plot(gds, png):
@@ -473,7 +469,98 @@ def plot(gds, png):
     view.save_image(png, 800, 800)
 
 
-if len(sys.argv) == 4 and sys.argv[1] == "--plot":
+MAGIC = """crashbackups stop
+drc off
+gds read {gds}
+load qvco_core
+select top cell
+expand
+extract do local
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extract no resistance
+extract do aliases
+extract all
+ext2spice -o {spice}
+quit -noprompt
+"""
+
+
+def q_name(name):
+    k = name.rfind("I")
+    return name if k < 2 else name[:k] + "Q" + name[k + 1:]
+
+
+def extract(gds, out):
+    # Magic's capacitance extraction, then one device for each drawn MOS
+    import os
+    import subprocess
+    folder = os.path.dirname(os.path.abspath(out))
+    fingers = os.path.join(folder, "qvco_core.fingers.spice")
+    script = os.path.join(folder, "extract.tcl")
+    with open(script, "w") as tcl:
+        tcl.write(MAGIC.format(gds=os.path.abspath(gds), spice=fingers))
+    rc = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+    with open(os.path.join(folder, "extract.log"), "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, script],
+                       cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=True)
+    merge(fingers, out)
+
+
+def merge(extracted, merged):
+    # Magic writes one MOS a finger. Fingers in parallel become one device
+    # with summed width, fingers and junctions, which simulates some twenty
+    # times faster; every other line, and so every capacitor, is kept.
+    names = {}
+    for name, device in DEVICES.items():
+        if device[0] in ("nfet", "pfet"):
+            kind, _, _, length, d, g, src, b = device
+            for side, rename in ((name, lambda n: n), (q_name(name), lambda n: Q_NETS.get(n, n))):
+                key = ("sky130_fd_pr__" + kind + "_01v8", rename(g), b, "%g" % length) + tuple(sorted((rename(d), rename(src))))
+                names[key] = (side, rename(d))
+    groups, order, lines = {}, [], []
+    for line in open(extracted):
+        words = line.split()
+        if line.startswith("X") and words[5].startswith("sky130_fd_pr__") and "fet_01v8" in words[5]:
+            d, g, src, b, model = [w.upper() if i < 4 else w for i, w in enumerate(words[1:6])]
+            values = dict(w.split("=") for w in words[6:])
+            key = (model, g, b, "%g" % float(values["l"])) + tuple(sorted((d, src)))
+            if key not in groups:
+                groups[key] = {"d": d, "s": src, "w": 0.0, "nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+                order.append(key)
+                lines.append(key)
+            group = groups[key]
+            same = d == group["d"]
+            group["w"] += float(values["w"])
+            group["nf"] += 1
+            for a, b_ in (("ad", "as"), ("pd", "ps")):
+                near, far = (a, b_) if same else (b_, a)
+                group[a] += float(values[near].replace("k", "e3"))
+                group[b_] += float(values[far].replace("k", "e3"))
+        else:
+            lines.append(line)
+    with open(merged, "w") as out:
+        for line in lines:
+            if isinstance(line, str):
+                if line.startswith(".subckt"):
+                    line = ".subckt qvco_core " + " ".join(PORTS) + "\n"
+                out.write(line)
+                continue
+            model, g, b, length = line[:4]
+            group = groups[line]
+            name, drain = names[line]
+            if group["d"] != drain:
+                group.update(d=group["s"], s=group["d"], ad=group["as"], pd=group["ps"],
+                             **{"as": group["ad"], "ps": group["pd"]})
+            out.write(f"{name} {group['d']} {g} {group['s']} {b} {model} l={length} w={group['w']:g} nf={group['nf']} "
+                      f"ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}\n")
+
+
+if len(sys.argv) == 4 and sys.argv[1] == "--extract":
+    extract(sys.argv[2], sys.argv[3])
+elif len(sys.argv) == 4 and sys.argv[1] == "--plot":
     plot(sys.argv[2], sys.argv[3])
 else:
     build()
