@@ -12,31 +12,42 @@ import klayout.db as db
 # res_high_po: type, width, length, ends
 # cap_mim_m3_1: type, width, length, top plate, bottom plate
 DEVICES = {
-    "XMBD":   ("nfet", 5.0,  1,    0.15, "IB",    "IB",   "VSS",   "VSS"),
-    "XRBT":   ("res",  0.35, 30.0, "EN",  "VBV"),
-    "XRBB":   ("res",  0.35, 30.0, "VBV", "VSS"),
-    "XMPIP":  ("pfet", 5.0,  80,   0.15, "LIP",   "LIN",  "VDD",   "VDD"),
-    "XMPIN":  ("pfet", 5.0,  80,   0.15, "LIN",   "LIP",  "VDD",   "VDD"),
-    "XMNIP":  ("nfet", 5.0,  40,   0.15, "LIP",   "LIN",  "TAILI", "VSS"),
-    "XMNIN":  ("nfet", 5.0,  40,   0.15, "LIN",   "LIP",  "TAILI", "VSS"),
-    "XMCIP":  ("nfet", 5.0,  20,   0.15, "LIP",   "GIP",  "TAILI", "VSS"),
-    "XMCIN":  ("nfet", 5.0,  20,   0.15, "LIN",   "GIN",  "TAILI", "VSS"),
-    "XRCIP":  ("res",  1.41, 1.4,  "LQP", "GIP"),
-    "XRCIN":  ("res",  1.41, 1.4,  "LQN", "GIN"),
-    "XMEI":   ("nfet", 5.0,  30,   0.15, "TAILI", "EN",   "DTI",   "VSS"),
-    "XMTI":   ("nfet", 5.0,  136,  0.15, "DTI",   "IB",   "VSS",   "VSS"),
-    "XCTI":   ("mim",  22.0, 22.0, "TAILI", "VSS"),
-    "XCFI":   ("mim",  10.5, 10.5, "LIP",   "LIN"),
-    "XCVIP1": ("mim",  30.0, 30.0, "VGIP",  "LIP"),
-    "XCVIP2": ("mim",  30.0, 30.0, "VGIP",  "LIP"),
-    "XCVIN1": ("mim",  30.0, 30.0, "VGIN",  "LIN"),
-    "XCVIN2": ("mim",  30.0, 30.0, "VGIN",  "LIN"),
-    "XRVIP":  ("res",  0.35, 10.0, "VBV", "VGIP"),
-    "XRVIN":  ("res",  0.35, 10.0, "VBV", "VGIN"),
-    "XVCIP":  ("nfet", 5.0,  60,   0.5,  "VTC",   "VGIP", "VTC",   "VSS"),
-    "XVCIN":  ("nfet", 5.0,  60,   0.5,  "VTC",   "VGIN", "VTC",   "VSS"),
-    "XVFIP":  ("nfet", 5.0,  18,   0.5,  "VTF",   "VGIP", "VTF",   "VSS"),
-    "XVFIN":  ("nfet", 5.0,  18,   0.5,  "VTF",   "VGIN", "VTF",   "VSS"),
+    "XMBD":    ("nfet", 5.0,  1,    0.15, "IB",    "IB",    "VSS",   "VSS"),
+    "XMVB":    ("nfet", 5.0,  2,    0.15, "VBS",   "EN",    "VSS",   "VSS"),
+    "XMPIP":   ("pfet", 5.0,  80,   0.15, "LIP",   "LIN",   "VDD",   "VDD"),
+    "XMPIN":   ("pfet", 5.0,  80,   0.15, "LIN",   "LIP",   "VDD",   "VDD"),
+    "XMNIP":   ("nfet", 5.0,  40,   0.15, "LIP",   "LIN",   "TAILI", "VSS"),
+    "XMNIN":   ("nfet", 5.0,  40,   0.15, "LIN",   "LIP",   "TAILI", "VSS"),
+    "XMCIP":   ("nfet", 5.0,  20,   0.15, "LIP",   "GIP",   "TAILI", "VSS"),
+    "XMCIN":   ("nfet", 5.0,  20,   0.15, "LIN",   "GIN",   "TAILI", "VSS"),
+    "XRCIP":   ("res",  2.85, 2.1,  "LQP",   "GIP"),
+    "XRCIN":   ("res",  2.85, 2.1,  "LQN",   "GIN"),
+    "XMEI":    ("nfet", 5.0,  30,   0.15, "TAILI", "EN",    "DTI",   "VSS"),
+    "XMTI":    ("nfet", 5.0,  136,  0.15, "DTI",   "IB",    "VSS",   "VSS"),
+    "XCTI":    ("mim",  22.0, 22.0, "TAILI", "VSS"),
+    "XCFI":    ("mim",  10.5, 10.5, "LIP",   "LIN"),
+    "XCVIPA1": ("mim",  30.0, 30.0, "VGIPA", "LIP"),
+    "XCVIPA2": ("mim",  30.0, 30.0, "VGIPA", "LIP"),
+    "XCVIPB1": ("mim",  30.0, 30.0, "VGIPB", "LIP"),
+    "XCVIPB2": ("mim",  30.0, 30.0, "VGIPB", "LIP"),
+    "XCVINA1": ("mim",  30.0, 30.0, "VGINA", "LIN"),
+    "XCVINA2": ("mim",  30.0, 30.0, "VGINA", "LIN"),
+    "XCVINB1": ("mim",  30.0, 30.0, "VGINB", "LIN"),
+    "XCVINB2": ("mim",  30.0, 30.0, "VGINB", "LIN"),
+    "XRTIPA":  ("res",  0.35, 3.35, "VDD",   "VGIPA"),
+    "XRTINA":  ("res",  0.35, 3.35, "VDD",   "VGINA"),
+    "XRTIPB":  ("res",  0.35, 7.97, "VDD",   "VGIPB"),
+    "XRTINB":  ("res",  0.35, 7.97, "VDD",   "VGINB"),
+    "XRBIPB":  ("res",  0.35, 6.34, "VGIPB", "VBS"),
+    "XRBINB":  ("res",  0.35, 6.34, "VGINB", "VBS"),
+    "XVCIPA":  ("nfet", 5.0,  48,   0.5,  "VTC",   "VGIPA", "VTC",   "VSS"),
+    "XVCINA":  ("nfet", 5.0,  48,   0.5,  "VTC",   "VGINA", "VTC",   "VSS"),
+    "XVCIPB":  ("nfet", 5.0,  48,   0.5,  "VTC",   "VGIPB", "VTC",   "VSS"),
+    "XVCINB":  ("nfet", 5.0,  48,   0.5,  "VTC",   "VGINB", "VTC",   "VSS"),
+    "XVFIPA":  ("nfet", 5.0,  10,   0.5,  "VTF",   "VGIPA", "VTF",   "VSS"),
+    "XVFINA":  ("nfet", 5.0,  10,   0.5,  "VTF",   "VGINA", "VTF",   "VSS"),
+    "XVFIPB":  ("nfet", 5.0,  10,   0.5,  "VTF",   "VGIPB", "VTF",   "VSS"),
+    "XVFINB":  ("nfet", 5.0,  10,   0.5,  "VTF",   "VGINB", "VTF",   "VSS"),
 }
 
 # Q half: the I half mirrored about the axis, every net renamed by this map.
@@ -44,14 +55,14 @@ DEVICES = {
 # and I drives Q crossed.
 Q_NETS = {"LIP": "LQP", "LQP": "LIN", "LIN": "LQN", "LQN": "LIP",
           "TAILI": "TAILQ", "DTI": "DTQ", "GIP": "GQP", "GIN": "GQN",
-          "VGIP": "VGQP", "VGIN": "VGQN"}
+          "VGIPA": "VGQPA", "VGIPB": "VGQPB", "VGINA": "VGQNA", "VGINB": "VGQNB"}
 
 PORTS = ["VDD", "VSS", "LIP", "LIN", "LQP", "LQN", "VTC", "VTF", "IB", "EN"]
 TANKS = ["LIP", "LIN", "LQP", "LQN"]
 
 
-def pattern(a, b, order, fingers):
-    return [(a if c == "A" else b, fingers) for c in order]
+def blocks(order, fingers, **devices):
+    return [(devices[letter], fingers) for letter in order]
 
 
 # ------------------------------------------------------------
@@ -59,29 +70,37 @@ def pattern(a, b, order, fingers):
 # ------------------------------------------------------------
 # Each row lists its elements from the axis outwards: MOS blocks (device,
 # fingers), resistors and capacitors by name.
+VARACTORS = {"A": "XVCIPA", "B": "XVCINA", "C": "XVCIPB", "D": "XVCINB"}
+FINE = {"A": "XVFIPA", "B": "XVFINA", "C": "XVFIPB", "D": "XVFINB"}
+
 ROWS = [
-    ("pfet", pattern("XMPIP", "XMPIN", "ABBAABBA", 10)),
-    ("pfet", pattern("XMPIN", "XMPIP", "ABBAABBA", 10)),
-    ("nfet", pattern("XMNIP", "XMNIN", "ABBAABBA", 10)),
-    ("nfet", ["XRCIP", "XRCIN"] + pattern("XMCIP", "XMCIN", "ABBA", 10) + ["XCFI"]),
-    ("nfet", ["XCVIP1", "XCVIN1"]),
-    ("nfet", ["XCVIN2", "XCVIP2"]),
-    ("nfet", pattern("XVCIP", "XVCIN", "ABBAAB", 10)),
-    ("nfet", pattern("XVCIN", "XVCIP", "ABBAAB", 10)),
-    ("nfet", ["XRVIP", "XRVIN"] + pattern("XVFIP", "XVFIN", "ABBA", 9)),
-    ("nfet", pattern("XMEI", "XMEI", "AAA", 10) + pattern("XMTI", "XMTI", "AAAA", 17)),
-    ("nfet", pattern("XMTI", "XMTI", "AAAA", 17) + ["XCTI"]),
+    ("pfet", blocks("ABBAABBA", 10, A="XMPIP", B="XMPIN")),
+    ("pfet", blocks("BAABBAAB", 10, A="XMPIP", B="XMPIN")),
+    ("nfet", blocks("ABBAABBA", 10, A="XMNIP", B="XMNIN")),
+    ("nfet", ["XRCIP", "XRCIN"] + blocks("ABBA", 10, A="XMCIP", B="XMCIN") + ["XCFI"]),
+    ("nfet", ["XCVIPA1", "XCVINA1"]),
+    ("nfet", ["XCVINB1", "XCVIPB1"]),
+    ("nfet", ["XCVIPB2", "XCVINB2"]),
+    ("nfet", ["XCVINA2", "XCVIPA2"]),
+    ("nfet", blocks("ABCDDCBA", 8, **VARACTORS)),
+    ("nfet", blocks("DCBAABCD", 8, **VARACTORS)),
+    ("nfet", blocks("ABCDDCBA", 8, **VARACTORS)),
+    ("nfet", ["XRTIPA", "XRTINA"] + blocks("ABCDDCBA", 5, **FINE)),
+    ("nfet", ["XRBIPB", "XRTIPB", "XRTINB", "XRBINB"]),
+    ("nfet", blocks("AAA", 10, A="XMEI") + blocks("AAAA", 17, A="XMTI")),
+    ("nfet", blocks("AAAA", 17, A="XMTI") + ["XCTI"]),
 ]
 
 # shared bias below both halves, centred on the axis
-CENTRE_ROW = ("nfet", ["XRBB", ("XMBD", 1), "XRBT"])
+CENTRE_ROW = ("nfet", [("XMVB", 2), ("XMBD", 1)])
 
 # Trunks in the channel at the axis, from the axis outwards: width, gap
 # beyond. Tank trunks are metal 4, the rest metal 3. The tanks take the outer
 # places, so their many wide tracks cross no other trunk.
 TRUNKS = [("VSS", 3.0, 0.6), ("VDD", 3.0, 0.6), ("IB", 0.8, 0.6), ("EN", 0.8, 0.6),
-          ("VBV", 0.8, 0.6), ("VTF", 0.8, 0.6), ("VTC", 0.8, 0.6), ("DTI", 1.2, 0.6),
-          ("TAILI", 1.2, 0.6), ("VGIN", 1.0, 0.6), ("VGIP", 1.0, 1.5), ("LQN", 1.0, 1.5),
+          ("VBS", 0.8, 0.6), ("VTF", 0.8, 0.6), ("VTC", 0.8, 0.6), ("DTI", 1.2, 0.6),
+          ("TAILI", 1.2, 0.6), ("VGINB", 0.8, 0.6), ("VGIPB", 0.8, 0.6), ("VGINA", 0.8, 0.6),
+          ("VGIPA", 0.8, 1.5), ("LQN", 1.0, 1.5),
           ("LQP", 1.0, 1.5), ("LIN", 2.0, 1.5), ("LIP", 2.0, 0.6)]
 
 # ------------------------------------------------------------

@@ -1,78 +1,115 @@
 * ------------------------------------------------------------
-* qvco_core.spice : complementary parallel-coupled quadrature VCO core
+* qvco_core.spice : complementary quadrature VCO core
 * ------------------------------------------------------------
-* Two complementary cross-coupled LC oscillators, I (LIP/LIN) and Q (LQP/LQN).
-* Coils are outside (qvco.spice). Coupling pairs sit in parallel with the
-* NMOS pairs on the shared tail: Q drives I directly, I drives Q crossed.
+* Two complementary cross-coupled LC oscillators, I (LIP/LIN) and Q (LQP/LQN),
+* with the coils outside (qvco.spice). Coupling pairs sit beside the NMOS pairs
+* on the shared tail: Q drives I directly, I drives Q crossed.
 *
-* Intended mode: LO_Q lags LO_I by 90 deg.
-* With this wiring the tank equations read Y_tank = -j*Yc for Q leading and
-* +j*Yc for Q lagging, Yc the coupling transadmittance. With
-* Yc = |Yc|*exp(-j*theta), a lag theta, the coupling feeds |Yc|*sin(theta)
-* of negative conductance into the Q-lagging mode and takes it from the
-* other; a lead would select Q leading. The coupling pairs' own
-* large-signal delay is a lag too, so the two add.
-* Lag network: a series res_high_po into each coupling gate,
-* H = 1 / (1 + j*w*R*Cg); with R = 400 ohm and Cg about 140 fF, a lag of
-* about 40 deg at |H| 0.77. It loads the driving tank with about 1 mS,
-* half the coil's loss, where the lead network it replaced cost about
-* 3.5 mS (an RC high-pass dissipates the gate's charge at its
-* own resistor and still attenuates).
+* Intended mode: LO_Q lags LO_I by 90 deg. With this wiring a lag theta in the
+* coupling transadmittance feeds |Yc|*sin(theta) of negative conductance into
+* the Q-lagging mode and takes it from the other (design note 8). The lag comes
+* from a series res_high_po into each coupling gate, H = 1 / (1 + j*w*R*Cg).
+*
+* Varactor gates are AC-coupled to the tank through MIM and biased from fixed
+* levels, so the C-V no longer follows the tank's common mode. Each tank side
+* has two banks: A with its gates at VDD through a resistor, B on a divider
+* from VDD. Their C-V steps fall at different tune voltages, so Kvco stays
+* within a narrow range. The B dividers share one enable switch at the bottom
+* and draw nothing asleep. Every gate node has its own bias path because a
+* shared bias node would have to carry the common-mode charge of all the gate
+* nodes, which the tank's common-mode step at enable puts there.
 *
 * MOS junctions: finger width wf = w/nf, strips k = int(nf/2) + 1,
 * ad = as = 0.29*wf*k, pd = ps = 2*(wf + 0.29)*k (um, um^2).
 
 .subckt qvco_core VDD VSS LIP LIN LQP LQN VTC VTF IB EN
 
-* bias diode
-XMBD    IB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.25 w=1.8 nf=1  ad=0.522 as=0.522 pd=4.18  ps=4.18  $ 20 uA in, unit of the tails
+* ---- bias ----
+XMBD    IB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=5   nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ one tail finger at 20 uA
+XMVB    VBS   EN    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10  nf=2   ad=2.9    as=2.9    pd=21.16  ps=21.16  $ divider enable
 
-* I oscillator: cross-coupled pairs
-XMPIP   LIP   LIN   VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=400 nf=80 ad=59.45 as=59.45 pd=433.8 ps=433.8 $ wide: 0.3 mA at ss_cold on 1.62 V
-XMPIN   LIN   LIP   VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=400 nf=80 ad=59.45 as=59.45 pd=433.8 ps=433.8 $ matched to XMPIP
-XMNIP   LIP   LIN   TAILI VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=30.45 as=30.45 pd=222.2 ps=222.2 $ wide: low VGS for ss_cold
-XMNIN   LIN   LIP   TAILI VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=30.45 as=30.45 pd=222.2 ps=222.2 $ matched to XMNIP
+* ---- I oscillator ----
+XMPIP   LIP   LIN   VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=400 nf=80  ad=59.45  as=59.45  pd=433.78 ps=433.78 $ wide: low |VGS| at ss_cold
+XMPIN   LIN   LIP   VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=400 nf=80  ad=59.45  as=59.45  pd=433.78 ps=433.78 $ matched to XMPIP
+XMNIP   LIP   LIN   TAILI VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40  ad=30.45  as=30.45  pd=222.18 ps=222.18 $ wide: low VGS at ss_cold
+XMNIN   LIN   LIP   TAILI VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40  ad=30.45  as=30.45  pd=222.18 ps=222.18 $ matched to XMNIP
 
-* I coupling pair: Q drives I directly, through the lag resistors
-XMCIP   LIP   GIP   TAILI VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.95 as=15.95 pd=116.4 ps=116.4 $ half the switch width: m = 0.5
-XMCIN   LIN   GIN   TAILI VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.95 as=15.95 pd=116.4 ps=116.4 $ matched to XMCIP
-XRCIP   LQP   GIP   VSS   sky130_fd_pr__res_high_po w=2 l=1.2 $ 400 ohm into the gate: lag about 40 deg
-XRCIN   LQN   GIN   VSS   sky130_fd_pr__res_high_po w=2 l=1.2 $ matched to XRCIP
+* I coupling pair, Q drives I directly
+XMCIP   LIP   GIP   TAILI VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20  ad=15.95  as=15.95  pd=116.38 ps=116.38 $ half the pair width: m = 0.5
+XMCIN   LIN   GIN   TAILI VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20  ad=15.95  as=15.95  pd=116.38 ps=116.38 $ matched to XMCIP
+XRCIP   LQP   GIP   VSS        sky130_fd_pr__res_high_po w=2.85 l=2.1 $ lag resistor
+XRCIN   LQN   GIN   VSS        sky130_fd_pr__res_high_po w=2.85 l=2.1 $ matched to XRCIP
 
-* I tail: enable stacked above the mirror
-XMEI    TAILI EN    DTI   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=30 ad=23.2  as=23.2  pd=169.3 ps=169.3 $ on: VDS about 20 mV
-XMTI    DTI   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.25 w=240 nf=48 ad=36.25 as=36.25 pd=264.5 ps=264.5 $ 133 x diode: 2.7 mA DC, 3 mA oscillating
-XCTI    TAILI VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tail cap, about 1 pF
+* I tail, enable above the mirror
+XMEI    TAILI EN    DTI   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=30  ad=23.2   as=23.2   pd=169.28 ps=169.28 $ enable switch
+XMTI    DTI   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=680 nf=136 ad=100.05 as=100.05 pd=730.02 ps=730.02 $ 136 x XMBD
+XCTI    TAILI VSS              sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ tail cap
 
-* I tank: fixed cap and varactors
-XCFI    LIP   LIN   sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 0.22 pF: centres the band at tt
-XVCIP   VTC   LIP   VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=300 nf=60 ad=44.95 as=44.95 pd=328 ps=328 $ coarse: band and corners
-XVCIN   VTC   LIN   VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=300 nf=60 ad=44.95 as=44.95 pd=328 ps=328 $ matched to XVCIP
-XVFIP   VTF   LIP   VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=90  nf=18 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ fine: about +-2.5 %
-XVFIN   VTF   LIN   VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=90  nf=18 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ matched to XVFIP
+* I tank: fixed cap and two AC-coupled varactor banks
+XCFI    LIP   LIN               sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ band centre
+XCVIPA1 VGIPA LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ varactor coupling
+XCVIPA2 VGIPA LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPA1
+XRTIPA  VDD   VGIPA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ bank A gate at VDD
+XVCIPA  VTC   VGIPA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse
+XVFIPA  VTF   VGIPA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine
+XCVIPB1 VGIPB LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ varactor coupling
+XCVIPB2 VGIPB LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPB1
+XRTIPB  VDD   VGIPB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ bank B gate level, top
+XRBIPB  VGIPB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ bank B gate level, bottom
+XVCIPB  VTC   VGIPB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse
+XVFIPB  VTF   VGIPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine
+XCVINA1 VGINA LIN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCVIPA1
+XCVINA2 VGINA LIN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
+XRTINA  VDD   VGINA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ matched to XRTIPA
+XVCINA  VTC   VGINA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ matched to XVCIPA
+XVFINA  VTF   VGINA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ matched to XVFIPA
+XCVINB1 VGINB LIN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCVIPB1
+XCVINB2 VGINB LIN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
+XRTINB  VDD   VGINB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ matched to XRTIPB
+XRBINB  VGINB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ matched to XRBIPB
+XVCINB  VTC   VGINB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ matched to XVCIPB
+XVFINB  VTF   VGINB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ matched to XVFIPB
 
-* Q oscillator: cross-coupled pairs
-XMPQP   LQP   LQN   VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=400 nf=80 ad=59.45 as=59.45 pd=433.8 ps=433.8 $ as XMPIP
-XMPQN   LQN   LQP   VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=400 nf=80 ad=59.45 as=59.45 pd=433.8 ps=433.8 $ as XMPIP
-XMNQP   LQP   LQN   TAILQ VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=30.45 as=30.45 pd=222.2 ps=222.2 $ as XMNIP
-XMNQN   LQN   LQP   TAILQ VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=30.45 as=30.45 pd=222.2 ps=222.2 $ as XMNIP
+* ---- Q oscillator ----
+XMPQP   LQP   LQN   VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=400 nf=80  ad=59.45  as=59.45  pd=433.78 ps=433.78 $ as XMPIP
+XMPQN   LQN   LQP   VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=400 nf=80  ad=59.45  as=59.45  pd=433.78 ps=433.78 $ as XMPIP
+XMNQP   LQP   LQN   TAILQ VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40  ad=30.45  as=30.45  pd=222.18 ps=222.18 $ as XMNIP
+XMNQN   LQN   LQP   TAILQ VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40  ad=30.45  as=30.45  pd=222.18 ps=222.18 $ as XMNIP
 
-* Q coupling pair: I drives Q crossed, through the lag resistors
-XMCQP   LQP   GQP   TAILQ VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.95 as=15.95 pd=116.4 ps=116.4 $ as XMCIP
-XMCQN   LQN   GQN   TAILQ VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.95 as=15.95 pd=116.4 ps=116.4 $ as XMCIP
-XRCQP   LIN   GQP   VSS   sky130_fd_pr__res_high_po w=2 l=1.2 $ as XRCIP
-XRCQN   LIP   GQN   VSS   sky130_fd_pr__res_high_po w=2 l=1.2 $ as XRCIP
+* Q coupling pair, I drives Q crossed
+XMCQP   LQP   GQP   TAILQ VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20  ad=15.95  as=15.95  pd=116.38 ps=116.38 $ as XMCIP
+XMCQN   LQN   GQN   TAILQ VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20  ad=15.95  as=15.95  pd=116.38 ps=116.38 $ as XMCIP
+XRCQP   LIN   GQP   VSS        sky130_fd_pr__res_high_po w=2.85 l=2.1 $ as XRCIP
+XRCQN   LIP   GQN   VSS        sky130_fd_pr__res_high_po w=2.85 l=2.1 $ as XRCIP
 
-* Q tail: enable stacked above the mirror
-XMEQ    TAILQ EN    DTQ   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=30 ad=23.2  as=23.2  pd=169.3 ps=169.3 $ as XMEI
-XMTQ    DTQ   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.25 w=240 nf=48 ad=36.25 as=36.25 pd=264.5 ps=264.5 $ as XMTI
-XCTQ    TAILQ VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as XCTI
+* Q tail, enable above the mirror
+XMEQ    TAILQ EN    DTQ   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=30  ad=23.2   as=23.2   pd=169.28 ps=169.28 $ as XMEI
+XMTQ    DTQ   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=680 nf=136 ad=100.05 as=100.05 pd=730.02 ps=730.02 $ as XMTI
+XCTQ    TAILQ VSS              sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as XCTI
 
-* Q tank: fixed cap and varactors
-XCFQ    LQP   LQN   sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ as XCFI
-XVCQP   VTC   LQP   VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=300 nf=60 ad=44.95 as=44.95 pd=328 ps=328 $ as XVCIP
-XVCQN   VTC   LQN   VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=300 nf=60 ad=44.95 as=44.95 pd=328 ps=328 $ as XVCIP
-XVFQP   VTF   LQP   VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=90  nf=18 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ as XVFIP
-XVFQN   VTF   LQN   VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=90  nf=18 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ as XVFIP
+* Q tank: fixed cap and two AC-coupled varactor banks
+XCFQ    LQP   LQN               sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ as XCFI
+XCVQPA1 VGQPA LQP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
+XCVQPA2 VGQPA LQP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
+XRTQPA  VDD   VGQPA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ as XRTIPA
+XVCQPA  VTC   VGQPA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPA
+XVFQPA  VTF   VGQPA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPA
+XCVQPB1 VGQPB LQP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
+XCVQPB2 VGQPB LQP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
+XRTQPB  VDD   VGQPB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ as XRTIPB
+XRBQPB  VGQPB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ as XRBIPB
+XVCQPB  VTC   VGQPB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPB
+XVFQPB  VTF   VGQPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPB
+XCVQNA1 VGQNA LQN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
+XCVQNA2 VGQNA LQN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
+XRTQNA  VDD   VGQNA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ as XRTIPA
+XVCQNA  VTC   VGQNA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPA
+XVFQNA  VTF   VGQNA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPA
+XCVQNB1 VGQNB LQN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
+XCVQNB2 VGQNB LQN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
+XRTQNB  VDD   VGQNB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ as XRTIPB
+XRBQNB  VGQNB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ as XRBIPB
+XVCQNB  VTC   VGQNB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPB
+XVFQNB  VTF   VGQNB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPB
 
 .ends qvco_core
