@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 # ------------------------------------------------------------
-# Devices of the I half and the bias diode
+# Devices of the I half and the shared bias
 # ------------------------------------------------------------
 # MOS: type, finger width, fingers, length, drain gate source body
 # res_high_po: type, width, length, ends
@@ -97,11 +97,11 @@ CENTRE_ROW = ("nfet", [("XMVB", 2), ("XMBD", 1)])
 # Trunks in the channel at the axis, from the axis outwards: width, gap
 # beyond. Tank trunks are metal 4, the rest metal 3. The tanks take the outer
 # places, so their many wide tracks cross no other trunk.
-TRUNKS = [("VSS", 3.0, 0.6), ("VDD", 3.0, 0.6), ("IB", 0.8, 0.6), ("EN", 0.8, 0.6),
-          ("VBS", 0.8, 0.6), ("VTF", 0.8, 0.6), ("VTC", 0.8, 0.6), ("DTI", 1.2, 0.6),
+TRUNKS = [("VSS",   3.0, 0.6), ("VDD",   3.0, 0.6), ("IB",    0.8, 0.6), ("EN",    0.8, 0.6),
+          ("VBS",   0.8, 0.6), ("VTF",   0.8, 0.6), ("VTC",   0.8, 0.6), ("DTI",   1.2, 0.6),
           ("TAILI", 1.2, 0.6), ("VGINB", 0.8, 0.6), ("VGIPB", 0.8, 0.6), ("VGINA", 0.8, 0.6),
-          ("VGIPA", 0.8, 1.5), ("LQN", 1.0, 1.5),
-          ("LQP", 1.0, 1.5), ("LIN", 2.0, 1.5), ("LIP", 2.0, 0.6)]
+          ("VGIPA", 0.8, 1.5), ("LQN",   1.0, 1.5), ("LQP",   1.0, 1.5), ("LIN",   2.0, 1.5),
+          ("LIP",   2.0, 0.6)]
 
 # ------------------------------------------------------------
 # Layers and rules
@@ -189,9 +189,9 @@ def via3s(t, *box):
 # Devices
 # ------------------------------------------------------------
 # Each drawing function places its element with its right edge at x_right
-# and its bottom at y, and returns its left edge and its pins: nets at
-# met1 strips (x, y1, y2) reached by vias from tracks overhead, and nets at
-# pads that a stub carries up to a track above the row.
+# and its bottom at y. It returns its left edge, its source and drain strips
+# (net, x), which vias join to the tracks overhead, and its pads, which a
+# stub carries up to a track above the row.
 
 def mos(t, device, fingers, x_right, y):
     kind, wf, _, length, drain, gate, source, _ = DEVICES[device]
@@ -299,7 +299,7 @@ def landing(t, net, x1, y1, x2, y2):
 
 
 def draw_row(t, kind, elements, x_right, y_base, trunk_x):
-    """Draw one row; return its top edge and its tracks (net, y1, y2, x_left)."""
+    """Draws one row and returns its top edge and its tracks (net, y1, y2)."""
     y_dev = y_base + TAP_H + TAP_GAP
     x = x_right
     strips, pads, caps = [], [], []
@@ -529,9 +529,10 @@ def extract(gds, out):
 
 
 def merge(extracted, merged):
-    # Magic writes one MOS a finger. Fingers in parallel become one device
-    # with summed width, fingers and junctions, which simulates some twenty
-    # times faster; every other line, and so every capacitor, is kept.
+    # Magic writes one MOS a finger. The fingers of each drawn MOS become one
+    # device again, with summed width, fingers and junctions and the
+    # schematic's name, which simulates far faster. Every other line, and so
+    # every capacitor, is kept.
     names = {}
     for name, device in DEVICES.items():
         if device[0] in ("nfet", "pfet"):
@@ -539,7 +540,7 @@ def merge(extracted, merged):
             for side, rename in ((name, lambda n: n), (q_name(name), lambda n: Q_NETS.get(n, n))):
                 key = ("sky130_fd_pr__" + kind + "_01v8", rename(g), b, "%g" % length) + tuple(sorted((rename(d), rename(src))))
                 names[key] = (side, rename(d))
-    groups, order, lines = {}, [], []
+    groups, lines = {}, []
     for line in open(extracted):
         words = line.split()
         if line.startswith("X") and words[5].startswith("sky130_fd_pr__") and "fet_01v8" in words[5]:
@@ -548,16 +549,16 @@ def merge(extracted, merged):
             key = (model, g, b, "%g" % float(values["l"])) + tuple(sorted((d, src)))
             if key not in groups:
                 groups[key] = {"d": d, "s": src, "w": 0.0, "nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-                order.append(key)
                 lines.append(key)
             group = groups[key]
-            same = d == group["d"]
+            flipped = d != group["d"]
             group["w"] += float(values["w"])
             group["nf"] += 1
-            for a, b_ in (("ad", "as"), ("pd", "ps")):
-                near, far = (a, b_) if same else (b_, a)
-                group[a] += float(values[near].replace("k", "e3"))
-                group[b_] += float(values[far].replace("k", "e3"))
+            for kind in ("a", "p"):
+                drain_key, source_key = kind + "d", kind + "s"
+                near, far = (source_key, drain_key) if flipped else (drain_key, source_key)
+                group[drain_key] += float(values[near].replace("k", "e3"))
+                group[source_key] += float(values[far].replace("k", "e3"))
         else:
             lines.append(line)
     with open(merged, "w") as out:
