@@ -59,6 +59,7 @@ passives).
 | LVS | 70 devices and 10 ports match, 7 s | `--only lvs` |
 | Extraction | 5352 fF of wiring, 6 s; `make layout` in 7 s | `--only pex` |
 | Start-up, extracted core, tt | 12.6 ns, intended sense in every case | `signoff sim signoff/qvco.toml startup --corner tt` |
+| Start-up, extracted core, five corners | 11.7 to 24.1 ns (ss_cold), row qvco_startup met, 379 s | `signoff run signoff/qvco.toml --only spec -j 2` |
 | Layout fault | caught by lvs | `--only faults` |
 
 The wiring capacitance on each tank net is listed below, split by what it reaches. The varactor
@@ -81,8 +82,9 @@ below on the schematic and on the extracted core.
 | 0.9 V | 2484.0 | 2167.1 |
 | 1.8 V | 2734.1 | 2314.9 |
 
-The extracted core misses the band (2400 to 2483.5 MHz) at tt, so the tank must be resized against
-the extracted netlist. Putting each coupling MIM's top plate on the tank node would take about
+The extracted core misses the band (2400 to 2483.5 MHz): its highest frequency at any of the five
+corners is 2333.7 MHz (ss_hot, both tune pins at 1.8 V, same spec run). The tank must be resized
+against the extracted netlist. Putting each coupling MIM's top plate on the tank node would take about
 57 fF a tank net off the fixed load (296.9 to 239.8 fF on LIP in a trial extraction).
 
 ## 4. Design failures
