@@ -112,27 +112,4 @@ XRBQNB  VGQNB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ as XRB
 XVCQNB  VTC   VGQNB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPB
 XVFQNB  VTF   VGQNB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPB
 
-* ---- estimated wire loads ----
-* Removed once the layout is extracted.
-CWLIP   LIP   VSS   20f  $ tank, LO pin
-CWLIN   LIN   VSS   20f  $ tank, LO pin
-CWLQP   LQP   VSS   20f  $ tank, LO pin
-CWLQN   LQN   VSS   20f  $ tank, LO pin
-CWVIPA  VGIPA VSS   10f  $ varactor gates
-CWVIPB  VGIPB VSS   10f  $ varactor gates
-CWVINA  VGINA VSS   10f  $ varactor gates
-CWVINB  VGINB VSS   10f  $ varactor gates
-CWVQPA  VGQPA VSS   10f  $ varactor gates
-CWVQPB  VGQPB VSS   10f  $ varactor gates
-CWVQNA  VGQNA VSS   10f  $ varactor gates
-CWVQNB  VGQNB VSS   10f  $ varactor gates
-CWGIP   GIP   VSS   10f  $ coupling gate, route from Q
-CWGIN   GIN   VSS   10f  $ coupling gate, route from Q
-CWGQP   GQP   VSS   10f  $ coupling gate, route from I
-CWGQN   GQN   VSS   10f  $ coupling gate, route from I
-CWTI    TAILI VSS   10f  $ tail
-CWTQ    TAILQ VSS   10f  $ tail
-CWIB    IB    VSS   20f  $ bias line to both tails
-CWBS    VBS   VSS   10f  $ divider switch
-
 .ends qvco_core
