@@ -42,12 +42,13 @@ TUNE_MAX = 1.8
 TUNE_MID = 0.9
 
 # tune.sp: counting starts once the mixers' gate bias, part of the LO load,
-# has settled; the tune pins settle through 1 kohm into the varactors
-# (about 5 ns), so coarse steps are held 4 and fine steps 6 time constants
+# has settled. A tune step settles with a tail of about 17 ns, the varactor
+# gates' bias RC behind their coupling MIMs, so coarse steps are held 3.5
+# and fine steps 4.7 of it.
 STEPS = 8
 T_START = 200e-9
-T_COARSE = 20e-9
-T_FINE = 30e-9
+T_COARSE = 60e-9
+T_FINE = 80e-9
 T_COUNT = 6e-9
 REFINE_SPAN = 0.06
 
