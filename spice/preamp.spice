@@ -8,25 +8,25 @@
 
 .subckt preamp VDD VSS IN OUTP OUTN IB EN
 
-* bias: the IB node is the gate bias, 0.3 V above the tail diode
-XRG    IB   TB    VSS sky130_fd_pr__res_high_po w=1 l=17          $ 6 k at 50 uA: gate bias 0.3 V above the diode
+* bias: the IB node is the gate bias, 0.5 V above the tail diode
+XRG    IB   TB    VSS sky130_fd_pr__res_high_po w=0.69 l=20.1     $ 10.0 k at tt with its heads: tail VDS 0.39 V, out of triode
 XMD    TB   TB    VSS VSS sky130_fd_pr__nfet_01v8 l=0.3 w=5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ tail diode, one finger of the tail
 XCB    IB   VSS   sky130_fd_pr__cap_mim_m3_1 w=14 l=14             $ 0.4 pF: quiet gate bias
 
 * input side: AC coupling from the LNA tank
 XCIN   IN   G1    sky130_fd_pr__cap_mim_m3_1 w=20 l=20             $ 0.8 pF, 8x the gate load
-XRG1   IB   G1    VSS sky130_fd_pr__res_high_po w=1 l=30          $ 10 k: tau 9 ns
+XRG1   IB   G1    VSS sky130_fd_pr__res_high_po w=0.69 l=20.1     $ 10.0 k at tt with its heads: tau 9 ns
 
 * reference side: gate at AC ground, biased through 1.7 k
 XCG2   G2   VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ 1.8 pF: AC ground at 2.4 GHz
-XRG2   IB   G2    VSS sky130_fd_pr__res_high_po w=2 l=10          $ 1.7 k: at most 2 k, tau 3 ns
+XRG2   IB   G2    VSS sky130_fd_pr__res_high_po w=1.41 l=6.3      $ 1.71 k at tt with its heads: at most 2 k, tau 3 ns
 
 * pair
-XM1    OUTN G1    TL  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52   $ gm 13 mS at 1.2 mA
+XM1    OUTN G1    TL  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52   $ gm 11 mS at 1.0 mA
 XM2    OUTP G2    TL  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52  $ matched to XM1
 
 * tail and its enable
-XMT    TL   TB    TE  VSS sky130_fd_pr__nfet_01v8 l=0.3 w=450 nf=90 ad=65.3 as=66 pd=513 ps=519 $ 2.4 mA: 90 fingers of the diode's, at a lower VDS
+XMT    TL   TB    TE  VSS sky130_fd_pr__nfet_01v8 l=0.3 w=300 nf=60 ad=43.5 as=44.9 pd=341 ps=347 $ 2.0 mA at tt: 60 fingers of the diode's, less drain C on TL
 XMEN   TE   EN    VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=12.3 pd=92 ps=98  $ enable, 20 mV in triode
 
 * tanks
