@@ -8,7 +8,7 @@ JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
 CORNERS  := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv
 
-.PHONY: all kit typical wake crossings test pytest signoff clean
+.PHONY: all kit typical wake crossings compression test pytest signoff clean
 
 all: typical
 
@@ -48,6 +48,10 @@ crossings: $(PYTHON) seq-lib kit
 	@for bench in $(CROSSING_BENCHES); do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) || exit 1; \
 	done
+
+# gain against input level at tt and ff_hot_lv, outside CI
+compression: $(PYTHON) seq-lib kit
+	$(SIGNOFF) sim benches/crossings.toml compression --corner tt,ff_hot_lv -j 2
 
 # measurement tests, then every sign-off configuration
 test: pytest signoff
