@@ -25,9 +25,16 @@ XRG2   IB   G2    VSS sky130_fd_pr__res_high_po w=1.41 l=6.3      $ 1.71 k at tt
 XM1    OUTN G1    TL  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52   $ gm 11 mS at 1.0 mA
 XM2    OUTP G2    TL  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52  $ matched to XM1
 
-* tail and its enable
+* tail, its gate held at AC ground, and its enable
+XCTB1  TB   VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ 3.6 pF in two: without them the tail's Cgd
+XCTB2  TB   VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ moves its gate and the pair loses balance
 XMT    TL   TB    TE  VSS sky130_fd_pr__nfet_01v8 l=0.3 w=300 nf=60 ad=43.5 as=44.9 pd=341 ps=347 $ 2.0 mA at tt: 60 fingers of the diode's, less drain C on TL
 XMEN   TE   EN    VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=12.3 pd=92 ps=98  $ enable, 20 mV in triode
+
+* resonant tail: the coil tunes out the tail node's capacitance at 2.44 GHz
+XLT    TL   TC    coil l=20n
+XCTC1  TC   VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ 3.6 pF in two, an AC short below the coil
+XCTC2  TC   VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * tanks
 XLP    VDD  OUTP  coil l=4n                                        $ Rp about 600 ohm
