@@ -27,7 +27,7 @@ XM2    OUT  GC    D1  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=8.7 as=9.
 
 * drain tank
 XLD    VDD  OUT   coil l=4n                                        $ Rp about 600 ohm
-XRD    VDD  OUT   VSS sky130_fd_pr__res_high_po w=2.85 l=6.8      $ 0.90 k at tt with its heads: lowers the tank Rp by 4 dB, so the pre-amp and mixer stay linear
+XRD    VDD  OUT   VSS sky130_fd_pr__res_high_po w=2.85 l=6.8      $ 0.92 k at tt with its heads: lowers the tank Rp by 4 dB, so the pre-amp and mixer stay linear
 XCT    OUT  VSS   sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5            $ tank trim to 2.44 GHz with the pre-amp load
 
 * gate bias: replica diode, one finger of M1, through 10 k

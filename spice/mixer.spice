@@ -28,7 +28,7 @@ XMIN   ENB  EN    VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.15 as=0
 XMH    HDR  ENB   VDD VDD sky130_fd_pr__pfet_01v8 l=0.35 w=160 nf=32 ad=23.2 as=23.9 pd=182 ps=188 $ l = 0.35: 9 pA off at ff_hot against 2.4 uA at 0.15
 
 * loads
-XRLP   HDR  BBP   VSS sky130_fd_pr__res_high_po w=2.85 l=5        $ 0.70 k at tt with its heads: 0.5 V drop leaves the quad and RF pair their VDS at 1.62 V
+XRLP   HDR  BBP   VSS sky130_fd_pr__res_high_po w=2.85 l=5        $ 0.71 k at tt with its heads: 0.5 V drop leaves the quad and RF pair their VDS at 1.62 V
 XRLN   HDR  BBN   VSS sky130_fd_pr__res_high_po w=2.85 l=5
 
 * LO switching quad, AC-coupled
@@ -48,7 +48,7 @@ XRGRP  IB   GRP   VSS sky130_fd_pr__res_high_po w=0.69 l=20       $ 9.9 k at tt:
 XRGRN  IB   GRN   VSS sky130_fd_pr__res_high_po w=0.69 l=20
 XM1    DP   GRP   SP  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52
 XM2    DN   GRN   SN  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52
-XRDEG  SP   SN    VSS sky130_fd_pr__res_high_po w=2.85 l=2.4      $ 0.40 k at tt with its heads: gm R about 1.6 a side
+XRDEG  SP   SN    VSS sky130_fd_pr__res_high_po w=2.85 l=2.4      $ 0.42 k at tt with its heads: gm R about 1.6 a side
 
 * tails and their enable
 XMTP   SP   TB    TE  VSS sky130_fd_pr__nfet_01v8 l=0.3 w=100 nf=20 ad=14.5 as=15.2 pd=114 ps=120 $ 0.6 mA: 20 fingers of the diode's

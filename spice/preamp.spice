@@ -19,7 +19,7 @@ XRG1   IB   G1    VSS sky130_fd_pr__res_high_po w=0.69 l=20.1     $ 10.0 k at tt
 
 * reference side: gate at AC ground, biased through 1.7 k
 XCG2   G2   VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ 1.8 pF: AC ground at 2.4 GHz
-XRG2   IB   G2    VSS sky130_fd_pr__res_high_po w=1.41 l=6.3      $ 1.71 k at tt with its heads: at most 2 k, tau 3 ns
+XRG2   IB   G2    VSS sky130_fd_pr__res_high_po w=1.41 l=6.3      $ 1.73 k at tt with its heads: at most 2 k, tau 3 ns
 
 * pair
 XM1    OUTN G1    TL  VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=6.5 pd=46 ps=52   $ gm 11 mS at 1.0 mA
