@@ -90,3 +90,17 @@ is.
 In a work tree whose `.venv` links to another checkout, `make compression` tried to rebuild the
 environment, because `requirements.txt` is newer than the linked interpreter, and failed to
 create it. The record was made with the target's own command.
+
+## 7. Figures at the locked corners
+
+The wake bench (`signoff sim signoff/rx.toml wake --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_lv -j 2`,
+commit 48c40b1) gives the gain at -50 dBm below; every run was valid, ss_hot included. Noise
+figure and balance are from the noise bench, S11 from the s11 bench.
+
+| corner    | gain (dB) | wake (ns) | NF (dB) | pre-amp ratio | pre-amp phase (deg) |
+|-----------|-----------|-----------|---------|---------------|---------------------|
+| tt        | 38.69     | 375.7     | 2.57    | 0.870         | -178.3              |
+| ss_cold   | 36.25     | 375.8     | 2.49    | 0.891         | -179.0              |
+| ss_hot    | 34.20     | 375.8     | 3.34    | 0.864         | 178.1               |
+| ff_hot    | 34.61     | 375.6     | 2.86    | 0.877         | -177.7              |
+| ff_hot_lv | 31.68     | 375.7     | 3.52    | 0.899         | -174.6              |
