@@ -8,7 +8,7 @@ JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
 CORNERS  := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv
 
-.PHONY: all kit typical wake layout layout-plot crossings test pytest signoff clean
+.PHONY: all kit typical wake layout layout-plot crossings compression test pytest signoff clean
 
 all: typical
 
@@ -57,11 +57,15 @@ doc/plots/qvco_core.png: build/layout/qvco_core.gds
 
 # block benches once at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_lo,ss_cold_hv,ff_hot_lv,ff_hot_lv_lo,ss_hot_hi,ff_cold_hi,ff_cold_lo,sf_cold,fs_cold,sf_hot,fs_hot
-CROSSING_BENCHES := noise s11 startup
-crossings: $(PYTHON) seq-lib kit
+CROSSING_BENCHES := noise s11 startup qvco_tune
+crossings: $(PYTHON) seq-lib kit layout
 	@for bench in $(CROSSING_BENCHES); do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) || exit 1; \
 	done
+
+# gain against input level at tt and ff_hot_lv, outside CI
+compression: $(PYTHON) seq-lib kit layout
+	$(SIGNOFF) sim benches/crossings.toml compression --corner tt,ff_hot_lv -j 2
 
 # measurement tests, then every sign-off configuration
 test: pytest signoff
