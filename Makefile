@@ -34,11 +34,11 @@ build/kit/sky130_fd_sc_hd.spice:
 	echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > $@
 
 # whole receiver at typical: gain, phase error, supply current
-typical: $(PYTHON) seq-lib kit
+typical: $(PYTHON) seq-lib kit layout
 	$(SIGNOFF) sim signoff/rx.toml typical --corner tt
 
 # wake-up at every corner: wake time, gain, phase error
-wake: $(PYTHON) seq-lib kit
+wake: $(PYTHON) seq-lib kit layout
 	$(SIGNOFF) sim signoff/rx.toml wake --corner $(CORNERS) -j $(JOBS)
 
 # QVCO core drawn for DRC, LVS and extraction
