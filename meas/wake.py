@@ -114,10 +114,13 @@ def wake_time(t, pd, ready, i_diff, q_diff, f_if, t_settled0, t_settled1,
                          "not a whole number")
     vi = np.asarray(i_diff, dtype=np.float64)
     vq = np.asarray(q_diff, dtype=np.float64)
-    # a comparator with hysteresis, so LO ripple at the crossings counts once
+    # A comparator with hysteresis, so LO ripple at the crossings counts
+    # once. It counts from READY on: the settled window alone holds two IF
+    # periods, and whether it saw two rising crossings hung on the phase.
     window = (t >= t_settled0) & (t <= t_settled1)
     swing = 0.5 * np.ptp(vi[window])
-    tc = _schmitt_rising(t[window], vi[window] - vi[window].mean(), 0.5 * swing)
+    count = (t >= t_ready) & (t <= t_settled1)
+    tc = _schmitt_rising(t[count], vi[count] - vi[window].mean(), 0.5 * swing)
     if tc.size < 2:
         raise ValueError(f"{tc.size} rising crossings of I in the settled "
                          "window: no baseband tone")

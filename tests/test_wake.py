@@ -151,3 +151,12 @@ def test_lo_ripple_on_baseband_is_not_counted_as_crossings():
     noisy = wake_time(t, pd, ready, i + ripple, q + ripple, F_IF, *SETTLED)
     assert noisy["amp_i"] == pytest.approx(clean["amp_i"], rel=1e-3)
     assert noisy["settle_ns"] == pytest.approx(clean["settle_ns"], abs=2.0)
+
+
+@pytest.mark.parametrize("start_deg", [0.0, 45.0, 90.0, 135.0, 180.0, 225.0, 270.0, 315.0])
+def test_two_period_window_counts_at_every_tone_phase(start_deg):
+    # the settled window holds two IF periods; the count must not hang on where it opens
+    t, pd, ready, i, q = _bench(20e-9, 20e-9, 400e-9)
+    t0 = 1.6e-6 + np.radians(start_deg) / (2 * np.pi * F_IF)
+    r = wake_time(t, pd, ready, i, q, F_IF, t0, t0 + 2 / F_IF)
+    assert r["amp_i"] == pytest.approx(0.25, rel=1e-4)
