@@ -45,26 +45,25 @@ XMEI    TAILI EN    DTI   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=30  ad=23
 XMTI    DTI   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=680 nf=136 ad=100.05 as=100.05 pd=730.02 ps=730.02 $ 136 x XMBD: 2.2 mA at tt, l=0.15 for low Vdsat (64 mV)
 XCTI    TAILI VSS              sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
-* I tank: fixed cap and two AC-coupled varactor banks
-XCFI    LIP   LIN               sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 0.22 pF: band 2261 to 2661 MHz at tt
-XCVIPA1 VGIPA LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF: two per bank keep the tuning ratio
-XCVIPA2 VGIPA LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPA1
+* I tank: two AC-coupled varactor banks
+XCVIPA1 LIP   VGIPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF: two per bank keep the tuning ratio
+XCVIPA2 LIP   VGIPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPA1
 XRTIPA  VDD   VGIPA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ 4.30 kohm at tt with its heads: gate at VDD, tau about 20 ns
 XVCIPA  VTC   VGIPA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse: 1.35 pF inverted, 0.22 pF depleted
 XVFIPA  VTF   VGIPA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine: half on each bank, -2.0 / +1.5 % at tt
-XCVIPB1 VGIPB LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF: two per bank keep the tuning ratio
-XCVIPB2 VGIPB LIP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPB1
+XCVIPB1 LIP   VGIPB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF: two per bank keep the tuning ratio
+XCVIPB2 LIP   VGIPB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPB1
 XRTIPB  VDD   VGIPB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ 8.89 kohm at tt with its heads: 0.45 VDD
 XRBIPB  VGIPB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ 7.27 kohm at tt with its heads
 XVCIPB  VTC   VGIPB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse: 1.35 pF inverted, 0.22 pF depleted
 XVFIPB  VTF   VGIPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine: half on each bank, -2.0 / +1.5 % at tt
-XCVINA1 VGINA LIN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCVIPA1
-XCVINA2 VGINA LIN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
+XCVINA1 LIN   VGINA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCVIPA1
+XCVINA2 LIN   VGINA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
 XRTINA  VDD   VGINA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ matched to XRTIPA
 XVCINA  VTC   VGINA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ matched to XVCIPA
 XVFINA  VTF   VGINA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ matched to XVFIPA
-XCVINB1 VGINB LIN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCVIPB1
-XCVINB2 VGINB LIN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
+XCVINB1 LIN   VGINB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCVIPB1
+XCVINB2 LIN   VGINB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
 XRTINB  VDD   VGINB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ matched to XRTIPB
 XRBINB  VGINB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ matched to XRBIPB
 XVCINB  VTC   VGINB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ matched to XVCIPB
@@ -87,26 +86,25 @@ XMEQ    TAILQ EN    DTQ   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=30  ad=23
 XMTQ    DTQ   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=680 nf=136 ad=100.05 as=100.05 pd=730.02 ps=730.02 $ as XMTI
 XCTQ    TAILQ VSS              sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as XCTI
 
-* Q tank: fixed cap and two AC-coupled varactor banks
-XCFQ    LQP   LQN               sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ as XCFI
-XCVQPA1 VGQPA LQP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
-XCVQPA2 VGQPA LQP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
+* Q tank: two AC-coupled varactor banks
+XCVQPA1 LQP   VGQPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
+XCVQPA2 LQP   VGQPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
 XRTQPA  VDD   VGQPA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ as XRTIPA
 XVCQPA  VTC   VGQPA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPA
 XVFQPA  VTF   VGQPA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPA
-XCVQPB1 VGQPB LQP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
-XCVQPB2 VGQPB LQP               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
+XCVQPB1 LQP   VGQPB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
+XCVQPB2 LQP   VGQPB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
 XRTQPB  VDD   VGQPB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ as XRTIPB
 XRBQPB  VGQPB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ as XRBIPB
 XVCQPB  VTC   VGQPB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPB
 XVFQPB  VTF   VGQPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPB
-XCVQNA1 VGQNA LQN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
-XCVQNA2 VGQNA LQN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
+XCVQNA1 LQN   VGQNA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
+XCVQNA2 LQN   VGQNA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
 XRTQNA  VDD   VGQNA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ as XRTIPA
 XVCQNA  VTC   VGQNA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPA
 XVFQNA  VTF   VGQNA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPA
-XCVQNB1 VGQNB LQN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
-XCVQNB2 VGQNB LQN               sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
+XCVQNB1 LQN   VGQNB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
+XCVQNB2 LQN   VGQNB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
 XRTQNB  VDD   VGQNB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ as XRTIPB
 XRBQNB  VGQNB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ as XRBIPB
 XVCQNB  VTC   VGQNB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPB
