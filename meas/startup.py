@@ -105,7 +105,7 @@ def coupling_lag(folder):
 
 
 def analyse_case(path):
-    """Figures of one case: dict(t_start=, t_lock=, f=, sense=, data=)."""
+    """Figures of one case: dict(t_start=, t_lock=, f=, sense=, amp=, data=)."""
     data = read_raw(path)
     t = data["time"]
     vi = _vector(data, "lip", path) - _vector(data, "lin", path)
@@ -134,7 +134,7 @@ def analyse_case(path):
     except InvalidRun as error:
         raise InvalidRun(f"{path.name}: {error}") from None
     return dict(t_start=max(starts) - t_en, t_lock=t_lock - t_en,
-                f=lo["f"], sense=lo["sense"], data=data, t0=t0)
+                f=lo["f"], sense=lo["sense"], amp=settled_i, data=data, t0=t0)
 
 
 def main():
@@ -150,6 +150,7 @@ def main():
         print(f"t_lock_{case}_ns = {r['t_lock'] * 1e9:.3f}")
         print(f"f_{case}_mhz = {r['f'] * 1e-6:.2f}")
         print(f"sense_{case} = {r['sense']:d}")
+        print(f"amp_{case}_v = {r['amp']:.3f}")
     centre = results["centre"]
     data, t = centre["data"], centre["data"]["time"]
     window = t >= centre["t0"]
