@@ -100,8 +100,10 @@ def tail_headroom(folder, t, window):
 
 def coupling_lag(folder):
     """Lag of a coupling gate behind its driving tank node, in degrees."""
-    lag = _tail_vector(folder / "startup_lag.raw", LAG)
-    return float(np.real(lag[0]))
+    lag = float(np.real(_tail_vector(folder / "startup_lag.raw", LAG)[0]))
+
+    # the two phases are wrapped apart, so fold the difference back
+    return (lag + 180.0) % 360.0 - 180.0
 
 
 def analyse_case(path):
