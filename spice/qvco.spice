@@ -5,7 +5,7 @@
 
 .subckt qvco VDD VSS LIP LIN LQP LQN VTC VTF IB EN
 XCORE   VDD VSS LIP LIN LQP LQN VTC VTF IB EN qvco_core
-* 3 nH: Rp about 460 ohm; start-up at ss_cold, swing set by the tail
-XLI     LIP LIN coil l=3n
-XLQ     LQP LQN coil l=3n
+* 2.75 nH: Rp about 420 ohm at 2.44 GHz, band of the extracted core
+XLI     LIP LIN coil l=2.75n
+XLQ     LQP LQN coil l=2.75n
 .ends qvco
