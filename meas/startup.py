@@ -100,12 +100,14 @@ def tail_headroom(folder, t, window):
 
 def coupling_lag(folder):
     """Lag of a coupling gate behind its driving tank node, in degrees."""
-    lag = _tail_vector(folder / "startup_lag.raw", LAG)
-    return float(np.real(lag[0]))
+    lag = float(np.real(_tail_vector(folder / "startup_lag.raw", LAG)[0]))
+
+    # the two phases are wrapped apart, so fold the difference back
+    return (lag + 180.0) % 360.0 - 180.0
 
 
 def analyse_case(path):
-    """Figures of one case: dict(t_start=, t_lock=, f=, sense=, data=)."""
+    """Figures of one case: dict(t_start=, t_lock=, f=, sense=, amp=, data=)."""
     data = read_raw(path)
     t = data["time"]
     vi = _vector(data, "lip", path) - _vector(data, "lin", path)
@@ -134,7 +136,7 @@ def analyse_case(path):
     except InvalidRun as error:
         raise InvalidRun(f"{path.name}: {error}") from None
     return dict(t_start=max(starts) - t_en, t_lock=t_lock - t_en,
-                f=lo["f"], sense=lo["sense"], data=data, t0=t0)
+                f=lo["f"], sense=lo["sense"], amp=settled_i, data=data, t0=t0)
 
 
 def main():
@@ -150,6 +152,7 @@ def main():
         print(f"t_lock_{case}_ns = {r['t_lock'] * 1e9:.3f}")
         print(f"f_{case}_mhz = {r['f'] * 1e-6:.2f}")
         print(f"sense_{case} = {r['sense']:d}")
+        print(f"amp_{case}_v = {r['amp']:.3f}")
     centre = results["centre"]
     data, t = centre["data"], centre["data"]["time"]
     window = t >= centre["t0"]
