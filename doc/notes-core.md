@@ -27,10 +27,11 @@ Two changes were made in the layout first.
 | Coupling MIM top plates (metal 4) on the tank node, bottom plates on the varactor gate | VSS, VDD and tails 296.9 to 247.5 fF |
 | Fixed tank MIM XCFI and XCFQ (10.5 x 10.5 um, 0.22 pF) removed with its wiring | across the tank 103.1 to 82.8 fF |
 
-With the 3 nH coils the tune bench (`--out build/signoff/t1_CORNER`, one corner a run) then gave 2172.5 to 2484.1 MHz at tt, 2228.6 to 2544.1 MHz at
-ss_cold_lo and 2139.0 to 2453.5 MHz at ff_cold_hi (coarse ratio 1.14 at each). These corners set
-the two band edges, so every frequency had to rise by 2.2 to 6.6 %. The coils became 2.75 nH
-(about 4.4 % up). At 2.44 GHz this gives an Rp of about 420 ohm against 460 ohm before.
+With the 3 nH coils the tune bench (`--out build/signoff/t1_CORNER`, one corner a run) then
+gave 2172.5 to 2484.1 MHz at tt, 2228.6 to 2544.1 MHz at ss_cold_lo and 2139.0 to 2453.5 MHz at
+ff_cold_hi (coarse ratio 1.14 at each). These corners set the two band edges, so every frequency
+had to rise by 2.2 to 6.6 %. The coils became 2.75 nH (about 4.4 % up). At 2.44 GHz this gives
+an Rp of about 420 ohm against 460 ohm before.
 
 ## 3. Tuning over the corners
 
@@ -120,3 +121,10 @@ The wiring capacitance on each tank net after these changes is listed below, fro
 The I and Q tanks carry 1330.8 and 1330.9 fF for their two nets together, and single nets agree
 within 2.3 fF. The matching arrangements of the layout notes are unchanged. The core measures
 63503 um^2, and DRC, LVS and extraction pass in 14, 8 and 7 s.
+
+## 10. Layout fault patch after the fixed MIM left row 4
+
+The layout fault `tests/faults/coupling_finger.patch` edits row 4 of the floorplan, and both of
+its lines still end with XCFI, so it no longer applies to `layout/qvco_core.py`. With XCFI
+dropped from those two lines it applies again (`git apply --check`). The fault itself, one
+coupling block of 9 fingers, is unchanged.
