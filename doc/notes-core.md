@@ -83,9 +83,16 @@ The ss_cold run printed its lag before the fold of note 7 (-324.0 deg, which is 
 
 At sf_cold the last tune step (VTC = VTF = 0 V) did not settle. The I and Q amplitudes swing
 between 0.32 and 1.08 V with a period of about 25 ns from 690 ns on, while every other step of
-the same run settles to a steady amplitude. The period is close to the 20 ns of the varactor gate bias, which
-suggests that the rectified LO on the AC-coupled gates moves the varactor bias and with it the
-loop gain. This is not fixed. Note that f_min at VTF = 0.9 V is steady at this corner.
+the same run settles to a steady amplitude. The schematic core at the same corner holds 0.977 V
+through that step (`signoff sim benches/crossings.toml qvco_tune --corner sf_cold --schematic`),
+and the extracted core with the old 3 nH coils squegs as well, so the cause lies in the wiring and
+not in the coil. The VTC pin's mean moves with the envelope (0.035 V at 710 to 715 ns, 0.074 V at
+720 to 725 ns) behind the bench's 1 kohm.
+
+The largest coupling onto VTC is 18.8 fF from each tail drain (DTI, DTQ), whose trunk runs
+beside the VTC trunk 0.6 um away. A trial with a 3 um gap cut it to 6.1 fF and left the squegging
+as it was (sf_cold, tune bench), so the gap was put back. This is not fixed. Note that f_min at
+VTF = 0.9 V is steady at this corner, and the band figures hold.
 
 ## 6. Slow last step at fs_cold
 
