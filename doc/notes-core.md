@@ -27,10 +27,11 @@ Two changes were made in the layout first.
 | Coupling MIM top plates (metal 4) on the tank node, bottom plates on the varactor gate | VSS, VDD and tails 296.9 to 247.5 fF |
 | Fixed tank MIM XCFI and XCFQ (10.5 x 10.5 um, 0.22 pF) removed with its wiring | across the tank 103.1 to 82.8 fF |
 
-With the 3 nH coils the tune bench (`--out build/signoff/t1_CORNER`, one corner a run) then gave 2172.5 to 2484.1 MHz at tt, 2228.6 to 2544.1 MHz at
-ss_cold_lo and 2139.0 to 2453.5 MHz at ff_cold_hi (coarse ratio 1.14 at each). These corners set
-the two band edges, so every frequency had to rise by 2.2 to 6.6 %. The coils became 2.75 nH
-(about 4.4 % up). At 2.44 GHz this gives an Rp of about 420 ohm against 460 ohm before.
+With the 3 nH coils the tune bench (`--out build/signoff/t1_CORNER`, one corner a run) then
+gave 2172.5 to 2484.1 MHz at tt, 2228.6 to 2544.1 MHz at ss_cold_lo and 2139.0 to 2453.5 MHz at
+ff_cold_hi (coarse ratio 1.14 at each). These corners set the two band edges, so every frequency
+had to rise by 2.2 to 6.6 %. The coils became 2.75 nH (about 4.4 % up). At 2.44 GHz this gives
+an Rp of about 420 ohm against 460 ohm before.
 
 ## 3. Tuning over the corners
 
@@ -82,9 +83,16 @@ The ss_cold run printed its lag before the fold of note 7 (-324.0 deg, which is 
 
 At sf_cold the last tune step (VTC = VTF = 0 V) did not settle. The I and Q amplitudes swing
 between 0.32 and 1.08 V with a period of about 25 ns from 690 ns on, while every other step of
-the same run settles to a steady amplitude. The period is close to the 20 ns of the varactor gate bias, which
-suggests that the rectified LO on the AC-coupled gates moves the varactor bias and with it the
-loop gain. This is not fixed. Note that f_min at VTF = 0.9 V is steady at this corner.
+the same run settles to a steady amplitude. The schematic core at the same corner holds 0.977 V
+through that step (`signoff sim benches/crossings.toml qvco_tune --corner sf_cold --schematic`),
+and the extracted core with the old 3 nH coils squegs as well, so the cause lies in the wiring and
+not in the coil. The VTC pin's mean moves with the envelope (0.035 V at 710 to 715 ns, 0.074 V at
+720 to 725 ns) behind the bench's 1 kohm.
+
+The largest coupling onto VTC is 18.8 fF from each tail drain (DTI, DTQ), whose trunk runs
+beside the VTC trunk 0.6 um away. A trial with a 3 um gap cut it to 6.1 fF and left the squegging
+as it was (sf_cold, tune bench), so the gap was put back. This is not fixed. Note that f_min at
+VTF = 0.9 V is steady at this corner, and the band figures hold.
 
 ## 6. Slow last step at fs_cold
 
@@ -120,3 +128,10 @@ The wiring capacitance on each tank net after these changes is listed below, fro
 The I and Q tanks carry 1330.8 and 1330.9 fF for their two nets together, and single nets agree
 within 2.3 fF. The matching arrangements of the layout notes are unchanged. The core measures
 63503 um^2, and DRC, LVS and extraction pass in 14, 8 and 7 s.
+
+## 10. Layout fault patch after the fixed MIM left row 4
+
+The layout fault `tests/faults/coupling_finger.patch` edits row 4 of the floorplan, and both of
+its lines still end with XCFI, so it no longer applies to `layout/qvco_core.py`. With XCFI
+dropped from those two lines it applies again (`git apply --check`). The fault itself, one
+coupling block of 9 fingers, is unchanged.
