@@ -122,3 +122,254 @@ guards it.
   currents are PWL voltages behind 2 Mohm.
 - `ngspice vlnggen` names its library after a `.v` argument, and exits 0 when Verilator fails;
   the make rule runs it in its own folder and checks for the library.
+
+## 14. Varactor gates on a slow bias
+
+The first AC-coupled varactor gates were biased from one divider node (VBV) fed from EN, through
+10.9 kohm to each gate node. Each gate node carries about 5 pF (coupling MIM and varactor), so
+the time constant was about 300 ns. When the tail current came up, the tank's common mode fell
+from 1.8 to 1.15 V, the step coupled onto the gate nodes and the gates sat near -0.2 V for the
+whole run instead of 1.29 V (scratch copy of the tune deck at tt, 100 ns). Every gate node now
+has its own bias path from VDD with a Thevenin resistance near 4 kohm (about 20 ns), and the
+B-bank dividers share one enable switch (XMVB) at the bottom.
+
+## 15. Inversion-mode varactors need a gate level well above the tune voltage
+
+With the gates at 0.9 V the coarse varactor did not tune at all above VTC = 0.3 V at tt, because
+its channel only inverts for VG - VTC above the threshold, which rises with VTC through the body
+effect. At 1.29 V (one bank) the band at tt was 2493 to 2796 MHz and Kvco ran from 2.4 to
+398 MHz/V over 0.3 V steps (ratio 163). Two banks per tank side with their gate levels apart
+(A at VDD, B at 0.45 VDD) spread the C-V step: 2261 to 2661 MHz at tt, Kvco 80 to 304 MHz/V
+(ratio 3.8).
+
+## 16. Kvco flat at the top of VTC at ss_cold
+
+At ss_cold (1.62 V, -20 C) bank A's gate is only 1.62 V and the threshold is high, so the
+channel is depleted for every VTC above about 1.5 V. Kvco from 1.5 to 1.8 V is 8.7 MHz/V against
+332 MHz/V at its largest (ratio 38). A gate level above VDD would be needed at this corner with
+nfet varactors. This is not met.
+
+## 17. Tail in triode at the start-up operating point at ss_cold
+
+With EN high and the core not yet oscillating, each PMOS and NMOS pair acts as a diode, so the
+stack needs |VGS,p| + VGS,n + VDS,tail from 1.62 V. Diode-connected 5 um fingers at 1 uA/um and
+ss_cold give |VGS,p| = 0.89 V (l = 0.15, rising with l) and VGS,n = 0.70 V (scratch deck,
+ngspice op), 1.59 V together, so the tail sits at 25 mV VDS against 55 mV Vdsat
+(tail_headroom_op_mv = -30.1). Widening the pairs gains about 70 mV a decade of current density
+and cannot close this at the current the core needs. Oscillating, the tail's mean VDS is 393 mV
+(tail_headroom_mv = 338.4) and start-up takes 42.6 ns at worst, in the intended mode. This is
+not met as a DC figure.
+
+## 18. Noise samples on a deck breakpoint
+
+The trrandom noise at 10 ps samples stopped the tune deck at t = 1 ns with "Timestep too small",
+where the enable's PWL corner fell on a sample time. A delay on the source did not help. The
+sample step is 9.973 ps, off the 10 ps grid that deck edges use.
+
+## 19. Tune pins settle slowly
+
+The coarse varactors (960 um^2 of gate) and the gate bias time constant give VTC a settling tail
+of about 17 ns behind the bench's 1 kohm (tune bench at tt, VTC 0.9 to 0 V). The tune bench holds
+each step 60 ns and refuses a step whose frequency moves more than 1 MHz between the halves of
+its last 10 ns. The receiver's tune search holds 20 and 30 ns and will need longer holds with this
+core.
+
+## 20. Mixer RF pair compressed at -50 dBm
+
+The first cut compressed at the test tone: 52.95 dB at -60 dBm, 52.03 dB at -50 dBm and an input
+P1dB near -49 dBm at tt. The mixer's RF pair, at gm/Id about 13, was fully steered by about
+150 mV and received 117 mV from the pre-amp, while the LNA and pre-amp stayed within 0.6 dB up
+to -30 dBm. The fix moves gain out ahead of the mixer and linearises its RF pair:
+
+- the LNA's tank is loaded by a 0.90 kohm res_high_po across the coil, which takes its gain from
+  29.4 to 25.6 dB at tt (noise bench, `gain_lna_db`);
+- the RF pair's tail is split in two 20-finger halves with a 0.40 kohm res_high_po between the
+  sources (gm R about 1.6 a side);
+- the loads fall from 1.2 to 0.71 kohm and the tail rises to about 1.3 mA, for the headroom of
+  note 2.
+
+With 0.30 kohm of degeneration the compression bench gave an input P1dB of -37.64 dBm at tt,
+only 2.4 dB above the plan's -40 dBm, and -31.04 dBm at ff_hot_lv (`make compression`, commit
+a7a7a80). With 0.42 kohm it gives -36.43 dBm and 38.69 dB at -50 dBm at tt, and -30.21 dBm and
+31.68 dB at ff_hot_lv (commit dda0dd8), and -34.79 dBm at ss_cold and -33.35 dBm at ff_hot. The
+record is doc/compression.md.
+
+## 21. LO gate bias rose with sheet resistance (ff_hot_lv)
+
+At ff_hot_lv the baseband sat at 0.764 V and the quad switched in triode, because the LO gate
+bias was the top of a 50 uA string through 11 kohm of res_high_po and rose with sheet resistance
+while the load drop did too. The LO gates are now biased from a replica of the load: one finger
+of the tail diode sinks about 50 uA through 7.8 kohm of res_high_po from VDD, so the LO bias falls with the
+supply and with the load drop.
+
+With the replica first set for LO gates at the baseband level (11.6 kohm), the RF pair had only
+0.066 V of VDS at ss_cold and 0.088 V at ff_hot_lv (noise bench, `mix_rf_vds_v`): the quad's
+VGS with its body effect is about 0.83 V at tt, and the quad's DC VDS of 0.87 V was far more than
+it needs. The replica now sets the LO gates 0.15 V above the baseband level, and the RF bias sits
+0.27 V above the tail diode (5.5 kohm).
+
+The noise bench prints the mixer's stack at each corner.
+
+| corner    | baseband (V) | LO bias (V) | quad VDS (V) | RF pair VDS (V) | tail VDS (V) |
+|-----------|--------------|-------------|--------------|-----------------|--------------|
+| tt        | 1.213        | 1.390       | 0.690        | 0.328           | 0.180        |
+| ss_cold   | 1.009        | 1.207       | 0.697        | 0.131           | 0.165        |
+| ss_hot    | 1.130        | 1.281       | 0.716        | 0.261           | 0.133        |
+| ff_hot    | 1.444        | 1.586       | 0.678        | 0.555           | 0.192        |
+| ff_hot_lv | 0.990        | 1.152       | 0.621        | 0.155           | 0.194        |
+
+## 22. Pre-amp outputs unbalanced
+
+The pre-amp's outputs were 0.57 apart in ratio and 161 deg in phase at tt (noise bench,
+`pre_ratio` and `pre_phase_deg`). The attempts below were run on a copy of the pre-amp in the
+noise deck, by hand with ngspice.
+
+- A resonant tail, a coil of 3 to 25 nH from the tail node to a 1.8 pF MIM, brought the phase to
+  180.5 deg at 14 nH but left the ratio at 0.57: the tail device was in triode (0.20 V of VDS at
+  2.5 mA). The pair's gate bias now sits 0.5 V above the tail diode (10 kohm) and the tail has 60
+  fingers instead of 90, for 0.39 V of VDS at 2.0 mA. The ratio rose only to 0.68.
+- An ideal tail current gave a ratio of 0.997, so the loss was still in the tail. Its gate node
+  was held only by the diode: the tail's Cgd carried the tail node's swing onto its own gate, and
+  its gm turned that into a resistive load on the tail node. Two 30 um MIMs (3.6 pF) on the gate
+  took the ratio to 0.85.
+- A 20 nH coil from the tail node to 3.6 pF of MIM then tunes out the tail node's capacitance.
+
+The noise bench now prints a ratio of 0.86 to 0.90 with the outputs 174.6 to 181.9 deg apart
+over the five corners. The ratio is short of 1 by the tail's finite output resistance.
+
+## 23. Mirror outputs still low
+
+The NMOS copy of the reference (XMN1) runs at 0.62 V of VDS against 0.72 V on the reference
+diode and gives 19.27 uA for 20 uA at tt, and the PMOS diode needs 1.18 V of VSG at tt. The
+mirror outputs are 4 to 6 % low at tt and 8.5 to 11.2 % low at ss_cold (noise bench,
+`ib_*_ua`). The LNA line now feeds a replica of one of M1's 5 um fingers at 125 uA. The outputs
+are neither cascoded nor VDS-matched yet.
+
+## 24. Wake bench refused a good run at ss_hot
+
+The wake bench at ss_hot exited with "1 rising crossings of I in the settled window: no baseband
+tone" although the baseband held a clean tone of 64.7 mV at 9.90 MHz (35.33 dB, from the run's
+wake.raw with the bench's own fits). The comparator that counts crossings arms only below minus
+half the swing, and the settled window holds two IF periods, so a window that opens while the
+tone rises through that level sees one rising crossing. Whether a run passes thus depends on the
+tone's phase at the window. The comparator now counts from READY to the end of the settled window, which holds at least
+three and a half IF periods, and a test opens a two-period window at eight tone phases.
+
+## 25. Poly contacts and tap contacts too close
+
+The first drawing failed both decks in seven rules, among them licon.9 with psdm.5a (a gate contact
+0.23 um from p-diffusion against 0.235 um), licon.7 (tap contacts 0.06 um from the tap's end
+against 0.12 um) and m1.4/m1.5 at the resistor heads. The gate contact bar moved up by 10 nm, tap
+contacts keep 0.12 um from the ends, and the resistor heads' metal 1 encloses its contacts by
+0.07 um. Both decks then passed.
+
+## 26. rpm narrower than 1.27 um
+
+With the 0.35 um resistors the rpm layer, drawn 0.2 um around the poly, was 0.75 um wide and
+failed rpm.1a in 6 places. rpm is now at least 1.27 um wide.
+
+## 27. VSS shorted to IB and the divider
+
+LVS reported VSS and IB shorted to the substrate net. The shared row on the axis was placed 4 um
+below the last row of the halves, less than its own height, and overlapped the tail MIM row. It is
+now placed by its height.
+
+## 28. Tail drain split between two rows
+
+With the tail in two rows, the DTI tracks of the two rows were not joined, and LVS found 2 nets
+more in the layout. DTI got its own trunk.
+
+## 29. Tank wiring capacitance
+
+The first floorplan put 660 to 676 fF of wiring on each tank net, 152 fF of it between LIP and
+LIN. The tank trunks ran the full height to the fixed MIM at the bottom, lay side by side 0.6 um
+apart on metal 3 and metal 4, and sat nearest the axis, so every tank track crossed every other
+trunk. The tank rows moved to the top, the tank trunks became metal 4 alone at the outer places of
+the channel with 1.5 um between them, and the tracks over the diffusion narrowed to 1 um. The same
+netlist then gave 528 to 533 fF (93 fF between LIP and LIN). Most of what is left belongs to the
+fingers themselves: about 0.6 fF a finger between a drain or gate and the source strips beside it.
+
+## 30. Tank labels off the metal
+
+After the tank trunks moved to metal 4 their labels stayed on metal 3, and LVS found the four tank
+ports without devices. The labels are on metal 4.
+
+## 31. Start-up bench slowed by the per-finger netlist
+
+Magic writes one MOS a finger, 1395 devices for this core. The start-up bench on that netlist had
+not finished the first of its four cases after 17 minutes, where the schematic runs all four in
+113 s (`signoff sim signoff/qvco.toml startup --corner tt --schematic`).
+`make layout` therefore runs the same Magic extraction itself and merges the fingers of each drawn
+MOS back into one device with summed width, fingers and junction areas, under its schematic name,
+so probes such as the tail's `[vdsat]` still work. Every capacitor is kept (5352 fF, as in Magic's
+netlist), and signoff matches the merged netlist against the schematic. The bench then takes 130 s
+(`signoff sim signoff/rx.toml startup --corner tt`, which prints the core as extracted by the
+project).
+
+## 32. Crossings simulated the schematic core
+
+The qvco_core cell of `benches/crossings.toml` had no `layout` or `extracted` key, so the
+crossings still ran the schematic with no wiring at all. The cell now has the same two keys as
+in `signoff/rx.toml`, and the tune bench prints "Schematic of bias, mixer", which leaves the core
+as extracted.
+
+## 33. Extracted core below the band
+
+The extracted core tuned from 2008 to 2315 MHz at tt (start-up bench, both tune pins together)
+against 2238 to 2734 MHz on the schematic. Each tank net carried about 755 fF of wiring, of which
+297 fF went to VSS, VDD and the tails and 103 fF across the tank. That fixed load also cut the
+tuning ratio, and a plain change of coil would not have covered the corners at both ends.
+
+Two changes were made in the layout first.
+
+| Change | Effect on LIP wiring |
+|--------|----------------------|
+| Coupling MIM top plates (metal 4) on the tank node, bottom plates on the varactor gate | VSS, VDD and tails 296.9 to 247.5 fF |
+| Fixed tank MIM XCFI and XCFQ (10.5 x 10.5 um, 0.22 pF) removed with its wiring | across the tank 103.1 to 82.8 fF |
+
+With the 3 nH coils the tune bench (`--out build/signoff/t1_CORNER`, one corner a run) then
+gave 2172.5 to 2484.1 MHz at tt, 2228.6 to 2544.1 MHz at ss_cold_lo and 2139.0 to 2453.5 MHz at
+ff_cold_hi (coarse ratio 1.14 at each). These corners set the two band edges, so every frequency
+had to rise by 2.2 to 6.6 %. The coils became 2.75 nH (about 4.4 % up). At 2.44 GHz this gives
+an Rp of about 420 ohm against 460 ohm before.
+
+## 34. Amplitude squegging at sf_cold with both tune pins low
+
+At sf_cold the last tune step (VTC = VTF = 0 V) did not settle. The I and Q amplitudes swing
+between 0.32 and 1.08 V with a period of about 25 ns from 690 ns on, while every other step of
+the same run settles to a steady amplitude. The schematic core at the same corner holds 0.977 V
+through that step (`signoff sim benches/crossings.toml qvco_tune --corner sf_cold --schematic`),
+and the extracted core with the old 3 nH coils squegs as well, so the cause lies in the wiring and
+not in the coil. The VTC pin's mean moves with the envelope (0.035 V at 710 to 715 ns, 0.074 V at
+720 to 725 ns) behind the bench's 1 kohm.
+
+The largest coupling onto VTC is 18.8 fF from each tail drain (DTI, DTQ), whose trunk runs
+beside the VTC trunk 0.6 um away. A trial with a 3 um gap cut it to 6.1 fF and left the squegging
+as it was (sf_cold, tune bench), so the gap was put back. This is not fixed. Note that f_min at
+VTF = 0.9 V is steady at this corner, and the band figures hold.
+
+## 35. Slow last step at fs_cold
+
+At fs_cold the last step still moved 1.00 MHz within its window, at the bench's limit, as
+sf_cold did on the schematic. The tune pins settle slowly at cold (the QVCO notes, note 6). This
+is not fixed.
+
+## 36. Coupling lag printed as -324 deg
+
+On the extracted core the lag probe's two phases came out wrapped a turn apart, and the start-up
+bench printed -324.0 deg at ss_cold. The script now folds the difference into -180 to 180 deg.
+
+## 37. Kvco ratio at the 1.62 V corners
+
+Kvco still varies by 13 to 72 at the 1.62 V corners and is 1.8 to 5.1 elsewhere. Bank A's gate
+is at VDD, so at 1.62 V and a high threshold its channel is depleted for VTC above about 1.5 V
+and Kvco there is 4 to 20 MHz/V. With the nfet and pfet varactors available this needs a gate
+level above VDD. This is not met, and neither is the tail's DC headroom at ss_cold (-30.1 mV,
+unchanged), which the oscillating headroom and start-up time stand for.
+
+## 38. Layout fault patch after the fixed MIM left row 4
+
+The layout fault `tests/faults/coupling_finger.patch` edits row 4 of the floorplan, and both of
+its lines still ended with XCFI, so it no longer applied to `layout/qvco_core.py`. The patch was
+made again from the current row, and `signoff run signoff/qvco.toml --only faults` reports it
+caught by lvs. The fault itself, one coupling block of 9 fingers, is unchanged.

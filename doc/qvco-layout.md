@@ -1,4 +1,4 @@
-# pudu-rx QVCO core layout notes
+# pudu-rx QVCO core layout
 
 The QVCO core is drawn by `layout/qvco_core.py` on klayout.db. `make layout` writes
 `build/layout/qvco_core.gds` and the extracted netlist `build/layout/qvco_core.pex.spice`, and
@@ -24,7 +24,7 @@ The rows of each half, from the top edge down, are listed below.
 |-----|----------|
 | 1, 2 | PMOS cross-coupled pair, 8 blocks of 10 fingers a row |
 | 3 | NMOS cross-coupled pair, 8 blocks of 10 fingers |
-| 4 | coupling resistors, coupling pair (4 blocks of 10), fixed tank MIM |
+| 4 | coupling resistors, coupling pair (4 blocks of 10) |
 | 5 to 8 | coupling MIMs of both varactor banks, two 30 x 30 um a row |
 | 9 to 11 | coarse varactors, four devices, 8 blocks of 8 fingers a row |
 | 12 | bank A gate resistors, fine varactors (8 blocks of 5 fingers) |
@@ -49,8 +49,9 @@ the axis outwards).
 
 ## 3. Results
 
-The figures below come from the final netlist of the core (70 devices, 1395 drawn fingers and
-passives).
+The figures below come from the core as first drawn, with its fixed tank MIMs (70 devices, 1395
+drawn fingers and passives). Section 4 gives the tank capacitance of the current core, which has
+no fixed tank MIM and an area of 63503 um^2.
 
 | Item | Result | Command |
 |------|--------|---------|
@@ -87,55 +88,18 @@ corners is 2333.7 MHz (ss_hot, both tune pins at 1.8 V, same spec run). The tank
 against the extracted netlist. Putting each coupling MIM's top plate on the tank node would take about
 57 fF a tank net off the fixed load (296.9 to 239.8 fF on LIP in a trial extraction).
 
-## 4. Design failures
+## 4. Tank capacitance after the band fix
 
-### 4.1 Poly contacts and tap contacts too close
+The wiring capacitance on each tank net after these changes is listed below, from
+`build/layout/qvco_core.pex.spice` (5243 fF of wiring in all, 68 devices).
 
-The first drawing failed both decks in seven rules, among them licon.9 with psdm.5a (a gate contact
-0.23 um from p-diffusion against 0.235 um), licon.7 (tap contacts 0.06 um from the tap's end
-against 0.12 um) and m1.4/m1.5 at the resistor heads. The gate contact bar moved up by 10 nm, tap
-contacts keep 0.12 um from the ends, and the resistor heads' metal 1 encloses its contacts by
-0.07 um. Both decks then passed.
+| Net | Total (fF) | Own varactor gates | Other side of the tank | Other tank | Rest (VSS, VDD, tail) |
+|-----|-----------|-------------------|------------------------|-----------|-----------------------|
+| LIP | 662.9 | 330.1 | 82.8 | 2.6 | 247.5 |
+| LQP | 665.2 | 330.1 | 82.8 | 7.9 | 244.3 |
+| LIN | 667.9 | 330.8 | 82.8 | 10.1 | 244.1 |
+| LQN | 665.7 | 330.9 | 82.8 | 4.7 | 247.3 |
 
-### 4.2 rpm narrower than 1.27 um
-
-With the 0.35 um resistors the rpm layer, drawn 0.2 um around the poly, was 0.75 um wide and
-failed rpm.1a in 6 places. rpm is now at least 1.27 um wide.
-
-### 4.3 VSS shorted to IB and the divider
-
-LVS reported VSS and IB shorted to the substrate net. The shared row on the axis was placed 4 um
-below the last row of the halves, less than its own height, and overlapped the tail MIM row. It is
-now placed by its height.
-
-### 4.4 Tail drain split between two rows
-
-With the tail in two rows, the DTI tracks of the two rows were not joined, and LVS found 2 nets
-more in the layout. DTI got its own trunk.
-
-### 4.5 Tank wiring capacitance
-
-The first floorplan put 660 to 676 fF of wiring on each tank net, 152 fF of it between LIP and
-LIN. The tank trunks ran the full height to the fixed MIM at the bottom, lay side by side 0.6 um
-apart on metal 3 and metal 4, and sat nearest the axis, so every tank track crossed every other
-trunk. The tank rows moved to the top, the tank trunks became metal 4 alone at the outer places of
-the channel with 1.5 um between them, and the tracks over the diffusion narrowed to 1 um. The same
-netlist then gave 528 to 533 fF (93 fF between LIP and LIN). Most of what is left belongs to the
-fingers themselves: about 0.6 fF a finger between a drain or gate and the source strips beside it.
-
-### 4.6 Tank labels off the metal
-
-After the tank trunks moved to metal 4 their labels stayed on metal 3, and LVS found the four tank
-ports without devices. The labels are on metal 4.
-
-### 4.7 Start-up bench slowed by the per-finger netlist
-
-Magic writes one MOS a finger, 1395 devices for this core. The start-up bench on that netlist had
-not finished the first of its four cases after 17 minutes, where the schematic runs all four in
-113 s (`signoff sim signoff/qvco.toml startup --corner tt --schematic`).
-`make layout` therefore runs the same Magic extraction itself and merges the fingers of each drawn
-MOS back into one device with summed width, fingers and junction areas, under its schematic name,
-so probes such as the tail's `[vdsat]` still work. Every capacitor is kept (5352 fF, as in Magic's
-netlist), and signoff matches the merged netlist against the schematic. The bench then takes 130 s
-(`signoff sim signoff/rx.toml startup --corner tt`, which prints the core as extracted by the
-project).
+The I and Q tanks carry 1330.8 and 1330.9 fF for their two nets together, and single nets agree
+within 2.3 fF. The matching arrangements of the layout notes are unchanged. The core measures
+63503 um^2, and DRC, LVS and extraction pass in 14, 8 and 7 s.
