@@ -6,7 +6,8 @@ The plan was reviewed before any circuit existed, by reading it against the requ
 working concrete cases through it. Findings R1 to R10 came from the first round and were folded
 into the plan. S1 and S2 came from a second reading of the plan and the specification and are
 handled in the benches and measurements. Results of the tests and runs named here are kept in
-``doc/review.md``.
+``doc/review.md``. L1 to L12 came from a design review of the first cut, which ran its benches at
+the crossings of the ranges and fed the measurements synthetic cases.
 
 .. list-table:: Findings, fixes and the tests that cover them
    :header-rows: 1
@@ -97,14 +98,20 @@ handled in the benches and measurements. Results of the tests and runs named her
        varactors' C-V rode on the tank's common mode (0.90 to 1.41 V over corners), and Kvco ran
        from 45 to 449 MHz/V.
      - High
-     - FIX_L1
+     - Each tank node drives two varactor banks through 30 x 30 um MIMs (top plate on the tank);
+       bank A's gates sit at VDD through 4.3 kohm, bank B's on a 0.45 VDD divider that EN
+       switches. The fixed tank MIM went and the coils became 2.75 nH for the extracted core.
+       The Kvco ratio along VTC is still 13 to 72 at the 1.62 V corners, since the top of VTC
+       needs a gate level above VDD.
      - QVCO tune bench at every locked corner and crossing (``make crossings``); rows band_low
        and band_high; the crossing kept as corner ss_cold_lo of ``benches/crossings.toml``.
    * - L2
      - The -50 dBm test tone was already in compression (input P1dB about -49 dBm at tt), so the
        gain rows measured a compressed mixer.
      - High
-     - FIX_L2
+     - The LNA tank is loaded by 0.92 kohm (about 4 dB less gain ahead of the mixer), the mixer's
+       RF pair has two tails with 0.42 kohm of degeneration between its sources, and the loads
+       fell to 0.71 kohm.
      - ``make compression`` at tt and ff_hot_lv (``doc/compression.md``); row gain at every
        corner.
    * - L3
@@ -119,30 +126,41 @@ handled in the benches and measurements. Results of the tests and runs named her
      - At ff_hot_lv the baseband pins sat at 0.764 V and the quad was in triode while switching:
        41.5 dB against 45.6 dB at 1.98 V.
      - Medium-High
-     - FIX_L4
+     - The LO gate bias comes from a replica of the load (one tail-diode finger sinking about
+       50 uA through 7.8 kohm from VDD), so it falls with the load drop. The quad's VDS at the LO
+       peak at ff_hot_lv was not measured.
      - wake bench at ff_hot_lv, row gain; ``make compression`` at ff_hot_lv.
    * - L5
      - The QVCO tail was in triode at the operating point that start-up begins from (VDS 25 mV at
        ss_cold); the bench subtracted the operating Vdsat from the oscillating VDS.
      - Medium
-     - FIX_L5
+     - Not met at the operating point: VDS less Vdsat is -30 mV at ss_cold, since the two pairs
+       need about 1.59 V of 1.62 V. The start-up margin stands for it: the extracted core starts
+       in 51.5 ns at ss_cold against 200 ns, and the oscillating headroom is 334 mV. Both
+       figures are printed.
      - startup bench, tail_headroom_op_mv at every corner and crossing.
    * - L6
      - The pre-amp's outputs were unbalanced (ratio 0.56 to 0.61, 149 to 165 deg apart).
      - Medium-Low
-     - FIX_L6
+     - The pre-amp's tail gate is held at AC ground by 3.6 pF, a 20 nH coil tunes out the tail
+       node, and the tail has 0.39 V of VDS. The ratio is now 0.86 to 0.90 and the phase 174.6 to
+       179 deg, better but not 1.
      - noise bench, pre-amp balance figures.
    * - L7
      - Mirror outputs ran up to 10.8 % low at ss_cold, replicas had other finger widths than the
        devices that they copy, and the startup bench fed the QVCO an ideal 20 uA.
      - Medium-Low
-     - FIX_L7
+     - Every replica has the finger width and length of the device that it copies, the comments
+       give the model's currents, and the startup bench takes the QVCO's and mixers' currents
+       from the bias block. The bias outputs are still 8.5 to 11.2 % low at ss_cold, since they
+       are neither cascoded nor VDS-matched.
      - noise and startup benches at the crossings (``make crossings``).
    * - L8
      - Each start-up noise source held its first sample (about 3 uA) from t = 0, and that offset
        started the QVCO; the noise window was placed by hand at the enable.
      - Low
-     - FIX_L8
+     - A seeded ``trrandom`` source (Gaussian) behind 2 x 1 Mohm across each tank, zero at t = 0
+       and running over the whole transient of every deck.
      - startup bench and every receiver bench at every corner.
    * - L9
      - 15 fF more on one tank gives 1.0 deg of quadrature error, and the LO nets to the mixers lay
