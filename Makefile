@@ -6,7 +6,7 @@ PYTHON   := .venv/bin/python
 SIGNOFF  ?= signoff
 JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
-CORNERS  := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv
+CORNERS  := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv,ss_cold_lo
 
 .PHONY: all kit typical wake layout layout-plot crossings compression test pytest signoff clean
 
