@@ -521,8 +521,12 @@ def extract(gds, out):
     with open(script, "w") as tcl:
         tcl.write(MAGIC.format(gds=os.path.abspath(gds), spice=fingers))
     rc = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+    # Magic 8.3 crashes at start-up when HOME is unset
+    env = dict(os.environ)
+    if not env.get("HOME"):
+        env["HOME"] = folder
     with open(os.path.join(folder, "extract.log"), "w") as log:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, script],
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, script], env=env,
                        cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=True)
     merge(fingers, out)
 
