@@ -59,9 +59,9 @@ doc/plots/qvco_core.png: build/layout/qvco_core.gds
 CROSSINGS := ss_cold_lo,ss_cold_hv,ff_hot_lv,ff_hot_lv_lo,ss_hot_hi,ff_cold_hi,ff_cold_lo,sf_cold,fs_cold,sf_hot,fs_hot
 CROSSING_BENCHES := noise s11 startup qvco_tune
 crossings: $(PYTHON) seq-lib kit layout
-	@for bench in $(CROSSING_BENCHES); do \
-	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) || exit 1; \
-	done
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) || status=1; \
+	done; exit $$status
 
 # gain against input level at tt and ff_hot_lv, outside CI
 compression: $(PYTHON) seq-lib kit layout

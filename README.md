@@ -12,15 +12,22 @@ Verilator.
 
 ```
              LNA                    pre-amp                  mixer I (gated load header)
-RFIN --||--Lg--M1/M2 cascode--||--M1   M2 (gate AC ground)--+==||== RF pair + quad --> IP, IN
- 50 ohm    Ls   Ld tank        tail, two coil tanks         |            ^ LO_I
-                                                            +==||== mixer Q -------> QP, QN
-                                                                         ^ LO_Q (lags LO_I by 90 deg)
-     VTC, VTF --> QVCO core: two complementary cross-coupled VCOs, coupling pairs with a
-                  40 deg lag (Q drives I directly, I drives Q crossed), nfet varactors,
-                  tail and tail capacitor; one 3 nH coil per tank outside the core
+RFIN --||--Lg--M1/M2 cascode--||--M1   M2 (gate AC ground)--+==||== degenerated RF pair + quad --> IP, IN
+ 50 ohm    Ls   Ld tank, loaded tail with a tuning coil,    |               ^ LO_I
+                           two coil tanks                   +==||== mixer Q ----------------> QP, QN
+                                                                            ^ LO_Q (lags LO_I by 90 deg)
+     VTC, VTF --> QVCO core (drawn): two complementary cross-coupled VCOs, coupling pairs with a
+                  30 to 40 deg lag (Q drives I directly, I drives Q crossed), two banks of nfet
+                  varactors on each tank node, AC-coupled through MIM and biased from fixed
+                  levels; tail and tail capacitor. One 2.75 nH coil per tank outside the core
 IREF --> bias: mirrors --> a bias line into each block     PD, CLK --> seq --> EN_BIAS, EN_VCO, EN_MIX, READY
 ```
+
+The QVCO core is drawn by `layout/qvco_core.py` and simulated from its extraction in every row
+that the specification marks as extracted; the other blocks are simulated from their schematics
+with estimated wire loads. The layout is described in `doc/qvco-layout.md`.
+
+![QVCO core layout](doc/plots/qvco_core.png)
 
 ## 2. Pins
 
@@ -80,16 +87,24 @@ What is not built yet is listed in `signoff/pending`.
 
 `make typical` runs the whole receiver at tt and prints gain, I/Q phase error and supply current.
 `make wake` steps PD low at every corner and prints wake-up time, gain and phase error.
-`make test` runs the measurement tests and then `signoff run` on every configuration in
-`signoff/`. On first use the Makefile builds a local Python environment (`.venv`) with the
-packages in `requirements.txt`, and builds the sequencer's `d_cosim` library and benches into
-`build/seq`.
+`make layout` draws the QVCO core (`build/layout/qvco_core.gds`) and extracts it
+(`build/layout/qvco_core.pex.spice`). `make test` runs the measurement tests and then
+`signoff run` on every configuration in `signoff/`. On first use the Makefile builds a local
+Python environment (`.venv`) with the packages in `requirements.txt`, the sequencer's `d_cosim`
+library and benches in `build/seq`, and the kit includes in `build/kit` from `$PDK_ROOT`. The
+layout script runs under `$PYTHON_EXE`, which must import klayout.
+
+The commands and their run times on 8 cores are listed below.
 
 | Command | What it runs | Time on 8 cores |
 |---|---|---|
-| `make typical` | tune search, then the receiver waking from PD at tt | about 3 min |
-| `make wake` | the same from sleep with the clock stopped, four corners | about 4 min |
-| `make test` | pytest, then `signoff run signoff/rx.toml` | about 10 min |
+| `make layout` | the core drawn, then Magic's capacitance extraction | 10 s |
+| `make typical` | tune search, then the receiver waking from PD at tt | TIME_TYPICAL |
+| `make wake` | the same from sleep with the clock stopped, six corners | TIME_WAKE |
+| `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 25 min |
+| `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | TIME_CROSSINGS |
+| `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |
+| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml` | TIME_TEST |
 
 Example: `make wake`, then `signoff run signoff/rx.toml`.
 
@@ -97,8 +112,19 @@ Example: `make wake`, then `signoff run signoff/rx.toml`.
 
 The project needs `signoff`, the sign-off command installed on the machine. Only `SIGNOFF PASS` on
 the last line of `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is
-on `signoff/pending`. The locked corners and rows are `signoff/rx.limits.toml`, an unchanged copy
-of the lock.
+on `signoff/pending`. The locked corners and rows are `signoff/rx.limits.toml` and
+`signoff/qvco.limits.toml`, unchanged copies of the lock. `signoff/rx.toml` judges the receiver
+with the extracted QVCO core and adds one corner of its own, ss_cold_lo (ss, 1.62 V, -20 C,
+resistors and capacitors low), where the first cut could not reach 2400 MHz. `signoff/qvco.toml`
+judges the drawn core alone: DRC in both decks, LVS, extraction and its start-up at five corners.
+
+The benches simulate the project's own extraction of the core (`extracted` in both
+configurations). It is Magic's capacitance extraction with every capacitor kept and the fingers
+of each drawn transistor merged back into one device under its schematic name, because the
+netlist of 1395 finger devices had not finished one start-up case in 17 minutes, where the merged
+one runs four in about 130 s. signoff's LVS matches the layout and its extraction check accepts
+this netlist. A merged device draws one mismatch sample for all its fingers, where the finger
+netlist would draw one a finger.
 
 ## 6. Layout of the sources
 
@@ -106,13 +132,15 @@ of the lock.
 |---|---|
 | `spice/` | one block a file: `coil`, `lna`, `preamp`, `mixer`, `qvco_core`, `qvco`, `bias`, `rx` |
 | `rtl/` | `seq.sv`, its `d_cosim` wrapper, the Verilator bench and the Icarus reset test |
-| `benches/` | plain ngspice decks and the generators of their seeded start-up noise |
+| `benches/` | plain ngspice decks, their shared includes and `crossings.toml`, the configuration that `make crossings` and `make compression` run outside CI |
+| `layout/` | `qvco_core.py`, the QVCO core drawn on klayout.db, and its extraction step |
 | `meas/` | measurements: raw-file reader, sine fits, phase error, wake time, noise figure, validity rules, and the receiver benches' tune search |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest of the measurements; inputs in `tests/cases/` |
+| `tests/` | pytest of the measurements; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, review results, design notes and records |
 
 ## 7. Tools
 
-ngspice 45, Verilator 5, Icarus Verilog, Yosys (for the sequencer's leakage estimate) and Python 3
-with numpy, scipy and pytest, all from the machine or from PyPI.
+ngspice 45, Verilator 5, Icarus Verilog, Yosys (for the sequencer's leakage estimate), KLayout's
+Python module (under `$PYTHON_EXE`), Magic and Netgen, and Python 3 with numpy, scipy and pytest,
+all from the machine or from PyPI.
