@@ -186,7 +186,7 @@ to -30 dBm. The fix moves gain out ahead of the mixer and linearises its RF pair
 - the RF pair's tail is split in two 20-finger halves with a 0.40 kohm res_high_po between the
   sources (gm R about 1.6 a side);
 - the loads fall from 1.2 to 0.71 kohm and the tail rises to about 1.3 mA, for the headroom of
-  note 2.
+  note 21.
 
 With 0.30 kohm of degeneration the compression bench gave an input P1dB of -37.64 dBm at tt,
 only 2.4 dB above the plan's -40 dBm, and -31.04 dBm at ff_hot_lv (`make compression`, commit
@@ -351,7 +351,7 @@ VTF = 0.9 V is steady at this corner, and the band figures hold.
 ## 35. Slow last step at fs_cold
 
 At fs_cold the last step still moved 1.00 MHz within its window, at the bench's limit, as
-sf_cold did on the schematic. The tune pins settle slowly at cold (the QVCO notes, note 6). This
+sf_cold did on the schematic. The tune pins settle slowly at cold (note 19). This
 is not fixed.
 
 ## 36. Coupling lag printed as -324 deg
