@@ -1,4 +1,6 @@
-* compression.sp : gain against input level, LO at 2.44 GHz, started enabled
+* ------------------------------------------------------------
+* compression.sp : gain against input level, receiver started enabled
+* ------------------------------------------------------------
 .include ../build/kit/sky130.spice
 .include ../build/kit/sky130_fd_sc_hd.spice
 .include ../spice/lna.spice

@@ -1,4 +1,6 @@
+* ------------------------------------------------------------
 * noise.sp : LNA and pre-amp noise figure, loaded by both mixers
+* ------------------------------------------------------------
 .include ../build/kit/sky130.spice
 .include ../spice/lna.spice
 .include ../spice/preamp.spice

@@ -1,4 +1,6 @@
+* ------------------------------------------------------------
 * s11.sp : LNA input match across the band, loaded by the pre-amp
+* ------------------------------------------------------------
 .include ../build/kit/sky130.spice
 .include ../spice/lna.spice
 .include ../spice/preamp.spice

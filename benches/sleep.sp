@@ -1,4 +1,6 @@
+* ------------------------------------------------------------
 * sleep.sp : supply current asleep, clock stopped, reference off
+* ------------------------------------------------------------
 .include ../build/kit/sky130.spice
 .include ../build/kit/sky130_fd_sc_hd.spice
 .include ../spice/lna.spice
