@@ -20,7 +20,7 @@ The record is made by `make compression`, which runs
 
 ## 2. Results
 
-The run below was made on 2026-12-23 at commit dda0dd8 (branch rf), with the QVCO of that commit.
+The run below was made on 2026-12-23 at commit dda0dd8, with the QVCO of that commit (schematic, before the core was drawn).
 
 | level (dBm) | gain, tt (dB) | gain, ff_hot_lv (dB) |
 |-------------|---------------|----------------------|
