@@ -47,41 +47,55 @@ The macro's pins are listed in the table below.
 ## 3. Results
 
 The table below gives every row of the specification at its worst corner, from
-`signoff run signoff/rx.toml` as `.ci/run` ran it in a fresh clone of commit 98acf86 on 2026-12-22
-(corners tt, ss_cold, ss_hot, ff_hot; eight fixed-seed mismatch samples at tt for the mismatch
-rows). Every block is simulated from its schematic with
-estimated wire loads; the QVCO core is not drawn yet, so no figure is from an extracted layout.
+`signoff run signoff/rx.toml` and `signoff run signoff/qvco.toml` as `.ci/run` ran them in a fresh
+clone of commit a2c8b76 on 2026-12-23 (corners tt, ss_cold, ss_hot, ff_hot, ff_hot_lv and the
+project's ss_cold_lo; eight fixed-seed mismatch samples at tt for the mismatch rows). The source
+column says what each figure was simulated from: "extracted" means the receiver with the QVCO
+core from its extracted layout and every other block from its schematic with estimated wire
+loads, and "schematic" means blocks from their schematics alone. No figure comes from the model
+yet.
 
-| Row | Limit | Result | Worst corner | Bench |
-|---|---|---|---|---|
-| Conversion gain, typical | >= 25 dB | 52.0 dB | tt | typical |
-| I/Q phase error, typical | <= 3 deg | 0.004 deg | tt | typical |
-| Active power, typical | <= 36 mW | 27.9 mW | tt | typical |
-| Conversion gain after wake-up | >= 25 dB | 46.8 dB | ss_hot | wake |
-| I/Q phase error after wake-up | <= 3 deg | 0.009 deg | tt | wake |
-| Wake-up time | <= 500 ns | 375.8 ns | ss_cold | wake |
-| Lowest LO frequency | <= 2400 MHz | 2287 MHz | ss_cold | edges |
-| Highest LO frequency | >= 2483.5 MHz | 2715 MHz | ss_cold | edges |
-| I/Q phase error at 2.400 GHz | <= 3 deg | 0.04 deg | ss_cold | edges |
-| I/Q phase error at 2.4835 GHz | <= 3 deg | 0.04 deg | ss_cold | edges |
-| Phase error at 2.400 GHz, mismatch | <= 3 deg | 1.62 deg | tt, sample 6 | edges |
-| Phase error at 2.4835 GHz, mismatch | <= 3 deg | 1.42 deg | tt, sample 6 | edges |
-| Gain at 2.400 GHz (own row) | >= 25 dB | 44.7 dB | ss_hot | edges |
-| Gain at 2.4835 GHz (own row) | >= 25 dB | 45.7 dB | ss_cold | edges |
-| Noise figure, LNA and pre-amp | <= 5 dB | 2.99 dB | ss_hot | noise |
-| Sleep current | <= 5 uA | 0.36 uA | ff_hot | sleep |
-| QVCO start-up | <= 200 ns | 9.1 ns | ss_cold | startup |
-| S11 across the band (stretch) | <= -10 dB | -13.3 dB | ff_hot | s11 |
-| Sequencer bench failures | 0 | 0 of 487,358 checks | - | seq |
-| Unknown outputs after reset | 0 | 0 | - | seq |
-| Model gain against transistors | <= 1 dB | not built | - | model |
-| IIP3 on the model (stretch) | >= -20 dBm | not built | - | model |
-| Sequencer slack and routing | >= 0 ns, 0 | not built | - | flow |
+| Row | Limit | Result | Worst corner | Bench | Source |
+|---|---|---|---|---|---|
+| Conversion gain, typical | >= 25 dB | 38.6 dB | tt | typical | extracted |
+| I/Q phase error, typical | <= 3 deg | 0.58 deg | tt | typical | extracted |
+| Active power, typical | <= 36 mW | 26.5 mW | tt | typical | extracted |
+| Conversion gain after wake-up | >= 25 dB | 31.5 dB | ff_hot_lv | wake | extracted |
+| I/Q phase error after wake-up | <= 3 deg | 1.61 deg | ss_cold | wake | extracted |
+| Wake-up time | <= 500 ns | 375.8 ns | ss_cold | wake | extracted |
+| Lowest LO frequency | <= 2400 MHz | 2281 MHz | ss_cold_lo | edges | extracted |
+| Highest LO frequency | >= 2483.5 MHz | 2575 MHz | ff_hot | edges | extracted |
+| I/Q phase error at 2.400 GHz | <= 3 deg | 1.54 deg | ss_cold | edges | extracted |
+| I/Q phase error at 2.4835 GHz | <= 3 deg | 2.45 deg | ss_cold | edges | extracted |
+| Phase error at 2.400 GHz, mismatch | <= 3 deg | 3.16 deg, missed | tt, sample 8 | edges | extracted |
+| Phase error at 2.4835 GHz, mismatch | <= 3 deg | 3.04 deg, missed | tt, sample 8 | edges | extracted |
+| Gain at 2.400 GHz (own row) | >= 25 dB | 32.1 dB | ss_hot | edges | extracted |
+| Gain at 2.4835 GHz (own row) | >= 25 dB | 29.7 dB | ff_hot_lv | edges | extracted |
+| Noise figure, LNA and pre-amp | <= 5 dB | 3.52 dB | ff_hot_lv | noise | schematic |
+| Sleep current | <= 5 uA | 0.37 uA | ff_hot | sleep | extracted |
+| QVCO start-up, receiver configuration | <= 200 ns | 62.9 ns | ss_cold_lo | startup | extracted |
+| QVCO start-up, drawn core alone | <= 200 ns | 51.5 ns | ss_cold | startup | extracted |
+| DRC (KLayout and Magic decks), LVS | 0 errors, match | 0, match | - | qvco.toml | layout |
+| S11 across the band (stretch) | <= -10 dB | -13.7 dB | ss_cold_lo | s11 | schematic |
+| Sequencer bench failures | 0 | 0 of 487,358 checks | - | seq | logic |
+| Unknown outputs after reset | 0 | 0 | - | seq | logic |
+| Model gain against transistors | <= 1 dB | not built | - | model | - |
+| IIP3 on the model (stretch) | >= -20 dBm | not built | - | model | - |
+| Sequencer slack and routing | >= 0 ns, 0 | not built | - | flow | - |
 
-The sleep current is 0.10 uA simulated plus 0.26 uA of sequencer leakage estimated from the
-kit's Liberty at ff, 100 C, since the `d_cosim` model draws no current. The noise figure is a
-schematic `.noise` result with the source resistor noiseless and its noise added back at 290 K.
-What is not built yet is listed in `signoff/pending`.
+The phase error over the eight mismatch samples has a mean of 1.51 deg and a standard deviation
+of 0.90 deg at 2.400 GHz, and 1.72 and 0.90 deg at 2.4835 GHz. One sample of the eight misses
+the 3 deg limit at both edges, so both mismatch rows are open in `signoff/pending`. With no
+mismatch, at tt, the receiver with the extracted core gives 0.51 deg at 2.400 GHz and 0.66 deg at
+2.4835 GHz, where the first cut's schematic gave at most 0.04 deg.
+
+Every receiver bench that runs the QVCO simulated the extracted core: each run folder's cell list
+names it as extracted by the project. The sleep current is 0.10 uA simulated plus 0.26 uA of
+sequencer leakage estimated from the kit's Liberty at ff, 100 C, since the `d_cosim` model draws
+no current. The noise figure is a schematic `.noise` result with the source resistor noiseless
+and its noise added back at 290 K. The crossings of the ranges are recorded in
+`doc/crossings.md` and the gain against input level in `doc/compression.md`. What is not met or
+not built is listed in `signoff/pending`.
 
 ## 4. Commands
 
@@ -99,12 +113,12 @@ The commands and their run times on 8 cores are listed below.
 | Command | What it runs | Time on 8 cores |
 |---|---|---|
 | `make layout` | the core drawn, then Magic's capacitance extraction | 10 s |
-| `make typical` | tune search, then the receiver waking from PD at tt | TIME_TYPICAL |
-| `make wake` | the same from sleep with the clock stopped, six corners | TIME_WAKE |
+| `make typical` | tune search, then the receiver waking from PD at tt | about 13 min |
+| `make wake` | the same from sleep with the clock stopped, six corners | about 14 min |
 | `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 25 min |
-| `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | TIME_CROSSINGS |
+| `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | about 25 min |
 | `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |
-| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml` | TIME_TEST |
+| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml` | about 58 min |
 
 Example: `make wake`, then `signoff run signoff/rx.toml`.
 
