@@ -74,7 +74,7 @@ yet.
 | Noise figure, LNA and pre-amp | <= 5 dB | 3.52 dB | ff_hot_lv | noise | schematic |
 | Sleep current | <= 5 uA | 0.37 uA | ff_hot | sleep | extracted |
 | QVCO start-up, receiver configuration | <= 200 ns | 62.9 ns | ss_cold_lo | startup | extracted |
-| QVCO start-up, drawn core alone | <= 200 ns | 51.5 ns | ss_cold | startup | extracted |
+| QVCO start-up, drawn core alone | <= 200 ns | 62.4 ns | ss_cold | startup | extracted |
 | DRC (KLayout and Magic decks), LVS | 0 errors, match | 0, match | - | qvco.toml | layout |
 | S11 across the band (stretch) | <= -10 dB | -13.7 dB | ss_cold_lo | s11 | schematic |
 | Sequencer bench failures | 0 | 0 of 487,358 checks | - | seq | logic |
