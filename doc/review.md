@@ -1,44 +1,61 @@
 # pudu-rx review results
 
 The design review (`doc/design_review.rst`) names a test or run for every finding. This page
-gives what each of them showed. Unless a row says otherwise, the run is
-`signoff run signoff/rx.toml` that `.ci/run` made in a fresh clone of commit 98acf86 on 2026-12-22, on
-the schematic of every block, at tt, ss_cold,
-ss_hot and ff_hot, with eight fixed-seed mismatch samples at tt for the mismatch rows, and the
-pytest run `make pytest` of the same day.
+gives what each of them showed. Unless a row says otherwise, the run is the one that `.ci/run`
+made in a fresh clone of commit a2c8b76 on 2026-12-23: `signoff run signoff/qvco.toml` (the drawn
+core alone) and `signoff run signoff/rx.toml` (the receiver with the extracted QVCO core and the
+other blocks on their schematics with estimated wire loads) at tt, ss_cold, ss_hot, ff_hot,
+ff_hot_lv and ss_cold_lo, with eight fixed-seed mismatch samples at tt for the mismatch rows,
+and the pytest run of the same `.ci/run`.
 
 ## 1. Findings
 
-The table below lists each finding with its evidence and result so far.
+The table below lists each finding with its evidence and result.
 
 | # | Test or run | Result |
 |---|---|---|
-| R1 | sleep bench at ff_hot, row sleep_current | Met: 0.36 uA (0.10 uA simulated, 0.26 uA sequencer estimate from Liberty). The first run read 5.02 uA through leaking headers; see design note 5. |
-| R2 | `tests/test_iq.py` | 56 cases pass: +-2 deg at both senses, phases across +-180 deg, the swap flips the signed error, a wrong sense reads near 180 deg. |
-| R3 | startup bench, wrong-mode burst, every corner | Intended sense in all four cases at all four corners; the burst toward Q leading is pulled into Q lagging within 3.5 ns. Mismatch samples of the edges bench all ran in the intended sense (the bench exits non-zero otherwise). |
-| R4 | `tests/test_valid.py`; edges and startup benches | A decaying tank, a missing oscillation and an LO 2 MHz off are refused in pytest. Every receiver run checked tanks, sense and the LO within 1 MHz; the first edges runs were refused for an LO 2.4 to 3.0 MHz off (design note 10). |
+| R1 | sleep bench at ff_hot, row sleep_current | Met: 0.37 uA (0.10 uA simulated, 0.26 uA sequencer estimate from Liberty). The planted fault with the header on the wrong enable polarity reads 740 uA and is caught. |
+| R2 | `tests/test_iq.py` | Every case passes: +-2 deg at both senses, phases across +-180 deg, the swap flips the signed error, a wrong sense reads near 180 deg. |
+| R3 | startup bench, wrong-mode burst, every corner | Intended sense in all four cases at all six corners on the extracted core; every edges and wake run, mismatch samples included, ran in the intended sense (the benches exit non-zero otherwise). |
+| R4 | `tests/test_valid.py`; edges and startup benches | A decaying tank, a missing oscillation and an LO 2 MHz off are refused in pytest; every receiver run checked tanks, sense and the LO within 1 MHz. |
 | R5 | seq bench and Icarus reset test | 487,358 checks, 0 failures; 0 unknown outputs after reset. |
-| R6 | wake bench, ready_margin_ns | READY comes 65 to 75 ns after I and Q are within 1 dB, at every corner. The LNA gate bias settled too slowly at first (design note 2). |
-| R7 | startup bench, tail_headroom_mv | Met at every corner: tail VDS less Vdsat (VDS averaged while oscillating) of 155 mV at ss_cold, 205 mV at ss_hot, 403 mV at tt and 661 mV at ff_hot. |
-| R8 | edges bench, rows band_low and band_high | f_min 2244 to 2287 MHz and f_max 2715 to 2766 MHz over the four corners: both edges reached with more than 1 % margin, on the schematic with estimated wire loads. The extracted core is not drawn yet. |
-| R9 | bench run times (section 2) | `.ci/run` took 618 s on 8 cores from a fresh clone, pip installs and the sequencer build included; a `signoff run` alone took 8.6 min (63 CPU-minutes). |
-| R10 | wake bench, row gain; noise bench, stage gains | 46.8 dB at ss_hot against 52.0 dB at tt, 21.8 dB above the limit. At ss_hot the LNA gives 26.1 dB (pin to drain) and the pre-amp 11.9 dB (noise bench); the mixers, by difference, about 8.8 dB. |
-| S1 | `tests/test_iq.py`, negative-error case | A -8 deg error prints 8 deg; every phase row now bounds a magnitude. |
-| S2 | rows band_gain_low and band_gain_high | Met: 44.7 dB at 2.400 GHz (ss_hot) and 45.7 dB at 2.4835 GHz (ss_cold). |
+| R6 | wake bench, ready_margin_ns | READY comes 57.6 to 73.1 ns after I and Q are within 1 dB, at every corner; wake 375.6 to 375.8 ns. |
+| R7 | startup bench, tail headroom | While oscillating, VDS less Vdsat is 334 mV at ss_cold and at least 334 mV everywhere. At the operating point that start-up begins from it is -30.1 mV at ss_cold and ss_cold_lo (finding L5). |
+| R8 | edges bench, rows band_low and band_high | f_min at most 2281 MHz (ss_cold_lo) and f_max at least 2575 MHz (ff_hot) on the extracted core, both with more than 1 % margin. |
+| R9 | bench run times (section 2) | `.ci/run` took 58 min on 8 cores, over the 30 min aim: the tune search holds its steps three times longer for the AC-coupled varactors, and the extracted core simulates slower. |
+| R10 | wake bench, row gain; noise bench, stage gains | 31.5 dB at ff_hot_lv and 38.6 dB at tt, 6.5 dB above the limit; the plan's 29 dB floor holds at every corner. |
+| S1 | `tests/test_iq.py`, negative-error case | A -8 deg error prints 8 deg; every phase row bounds a magnitude. |
+| S2 | rows band_gain_low and band_gain_high | Met: 32.1 dB at 2.400 GHz (ss_hot) and 29.7 dB at 2.4835 GHz (ff_hot_lv). |
+| L1 | QVCO tune bench at the locked corners and crossings (`doc/crossings.md`); rows band_low and band_high; corner ss_cold_lo | The band holds everywhere with at least 1.6 % margin on the extracted core, and ss_cold_lo is a corner of `signoff/rx.toml`. The Kvco ratio along VTC is 13 to 72 at the 1.62 V corners, against an aim of less than ten, and is open in `signoff/pending`. |
+| L2 | `make compression` (`doc/compression.md`); row gain | Input P1dB -36.4 dBm at tt and -30.2 dBm at ff_hot_lv (-34.8 at ss_cold, -33.4 at ff_hot), at least 10 dB above -50 dBm, on the schematic QVCO before the core was drawn. The gain is 31.5 to 38.6 dB. The IIP3 estimate from P1dB is -26.8 dBm at tt, short of the -20 dBm stretch row, which the model will measure. |
+| L3 | LVS of the drawn core; netlists | Every res_high_po is at a kit width and every MIM at most 30 um a side; the drawn core matches in LVS. The coupling lag is 29.4 to 37.2 deg over the six corners. |
+| L4 | wake bench at ff_hot_lv | 31.5 dB at ff_hot_lv against 34.6 dB at ff_hot. The quad's VDS at the LO peak was not measured. |
+| L5 | startup bench, tail_headroom_op_mv | Not met at the operating point (-30.1 mV at ss_cold). The start-up margin stands for it: 62.4 ns at ss_cold against 200 ns. |
+| L6 | noise bench, pre_ratio and pre_phase_deg | Ratio 0.87 to 0.92 and phase 174.6 to 179 deg over the locked corners and crossings; improved, open in `signoff/pending`. |
+| L7 | noise bench, mirror outputs at the crossings | Replicas and comments fixed, the startup bench fed by the bias block; the mirror outputs are still 8.5 to 11.2 % low at ss_cold, open in `signoff/pending`. |
+| L8 | startup and receiver benches | The seeded noise is zero at t = 0 and runs over the whole transient; every QVCO bench started and measured at every corner. |
+| L9 | extracted tank capacitance; phase rows | I and Q tank nets agree within 2.3 fF (`doc/qvco-layout.md`). The phase error with no mismatch is 0.51 and 0.66 deg at the band edges at tt (1.54 and 2.45 deg at ss_cold), and one mismatch sample of eight reads 3.16 and 3.04 deg, so both mismatch rows are open (mean 1.51 and 1.72 deg, standard deviation 0.90 deg). |
+| L10 | `tests/test_rx.py` | A tone settling with tau 100 ns is refused, a settled one is measured; every receiver window in the run passed the halves check. |
+| L11 | `tests/test_rx.py` | A half-IF ripple is refused in a one-period and in a two-period window; the held runs fit two IF periods. |
+| L12 | edges run folders | Each run keeps its own raw file (`hold_low.raw`, `hold_high.raw`, `edges_search.raw`, `edges_refine.raw`). |
 
 ## 2. Run times
 
-The times below are wall times of one run of each bench at tt (ff_hot for sleep), from the same
-`signoff run`, one ngspice thread each (from the run folders' file times).
+The times below are wall times of one run of each bench at tt (ff_hot for sleep) in the same
+`.ci/run`, one ngspice thread each, with eight runs sharing the 8 cores (from the run folders'
+file times).
 
 | Bench | What runs | Time |
 |---|---|---|
-| typical | two tune-search transients (360 ns, 320 ns), then 760 ns of the receiver with the sequencer | 188 s |
-| wake | the same, from sleep with the clock stopped | 194 s |
-| edges | one search and one refine transient, two 425 ns held runs | 207 s |
-| startup | operating point and four 160 ns cases of the QVCO with both mixers | 93 s |
-| sleep | 300 ns asleep, with the sequencer's leakage estimate | 1 s |
+| typical | two tune-search transients (680 ns, 840 ns), then 760 ns of the receiver with the sequencer | 791 s |
+| wake | the same, from sleep with the clock stopped | 808 s |
+| edges | one search and one refine transient, two 525 ns held runs | 1010 s (1097 s for a mismatch sample) |
+| startup | operating point, lag and four 160 ns cases of the QVCO with both mixers | 321 s (311 s in `signoff/qvco.toml`) |
+| sleep | 300 ns asleep, with the sequencer's leakage estimate | 96 s |
 | noise, s11 | `.noise` and `.ac` of LNA and pre-amp | 1 s each at most |
-| seq | Verilator bench and Icarus reset test, built by `make` | 5 s |
+| seq | Verilator bench and Icarus reset test | 9 s |
 
-CI's wall time is printed by `.ci/run` at its end: 618 s for the run above.
+`signoff run signoff/qvco.toml` took 6 min (DRC 16 s, LVS 8 s, extraction 7 s, start-up at five
+corners 324 s) and `signoff run signoff/rx.toml` 52 min (spec 3014 s, faults 83 s). The whole
+`.ci/run` took 58 min from a fresh clone, pip installs, the sequencer build and the layout
+included.
