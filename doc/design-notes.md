@@ -373,3 +373,25 @@ The layout fault `tests/faults/coupling_finger.patch` edits row 4 of the floorpl
 its lines still ended with XCFI, so it no longer applied to `layout/qvco_core.py`. The patch was
 made again from the current row, and `signoff run signoff/qvco.toml --only faults` reports it
 caught by lvs. The fault itself, one coupling block of 9 fingers, is unchanged.
+
+## 39. Mismatch phase rows missed on the extracted core
+
+The edges bench on the extracted core read 3.16 deg at 2.400 GHz and 3.04 deg at 2.4835 GHz for
+mismatch sample 8 of eight (`.ci/run` at commit a2c8b76), against 1.62 deg worst in the first
+cut on the schematic. With no mismatch the receiver already gives 0.51 and 0.66 deg at tt and
+up to 2.45 deg at ss_cold, where the schematic gave 0.04 deg, so the drawn core's wiring takes
+part of the margin before mismatch does (the tank nets agree within 2.3 fF, but the couplings
+between the I and Q tanks cannot all be equal in a mirrored layout with renamed nets). The
+AC-coupled varactor banks add devices whose mismatch reaches the tank directly. Not mended yet:
+both rows are open in `signoff/pending` with their best figures.
+
+## 40. Magic crashed with no HOME
+
+In a CI run with HOME unset, `make layout` stopped: Magic 8.3 died with a segmentation fault at
+start-up, before reading the extraction script. The layout script now gives Magic the build
+folder as HOME when none is set.
+
+## 41. make crossings stopped at the first failing bench
+
+The startup bench's refusal at sf_cold ended `make crossings` before the QVCO tune bench ran.
+The target now runs every bench and fails at the end if any did.
