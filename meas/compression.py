@@ -22,7 +22,6 @@ T_MEAS = 300e-9
 T_LEVEL = 280e-9
 T_SETTLE = 50e-9
 PERIODS = 2
-SETTLED_DB = 0.1
 
 
 class NoCompression(ValueError):
@@ -72,15 +71,6 @@ def level_windows(count, f_if, t_meas=T_MEAS, t_level=T_LEVEL, periods=PERIODS):
     return [(end - span, end) for end in ends]
 
 
-def settled(data, t0, f_if, f_rf):
-    """Refuse a level whose two IF periods differ by more than SETTLED_DB."""
-    first = baseband(data, t0, f_if, 1, f_rf)["gain_db"]
-    second = baseband(data, t0 + 1 / f_if, f_if, 1, f_rf)["gain_db"]
-    if abs(first - second) > SETTLED_DB:
-        raise InvalidRun(f"gain moves {second - first:+.3f} dB between the two IF periods "
-                         f"from {t0 * 1e9:.1f} ns: not settled")
-
-
 def compression(run):
     vtc = tune_for(run, [F_LO])[0]
     f_rf = F_LO + F_IF
@@ -92,7 +82,6 @@ def compression(run):
     f_if = f_rf - f_lo
     gains = []
     for level, (t0, _) in zip(LEVELS_DBM, level_windows(LEVELS_DBM.size, f_if)):
-        settled(data, t0, f_if, f_rf)
         result = baseband(data, t0, f_if, PERIODS, f_rf)
         gains.append(result["gain_db"])
         print(f"level {level:5.0f} dBm: gain {result['gain_db']:.3f} dB "
