@@ -395,3 +395,10 @@ folder as HOME when none is set.
 
 The startup bench's refusal at sf_cold ended `make crossings` before the QVCO tune bench ran.
 The target now runs every bench and fails at the end if any did.
+
+## 42. Compression bench refused every level after the settling check moved
+
+Once the baseband fit refused windows of other than an even number of IF periods, the
+compression bench's own settling check, which fitted each of its two periods alone, was refused
+at every level (`make compression`, tt and ff_hot_lv). The bench now leaves the check to the
+fit over its two periods, which applies the same 0.1 dB bound to the two halves.
