@@ -118,7 +118,7 @@ The commands and their run times on 8 cores are listed below.
 | `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 25 min |
 | `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | about 25 min |
 | `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |
-| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml` | about 58 min |
+| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml` | about 60 min |
 
 Example: `make wake`, then `signoff run signoff/rx.toml`.
 

@@ -59,3 +59,7 @@ file times).
 corners 324 s) and `signoff run signoff/rx.toml` 52 min (spec 3014 s, faults 83 s). The whole
 `.ci/run` took 58 min from a fresh clone, pip installs, the sequencer build and the layout
 included.
+
+A second `.ci/run` in a fresh clone of commit 75e25de, with both mismatch rows on the pending
+list, exited 0 in 3673 s with SIGNOFF PASS for `signoff/qvco.toml` and SIGNOFF OPEN for
+`signoff/rx.toml`, and gave the same figures.
