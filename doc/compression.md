@@ -20,6 +20,41 @@ The record is made by `make compression`, which runs
 
 ## 2. Results
 
+The run below was made on 2026-12-23 at commit 4c4465e by `make compression` (34 min, sharing
+the machine with a CI run), with the QVCO core extracted from its layout and the other blocks on
+their schematics.
+
+| level (dBm) | gain, tt (dB) | gain, ff_hot_lv (dB) |
+|-------------|---------------|----------------------|
+| -70 | 38.595 | 31.496 |
+| -65 | 38.601 | 31.503 |
+| -60 | 38.606 | 31.505 |
+| -55 | 38.595 | 31.500 |
+| -50 | 38.561 | 31.494 |
+| -45 | 38.481 | 31.467 |
+| -40 | 38.203 | 31.399 |
+| -35 | 37.193 | 31.165 |
+| -30 | 34.520 | 30.404 |
+| -25 | 30.506 | 28.225 |
+
+The summary of the same run follows. The LO amplitude is the differential tank amplitude.
+
+| figure                      | tt      | ff_hot_lv |
+|-----------------------------|---------|-----------|
+| gain at -50 dBm (dB)        | 38.561  | 31.494    |
+| input P1dB (dBm)            | -36.48  | -30.42    |
+| IIP3 estimate (dBm)         | -26.88  | -20.82    |
+| LO frequency (MHz)          | 2440.1  | 2440.1    |
+| LO amplitude, I tank (mV)   | 1111    | 985       |
+| VTC (V)                     | 0.954   | 0.948     |
+
+Both rows of the crossings configuration on this bench were met: gain at -50 dBm at least 25 dB,
+and input P1dB at least -40 dBm, so the -50 dBm test tone lies 13.5 dB (tt) and 19.6 dB
+(ff_hot_lv) under the input P1dB. The IIP3 estimate misses the -20 dBm stretch row at tt; the
+model's two-tone test is still to measure it.
+
+## 3. Earlier run on the schematic QVCO
+
 The run below was made on 2026-12-23 at commit dda0dd8, with the QVCO of that commit (schematic, before the core was drawn).
 
 | level (dBm) | gain, tt (dB) | gain, ff_hot_lv (dB) |
@@ -61,7 +96,7 @@ and on the same date. Its summary follows; ss_hot was not run.
 | LO frequency (MHz)          | 2440.1  | 2440.1  |
 | LO amplitude, I tank (mV)   | 1292    | 1158    |
 
-## 3. Earlier runs
+## 4. Earlier runs
 
 The first run of the bench, at commit a7a7a80 with a 0.30 kohm degeneration resistor in the
 mixer and the pre-amp's tail not yet tuned, gave 39.90 dB at -50 dBm and an input P1dB of
