@@ -71,6 +71,7 @@ yet.
 | Phase error at 2.4835 GHz, mismatch | <= 3 deg | 3.04 deg, missed | tt, sample 8 | edges | extracted |
 | Gain at 2.400 GHz (own row) | >= 25 dB | 32.1 dB | ss_hot | edges | extracted |
 | Gain at 2.4835 GHz (own row) | >= 25 dB | 29.7 dB | ff_hot_lv | edges | extracted |
+| Input P1dB (make compression, not a CI row) | >= -40 dBm (plan) | -36.5 dBm | tt | compression | extracted |
 | Noise figure, LNA and pre-amp | <= 5 dB | 3.52 dB | ff_hot_lv | noise | schematic |
 | Sleep current | <= 5 uA | 0.37 uA | ff_hot | sleep | extracted |
 | QVCO start-up, receiver configuration | <= 200 ns | 62.9 ns | ss_cold_lo | startup | extracted |
