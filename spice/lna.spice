@@ -15,8 +15,8 @@ XMIN   ENB  EN    VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.15 as=0
 * input match: DC block, Lg, added gate capacitance, Ls
 XCDC1  RFIN INC   sky130_fd_pr__cap_mim_m3_1 w=16 l=16             $ DC block, four 0.5 pF: in the series resonance,
 XCDC2  RFIN INC   sky130_fd_pr__cap_mim_m3_1 w=16 l=16             $ and the gate bias charges it (R6)
-XCDC3  RFIN INC   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCDC4  RFIN INC   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCDC3  RFIN INC   sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ as XCDC1: at most 30 um a side, so four
+XCDC4  RFIN INC   sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ as XCDC1
 XLG    INC  G1    coil l=6.6n                                      $ resonates the gate loop at 2.44 GHz
 XCEX   G1   S1    sky130_fd_pr__cap_mim_m3_1 w=16 l=16             $ 0.5 pF: trades Lg loss against M1 noise
 XLS    S1   VSS   coil l=1n                                        $ Re(Zin) = wT Ls = 50 ohm

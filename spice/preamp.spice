@@ -32,13 +32,13 @@ XMT    TL   TB    TE  VSS sky130_fd_pr__nfet_01v8 l=0.3 w=300 nf=60 ad=43.5 as=4
 XMEN   TE   EN    VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=12.3 pd=92 ps=98  $ enable, 20 mV in triode
 
 * resonant tail: the coil tunes out the tail node's capacitance at 2.44 GHz
-XLT    TL   TC    coil l=20n
+XLT    TL   TC    coil l=20n  $ resonates the tail node near 2.44 GHz: high tail impedance for balance
 XCTC1  TC   VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ 3.6 pF in two, an AC short below the coil
-XCTC2  TC   VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCTC2  TC   VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ as XCTC1
 
 * tanks
 XLP    VDD  OUTP  coil l=4n                                        $ Rp about 600 ohm
-XLN    VDD  OUTN  coil l=4n
+XLN    VDD  OUTN  coil l=4n  $ matched to XLP
 XCTP   OUTP VSS   sky130_fd_pr__cap_mim_m3_1 w=21 l=21             $ trim to 2.44 GHz with both mixers' RF load
 XCTN   OUTN VSS   sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ matched to XCTP
 
