@@ -436,7 +436,7 @@ def build():
         if net in trunk_x:
             low[net] = min(low.get(net, 0.0), y1)
     bridge_y = 2.0
-    top_edge = bridge_y + 1.5 * len(TRUNKS) + 2.0
+    top_edge = bridge_y + 1.5 * (len(TRUNKS) + 1) + 2.0
     for net, (x1, x2) in trunk_x.items():
         rect(half, "met4" if net in TANKS else "met3", x1, low[net] - 0.1, x2, top_edge)
 
@@ -446,12 +446,26 @@ def build():
         core[name] += half[name]
         core[name] += half[name].transformed(mirror)
 
-    # bridges across the axis between the trunks of one net on both sides
+    # bridges across the axis between the trunks of one net on both sides.
+    # The tank bridges go in oscillator pairs (LIP, LIN), then (LQP, LQN),
+    # with a grounded metal 2 shield between the pairs: neighbouring bridges
+    # of an I and a Q net give a coupling capacitance that the mirror does
+    # not repeat with the rotated nets, and it skews the quadrature (design
+    # note 43: 0.30 deg at the LO from LIN beside LQP).
     right = {Q_NETS.get(net, net): (-x2, -x1) for net, (x1, x2) in trunk_x.items()}
+    order = [net for net in trunk_x if net in right and net not in TANKS]
+    order += ["LIP", "LIN", "shield", "LQP", "LQN"]
+    tank_x1 = min(trunk_x[net][0] for net in TANKS)
     yb = bridge_y
-    for net, (x1, x2) in trunk_x.items():
-        if net not in right:
+    for net in order:
+        if net == "shield":
+            x1, x2 = trunk_x["VSS"]
+            rect(core, "met2", tank_x1, yb, -tank_x1, yb + 0.6)
+            landing(core, "VSS", x1, yb, x2, yb + 0.6)
+            landing(core, "VSS", -x2, yb, -x1, yb + 0.6)
+            yb += 0.6 + 0.9
             continue
+        x1, x2 = trunk_x[net]
         r1, r2 = right[net]
         width = 1.0 if net in ("VDD", "VSS") else 0.6
         rect(core, "met2", x1, yb, r2, yb + width)
