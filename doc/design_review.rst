@@ -143,8 +143,10 @@ the crossings of the ranges and fed the measurements synthetic cases.
      - The pre-amp's outputs were unbalanced (ratio 0.56 to 0.61, 149 to 165 deg apart).
      - Medium-Low
      - The pre-amp's tail gate is held at AC ground by 3.6 pF, a 20 nH coil tunes out the tail
-       node, and the tail has 0.39 V of VDS. The ratio is now 0.86 to 0.90 and the phase 174.6 to
-       179 deg, better but not 1.
+       node, and the tail has 0.39 V of VDS. The tank capacitors float between the outputs, so
+       the common mode sees little more than the coils (74 ohm against 440 ohm differential at
+       tt). Across the band the ratio is 0.97 to 1.02 and the outputs are 178.3 to 179.8 deg
+       apart at every corner and crossing.
      - noise bench, pre-amp balance figures.
    * - L7
      - Mirror outputs ran up to 10.8 % low at ss_cold, replicas had other finger widths than the

@@ -31,7 +31,7 @@ The table below lists each finding with its evidence and result.
 | L3 | LVS of the drawn core; netlists | Every res_high_po is at a kit width and every MIM at most 30 um a side; the drawn core matches in LVS. The coupling lag is 29.4 to 37.2 deg over the six corners. |
 | L4 | wake bench at ff_hot_lv | 31.5 dB at ff_hot_lv against 34.6 dB at ff_hot. The quad's VDS at the LO peak was not measured. |
 | L5 | startup bench, tail_headroom_op_mv | Not met at the operating point (-30.1 mV at ss_cold). The start-up margin stands for it: 62.4 ns at ss_cold against 200 ns. |
-| L6 | noise bench, pre_ratio and pre_phase_deg | Ratio 0.87 to 0.92 and phase 174.6 to 179 deg over the locked corners and crossings; improved, open in `signoff/pending`. |
+| L6 | noise bench, pre_ratio and pre_phase_deg | Ratio 0.975 to 1.015 and phase 178.4 to 179.6 deg at 2.44 GHz over the locked corners and crossings, and 0.970 to 1.022 and 178.3 to 179.8 deg across the band. |
 | L7 | noise bench, mirror outputs at the crossings | Replicas and comments fixed, the startup bench fed by the bias block; the mirror outputs are still 8.5 to 11.2 % low at ss_cold, open in `signoff/pending`. |
 | L8 | startup and receiver benches | The seeded noise is zero at t = 0 and runs over the whole transient; every QVCO bench started and measured at every corner. |
 | L9 | extracted tank capacitance; phase rows | I and Q tank nets agree within 2.3 fF (`doc/qvco-layout.md`). The phase error with no mismatch is 0.51 and 0.66 deg at the band edges at tt (1.54 and 2.45 deg at ss_cold), and one mismatch sample of eight reads 3.16 and 3.04 deg, so both mismatch rows are open (mean 1.51 and 1.72 deg, standard deviation 0.90 deg). |
