@@ -37,10 +37,10 @@ XCTC1  TC   VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ 3.6 pF in t
 XCTC2  TC   VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ as XCTC1
 
 * tanks
-* The tank capacitance is floating between the outputs, so only the differential
-* mode resonates at 2.44 GHz. Common mode sees little more than the coils, 74 ohm at tt against
-* 440 ohm for each side in differential mode, so most of the common-mode current
-* that the tail lets through never reaches the mixers.
+* The tank capacitors float between the outputs, so only the differential mode
+* resonates at 2.44 GHz. Common mode sees little more than the coils (74 ohm a side
+* at tt, against 440 ohm differential), and the common-mode current that the tail
+* lets through hardly reaches the mixers.
 XLP    VDD  OUTP  coil l=4n                                        $ Rp about 600 ohm
 XLN    VDD  OUTN  coil l=4n  $ matched to XLP
 XCTA   OUTP OUTN  sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4         $ 0.45 pF together: gain peak at 2.448 GHz at tt with both mixers
