@@ -152,8 +152,9 @@ the crossings of the ranges and fed the measurements synthetic cases.
      - Medium-Low
      - Every replica has the finger width and length of the device that it copies, the comments
        give the model's currents, and the startup bench takes the QVCO's and mixers' currents
-       from the bias block. The bias outputs are still 8.5 to 11.2 % low at ss_cold, since they
-       are neither cascoded nor VDS-matched.
+       from the bias block. Every mirror device is a self-cascode, so the lower devices see the
+       same drain voltage in every branch, and the reference has an enable device matching the
+       copy's.
      - noise and startup benches at the crossings (``make crossings``).
    * - L8
      - Each start-up noise source held its first sample (about 3 uA) from t = 0, and that offset

@@ -32,7 +32,7 @@ The table below lists each finding with its evidence and result.
 | L4 | wake bench at ff_hot_lv | 31.5 dB at ff_hot_lv against 34.6 dB at ff_hot. The quad's VDS at the LO peak was not measured. |
 | L5 | startup bench, tail_headroom_op_mv | Not met at the operating point (-30.1 mV at ss_cold). The start-up margin stands for it: 62.4 ns at ss_cold against 200 ns. |
 | L6 | noise bench, pre_ratio and pre_phase_deg | Ratio 0.87 to 0.92 and phase 174.6 to 179 deg over the locked corners and crossings; improved, open in `signoff/pending`. |
-| L7 | noise bench, mirror outputs at the crossings | Replicas and comments fixed, the startup bench fed by the bias block; the mirror outputs are still 8.5 to 11.2 % low at ss_cold, open in `signoff/pending`. |
+| L7 | noise bench, mirror outputs at the crossings | Replicas and comments fixed, the startup bench fed by the bias block. With self-cascoded mirrors (commit eea6243) the outputs are 0.1 to 2.3 % low at the six corners of `signoff/rx.toml` (`signoff sim signoff/rx.toml noise --corner X`), against up to 11.2 % (ss_cold) before. At the crossings (`signoff sim benches/crossings.toml noise --corner X`) the worst is sf_cold, 2.3 to 3.4 % low, with the pre-amplifier's line the lowest. |
 | L8 | startup and receiver benches | The seeded noise is zero at t = 0 and runs over the whole transient; every QVCO bench started and measured at every corner. |
 | L9 | extracted tank capacitance; phase rows | I and Q tank nets agree within 2.3 fF (`doc/qvco-layout.md`). The phase error with no mismatch is 0.51 and 0.66 deg at the band edges at tt (1.54 and 2.45 deg at ss_cold), and one mismatch sample of eight reads 3.16 and 3.04 deg, so both mismatch rows are open (mean 1.51 and 1.72 deg, standard deviation 0.90 deg). |
 | L10 | `tests/test_rx.py` | A tone settling with tau 100 ns is refused, a settled one is measured; every receiver window in the run passed the halves check. |
