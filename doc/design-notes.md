@@ -402,3 +402,105 @@ Once the baseband fit refused windows of other than an even number of IF periods
 compression bench's own settling check, which fitted each of its two periods alone, was refused
 at every level (`make compression`, tt and ff_hot_lv). The bench now leaves the check to the
 fit over its two periods, which applies the same 0.1 dB bound to the two halves.
+
+## 43. I/Q coupling at the bridges of the drawn core
+
+The extracted core gave 0.30 deg of quadrature error at the LO with no mismatch, where the
+schematic gives 0.01 deg (scratch deck of the QVCO with both mixers, tt, fit over the last
+40 ns). With the twelve capacitors between an I net and a Q net taken out of the extracted
+netlist the error was 0.004 deg, so the cause was the coupling between the tanks and not the
+tanks' own capacitance. Such a coupling cancels in the mirrored halves because the mirror renames
+the tank nets in a rotation, but the metal 2 bridges across the axis are drawn once, and LIN's
+bridge ran beside LQP's. C(LIN, LQP) was 6.4 fF against 1.5 fF for C(LIP, LQP). The bridges
+now go in oscillator pairs (LIP and LIN, then LQP and LQN) with a grounded metal 2 shield
+between the pairs. The four I-Q capacitances now sum equally across the two diagonals
+(1.48 + 3.71 against 1.07 + 4.13 fF) and the error at the LO is 0.000 deg. At the receiver's
+baseband the error with no mismatch fell from 0.51 and 0.66 deg to 0.002 and 0.12 deg at the band
+edges at tt, and over eight mismatch samples the worst is 2.45 and 2.29 deg (sample 8, mean 1.41
+and 1.56 deg, standard deviation 0.77 deg), against 3.16 and 3.04 deg before (`signoff sim
+signoff/rx.toml edges --corner tt`, commit 5af2753). Both mismatch rows are met.
+
+## 44. Pre-amp outputs still unbalanced after the resonant tail
+
+After design note 22 the noise bench printed a pre-amp ratio of 0.864 to 0.899 and a phase of
+178.1 to 185.4 deg at 2.44 GHz over the six corners of `signoff/rx.toml` (worst ff_hot_lv,
+0.899 and -174.58 deg printed, 5.4 deg off antiphase). Across 2.400 to 2.4835 GHz the ratio was
+0.860 to 0.903 and the phase up to 6.2 deg off (ff_hot_lv at 2.400 GHz). The common mode comes
+from the tail, whose impedance at 2.4 GHz is still finite, and both tanks resonated it as well as
+the differential signal. The tank capacitors now float between OUTP and OUTN (two MIMs in
+antiparallel, so that each output carries one bottom plate) instead of going to VSS. The
+differential mode still resonates at 2.44 GHz, while the common mode sees little more than the
+coils: 74 ohm for each side at tt against 440 ohm in differential mode, found by driving both
+outputs with AC currents in phase and in antiphase in the tt noise deck. The ratio is now 0.973 to
+1.019 and the phase 178.3 to 179.7 deg across the band at the six corners, and 0.970 to 1.022 and
+178.4 to 179.8 deg at the nine further crossings of `benches/crossings.toml`. Eight mismatch
+samples at tt move the ratio by less than 0.001 and the phase by less than 0.05 deg
+(`signoff sim signoff/rx.toml noise --corner tt --samples 8`). NF, S11 and the tail current did
+not move: NF 2.35 to 3.51 dB, worst S11 -13.7 dB at ss_cold_lo, tail 1.74 to 1.92 mA.
+
+## 45. Tank below the band centre after the floating capacitors
+
+Two floating MIMs of 10.5 um, a quarter of the former 21 um capacitor each, put the pre-amp's
+gain peak at 2.429 GHz at tt against 2.444 GHz before. The kit's MIM model widens each side by
+0.15 um, so four small capacitors came to 1.4 % more than the one they replaced. At 10.4 um the peak is at 2.448 GHz
+(12.89 dB from LNA drain to the outputs), and the pre-amp gain at 2.44 GHz is within 0.3 dB of
+the former tank at every corner (12.875 against 12.85 dB at tt, 10.20 against 10.51 dB at
+ss_hot). Peaks were read from a 1 MHz `.ac` sweep added to a copy of the noise deck.
+
+## 46. Resonant tail still needed
+
+With the floating tank capacitors in place the 20 nH tail coil and its two MIMs were taken out to
+save area. The ratio then overshot to 1.037 at tt, 1.017 at ff_hot and 1.062 at ss_cold
+(noise bench, 2.44 GHz), and 1.065 at ss_cold and 2.4835 GHz, outside 0.95 to 1.05. The coil
+stays.
+
+## 47. A quarter of the mirror error was the copy's enable device
+
+The NMOS copy of the reference (XMN1) had its enable device (XMNE, 8/0.15) under its source and
+the reference diode had none. XMNE drops 1.8 mV at 20 uA, which lowered the copy's VGS and cost
+2.8 % of its current at tt: the copy gave 19.25 uA, and 19.80 uA with a matching device under
+the reference (`build/scratch/run.sh`, an operating point of the bias block into the noise bench's
+blocks, the QVCO line into one tail finger). The
+reference now has its own enable device at the same current density (XMNE0), on EN like XMNE.
+
+## 48. Self-cascodes of equal devices left the outputs 2 to 7 % low
+
+Every mirror device was made a self-cascode, a lower device under an upper one on the same gate.
+With the upper device the same size as the lower (all l = 1), the lower devices sat at 58 to
+77 mV of VDS, deep in triode, where a few millivolts between branches, from the upper devices'
+DIBL at their very different drain voltages, is a few percent of current. The outputs were 1.8
+to 2.7 % low at tt and 4.6 to 6.7 % low at ss_cold (`build/scratch/run.sh`), against 3.9 to 5.7
+and 8.7 to 11.2 % before. The upper
+devices became much wider and shorter than the lower ones (69 times the W/L for the NMOS, 16
+times for the PMOS), and the lower ones longer (NMOS 1/2, PMOS 4/1), so the lower devices sit at
+0.22 to 0.31 V, close to saturation. The pre-amplifier's line stays the worst, with 0.26 V from
+VDD at ss_cold for both PMOS devices.
+
+## 49. Mirror gate slewed twice as slowly with the self-cascodes
+
+With the upper PMOS devices on the mirror gate the gate area doubled, and the outputs reached
+90 % of their final current 145 ns after EN and IREF rose at ss_cold, against 64 ns before
+(`build/scratch/run_tran.sh`, the same circuit in a transient with EN and IREF stepped). The gate must fall by
+|Vt| from VDD before any output conducts, and only the copy's 20 uA pulls it. A capacitor from
+the gate to the enable inverter's output, which kicks the gate down as EN rises, did not help at
+ss_cold, since the PMOS diode pulls the gate back up until the copy conducts. The copy now runs at
+four times the reference (80 uA into a 16-finger PMOS diode): 90 % at 66 ns and 99 % at 84 ns
+(LNA line) at ss_cold. The mixer line reaches 99 % at 99 ns against 78 ns before.
+
+## 50. Short upper NMOS devices lost the copy's accuracy
+
+Upper NMOS devices of l = 0.25 or 0.15 um, which load the reference node less, left the
+pre-amplifier's line 3.0 and 5.5 % low at ss_cold (`build/scratch/run.sh`): their DIBL moves the
+lower devices' drains apart, since the reference's upper drain is at 0.9 V and the copy's at the
+mirror gate, 0.36 V. The upper NMOS
+devices are 12/0.35 um fingers.
+
+## 51. Pre-amplifier's line 3.4 % low at sf_cold
+
+With the mirrors of notes 48 to 50 every output is within 2.3 % of nominal at the six corners of
+`signoff/rx.toml` (`signoff sim signoff/rx.toml noise --corner X`), but at the sf_cold crossing
+(`signoff sim benches/crossings.toml noise --corner sf_cold`) the outputs are 2.3 to 3.4 % low,
+the pre-amplifier's line lowest at 48.32 uA (10.4 % low before, `build/scratch/run.sh`). The copy
+gives 1.9 % of it: the mirror gate is lowest there (0.34 V) and the lower NMOS device, at 0.21 V
+of VDS against 0.24 V of Vdsat, follows its upper device's DIBL. Wider or longer lower NMOS devices
+gained at most 0.3 % and slowed the reference node. Not mended; it is outside the locked corners.
