@@ -170,7 +170,9 @@ the crossings of the ranges and fed the measurements synthetic cases.
        outside the core.
      - Low, layout
      - I and Q halves mirrored in the drawn core, tank nets routed symmetrically, LO routes to the
-       mixers matched I against Q in ``rx.spice``.
+       mixers matched I against Q in ``rx.spice``. The tank bridges across the axis go in
+       oscillator pairs with a grounded shield between them, so the I-Q coupling capacitances
+       balance (design note 43).
      - Extracted tank capacitance, I against Q (``doc/design-notes.md``); rows phase_low,
        phase_high and both mismatch rows on the extracted core.
    * - L10

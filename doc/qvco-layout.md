@@ -15,7 +15,10 @@ metal 2 tracks that run over the diffusion, one for each net. Gates, resistors a
 tracks above the row through metal 1 stubs. Every track runs to its net's trunk in the channel at
 the axis. The tank trunks (LIP, LIN, LQP, LQN) are 2 um of metal 4 in the outer places of the
 channel and run to the top edge, where the coils and mixers connect and the ports are labelled.
-Nets that both halves use are bridged across the axis above the rows. The bias diode and the
+Nets that both halves use are bridged across the axis above the rows. The tank bridges go in
+oscillator pairs (LIP and LIN, then LQP and LQN) with a grounded metal 2 shield between the
+pairs, because a coupling between an I and a Q tank net that the mirror does not repeat with the
+rotated nets skews the quadrature. The bias diode and the
 divider switch are shared and sit on the axis below the rows.
 
 The rows of each half, from the top edge down, are listed below.
