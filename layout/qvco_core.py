@@ -25,6 +25,7 @@ DEVICES = {
     "XMEI":    ("nfet", 5.0,  30,   0.15, "TAILI", "EN",    "DTI",   "VSS"),
     "XMTI":    ("nfet", 5.0,  136,  0.15, "DTI",   "IB",    "VSS",   "VSS"),
     "XCTI":    ("mim",  22.0, 22.0, "TAILI", "VSS"),
+    "XCBI":    ("mim",  15.5, 15.5, "IB",    "EN"),
     "XCVIPA1": ("mim",  30.0, 30.0, "LIP",   "VGIPA"),
     "XCVIPA2": ("mim",  30.0, 30.0, "LIP",   "VGIPA"),
     "XCVIPB1": ("mim",  30.0, 30.0, "LIP",   "VGIPB"),
@@ -87,7 +88,7 @@ ROWS = [
     ("nfet", ["XRTIPA", "XRTINA"] + blocks("ABCDDCBA", 5, **FINE)),
     ("nfet", ["XRBIPB", "XRTIPB", "XRTINB", "XRBINB"]),
     ("nfet", blocks("AAA", 10, A="XMEI") + blocks("AAAA", 17, A="XMTI")),
-    ("nfet", blocks("AAAA", 17, A="XMTI") + ["XCTI"]),
+    ("nfet", blocks("AAAA", 17, A="XMTI") + ["XCTI", "XCBI"]),
 ]
 
 # shared bias below both halves, centred on the axis

@@ -19,6 +19,12 @@
 * shared bias node would have to carry the common-mode charge of all the gate
 * nodes, which the tank's common-mode step at enable puts there.
 *
+* The tail mirror's gate IB is held by XCBI and XCBQ to EN. Without them the
+* tail drains' envelope, coupled through the mirror's gate-drain capacitance,
+* moves IB with the amplitude and the core squegs at the bottom of the band
+* at sf_cold. A capacitor to VSS would have to be charged by the 20 uA
+* reference and delays start-up; tied to EN it is charged by EN's own edge.
+*
 * MOS junctions: finger width wf = w/nf, strips k = int(nf/2) + 1,
 * ad = as = 0.29*wf*k, pd = ps = 2*(wf + 0.29)*k (um, um^2).
 
@@ -44,6 +50,7 @@ XRCIN   LQN   GIN   VSS        sky130_fd_pr__res_high_po w=2.85 l=2.1 $ matched 
 XMEI    TAILI EN    DTI   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=30  ad=23.2   as=23.2   pd=169.28 ps=169.28 $ enable switch
 XMTI    DTI   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=680 nf=136 ad=100.05 as=100.05 pd=730.02 ps=730.02 $ 136 x XMBD: 2.2 mA at tt, l=0.15 for low Vdsat (64 mV)
 XCTI    TAILI VSS              sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
+XCBI    IB    EN               sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.49 pF: see the mirror gate note above
 
 * I tank: two AC-coupled varactor banks
 XCVIPA1 LIP   VGIPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF: two per bank keep the tuning ratio
@@ -85,6 +92,7 @@ XRCQN   LIP   GQN   VSS        sky130_fd_pr__res_high_po w=2.85 l=2.1 $ as XRCIP
 XMEQ    TAILQ EN    DTQ   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=30  ad=23.2   as=23.2   pd=169.28 ps=169.28 $ as XMEI
 XMTQ    DTQ   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=680 nf=136 ad=100.05 as=100.05 pd=730.02 ps=730.02 $ as XMTI
 XCTQ    TAILQ VSS              sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as XCTI
+XCBQ    IB    EN               sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ as XCBI
 
 * Q tank: two AC-coupled varactor banks
 XCVQPA1 LQP   VGQPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
