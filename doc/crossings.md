@@ -41,62 +41,77 @@ tail's VDS less Vdsat at the operating point with EN high, the QVCO's supply cur
 | ss_hot_hi | 3.49 | 24.9 | 9.1 | 0.886 | -19.8 | 42.8 | 79.0 | 4.86 |
 | ff_cold_hi | 1.92 | 24.9 | 13.6 | 0.918 | -15.8 | 14.9 | 415.4 | 6.15 |
 | ff_cold_lo | 1.79 | 24.6 | 14.1 | 0.897 | -12.4 | 14.3 | 415.4 | 6.37 |
-| sf_cold | 2.41 | 24.9 | 10.8 | 0.902 | -18.9 | refused | - | - |
+| sf_cold | 2.41 | 24.9 | 10.8 | 0.902 | -18.9 | 25.3 (cf6bc04) | 13.6 | 3.68 |
 | fs_cold | 2.42 | 24.7 | 10.6 | 0.890 | -19.1 | 45.5 | 48.4 | 4.30 |
 | sf_hot | 2.97 | 23.6 | 10.8 | 0.870 | -14.3 | 22.0 | 432.5 | 6.23 |
 | fs_hot | 2.99 | 23.6 | 11.0 | 0.870 | -14.4 | 21.8 | 467.3 | 6.61 |
 
 Every crossing meets the noise figure (at most 5 dB) and S11 (at most -10 dB). Start-up is met
-wherever it was measured. At sf_cold the startup bench refused the case with both tune pins at
-0 V: the extracted core's amplitude squegs there between 0.32 and 1.08 V with a period of about
-25 ns, where the schematic holds a steady 0.98 V (design note 34). This case is not mended and
-is listed in `signoff/pending`. The tail's operating-point headroom is negative at ss_cold_lo,
-as at the locked corner ss_cold, and the start-up time stands for it (design note 17).
+wherever it was measured. At sf_cold the startup bench first refused the case with both tune
+pins at 0 V, because the extracted core's amplitude squegged there between 0.32 and 1.08 V with
+a period of about 25 ns (design note 34). The tail drains' envelope moved the tail mirror's
+gate, which two MIM capacitors from IB to EN (XCBI, XCBQ) now hold. With them (commit cf6bc04,
+`signoff sim benches/crossings.toml startup --corner sf_cold`) the core starts in 25.3 ns at
+worst and the low-tune case settles at 0.82 V, in the intended sense in every case. The tail's
+operating-point headroom is negative at ss_cold_lo, as at the locked corner ss_cold, and the
+start-up time stands for it (design note 17).
 
 ## 3. QVCO tuning with the extracted core
 
-The table below is from `signoff sim benches/crossings.toml qvco_tune -j 2 --corner ...` with
-the extracted core (commit 76a7303, 2026-12-23). Frequencies are in MHz: f_min and f_max at
-VTC = 0 and 1.8 V with VTF = 0.9 V, the fine range in % about VTC = VTF = 0.9 V, and Kvco in
-MHz/V over 0.3 V steps of VTC with VTF = 0.9 V. The bench refused sf_cold and fs_cold for their
-last step (both pins at 0 V), so their other columns were counted from the same raw file with
-the bench's window.
+The table below is from `signoff sim benches/crossings.toml qvco_tune --corner ...` with the
+extracted core (commit cf6bc04, 2026-12-23, the tail mirror's gate held to EN). Frequencies are
+in MHz: f_min and f_max at VTC = 0 and 1.8 V with VTF = 0.9 V, the fine range in % about
+VTC = VTF = 0.9 V, and Kvco in MHz/V over 0.3 V steps of VTC with VTF = 0.9 V. The bench refused
+ss_cold and sf_cold for their last step (both pins at 0 V), which still moves 1.03 and 1.19 MHz
+within its window while VTC settles (design note 35), so their other columns were counted from
+the same raw file with the bench's window. The rows for ss_cold_hv, ff_hot_lv_lo, ff_cold_hi
+and ff_cold_lo are from commit 76a7303, before that change.
 
 | corner | f_min | f_max | both 0 V | both 1.8 V | fine | Kvco min / max | ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 2268.8 | 2595.2 | 2243.6 | 2635.8 | -1.62 / 1.24 | 51 / 258 | 5.1 |
-| ss_cold | 2288.2 | 2633.4 | 2258.5 | 2662.5 | -2.05 / 0.99 | 5 / 287 | 56.7 |
-| ss_hot | 2295.2 | 2606.8 | 2266.9 | 2637.5 | -1.86 / 0.92 | 17 / 253 | 14.7 |
-| ff_hot | 2249.2 | 2549.2 | 2227.7 | 2592.1 | -1.40 / 1.22 | 123 / 226 | 1.8 |
-| ff_hot_lv | 2245.6 | 2569.1 | 2215.4 | 2602.1 | -1.80 / 1.14 | 20 / 274 | 13.9 |
-| ss_cold_lo | 2327.4 | 2657.2 | 2297.3 | 2685.4 | -2.07 / 0.83 | 4 / 275 | 67.6 |
+| tt | 2268.4 | 2595.1 | 2243.6 | 2635.7 | -1.62 / 1.24 | 51 / 258 | 5.1 |
+| ss_cold | 2287.6 | 2633.6 | 2258.7 | 2662.8 | -2.05 / 0.99 | 5 / 287 | 60.3 |
+| ss_hot | 2294.9 | 2606.6 | 2266.8 | 2637.2 | -1.86 / 0.92 | 17 / 253 | 14.8 |
+| ff_hot | 2249.1 | 2548.9 | 2227.5 | 2591.9 | -1.40 / 1.21 | 123 / 226 | 1.8 |
+| ff_hot_lv | 2244.6 | 2570.0 | 2215.9 | 2603.1 | -1.80 / 1.15 | 20 / 274 | 13.9 |
+| ss_cold_lo | 2328.0 | 2656.9 | 2297.2 | 2685.1 | -2.07 / 0.83 | 4 / 275 | 65.3 |
 | ss_cold_hv | 2252.7 | 2592.0 | 2230.1 | 2638.7 | -1.50 / 1.43 | 126 / 244 | 1.9 |
 | ff_hot_lv_lo | 2283.6 | 2594.2 | 2255.7 | 2626.2 | -1.81 / 0.97 | 17 / 264 | 15.3 |
-| ss_hot_hi | 2257.9 | 2581.9 | 2227.5 | 2613.5 | -1.86 / 1.06 | 20 / 262 | 13.3 |
+| ss_hot_hi | 2256.7 | 2582.7 | 2227.9 | 2614.3 | -1.86 / 1.07 | 20 / 263 | 13.4 |
 | ff_cold_hi | 2233.9 | 2563.3 | 2211.3 | 2609.8 | -1.46 / 1.41 | 137 / 244 | 1.8 |
 | ff_cold_lo | 2279.2 | 2598.7 | 2257.0 | 2645.1 | -1.47 / 1.25 | 126 / 242 | 1.9 |
-| sf_cold | 2279.5 | 2642.2 | refused (design note 34) | 2675.7 | -2.04 / 1.18 | 6 / 329 | 59.1 |
-| fs_cold | 2285.1 | 2614.8 | refused (design note 35) | 2642.1 | -2.01 / 0.94 | 4 / 276 | 72.2 |
-| sf_hot | 2265.2 | 2573.5 | 2243.2 | 2618.0 | -1.42 / 1.24 | 122 / 232 | 1.9 |
-| fs_hot | 2250.4 | 2548.0 | 2228.8 | 2589.7 | -1.40 / 1.20 | 122 / 219 | 1.8 |
+| sf_cold | 2277.7 | 2642.7 | 2247.3 | 2676.2 | -2.04 / 1.18 | 6 / 330 | 58.4 |
+| fs_cold | 2283.3 | 2615.3 | 2254.0 | 2642.6 | -2.01 / 0.93 | 4 / 276 | 66.7 |
+| sf_hot | 2265.1 | 2573.3 | 2243.1 | 2617.8 | -1.41 / 1.24 | 122 / 232 | 1.9 |
+| fs_hot | 2250.2 | 2547.8 | 2228.7 | 2589.5 | -1.40 / 1.19 | 122 / 219 | 1.8 |
 
-
-The band holds with at least 1 % margin everywhere: the highest f_min is 2327.4 MHz
-(ss_cold_lo, 2.0 % below 2376 MHz) and the lowest f_max 2548.0 MHz (fs_hot, 1.6 % above
-2508.3 MHz). The Kvco ratio along VTC is 13 to 72 at the 1.62 V corners against an aim of less
-than ten, because the top of VTC would need a varactor gate level above VDD (design note 37).
-It is listed in `signoff/pending`.
+The band holds with at least 1 % margin everywhere: the highest f_min is 2328.0 MHz
+(ss_cold_lo, 2.0 % below 2376 MHz) and the lowest f_max 2547.8 MHz (fs_hot, 1.6 % above
+2508.3 MHz). The Kvco ratio along VTC is 13 to 67 at the 1.62 V corners against an aim of less
+than ten, because no bank with its gate at or below VDD inverts at the top of VTC (design note
+37). Two other networks were tried in three attempts. A bank turned round, with its gate on VTC
+and its channel side AC-coupled and biased low, gains capacitance as VTC rises and tunes the
+wrong way. A depletion bank, with its gate AC-coupled and biased from VTC and its source and
+drain at VDD, tunes the right way at the top, but only about 5 % of its capacitance changes over
+the top 0.3 V. At 100 um by 4 um on each tank side it took the band 11 % down (scratch deck at
+ss_cold). Drawn at 40 um by 4 um, with banks A and B cut to 190 and 120 um, it
+left the top step at ss_cold_lo at 8 MHz/V (ratio 30.7), put f_max at fs_hot at 2439.2 MHz and
+slowed every tune step past the bench's settling check. A top step of 30 MHz/V would take about
+0.36 pF more on each tank side, which the 2 % margins at the band edges cannot carry. The ratio
+stays in `signoff/pending`.
 
 Start-up on the extracted core at the locked corners, from
-`signoff sim signoff/qvco.toml startup --corner CORNER`, is given below.
+`signoff sim signoff/qvco.toml startup --corner CORNER` on commit cf6bc04, is given below. EN's
+edge now also charges the mirror gate through XCBI and XCBQ, which shortened start-up at every
+corner but ff_hot, where it went from 6.7 to 16.5 ns. Every case ends in the intended sense.
 
 | corner | t_start (ns) | amplitude (V) | idd (mA) | op headroom (mV) | oscillating headroom (mV) | lag (deg) |
 |---|---|---|---|---|---|---|
-| tt | 21.4 | 1.11 | 5.24 | 225.9 | 549.5 | 34.1 |
-| ss_cold | 51.5 | 1.06 | 4.22 | -30.1 | 334.1 | 36.0 |
-| ss_hot | 32.4 | 1.06 | 4.99 | 79.0 | 384.7 | 31.0 |
-| ff_hot | 6.7 | 1.12 | 6.93 | 556.9 | 740.6 | 30.6 |
-| ff_hot_lv | 23.1 | 0.99 | 4.76 | 295.4 | 474.4 | 37.1 |
+| tt | 18.1 | 1.11 | 5.24 | 225.9 | 549.4 | 34.1 |
+| ss_cold | 24.3 | 1.06 | 4.22 | -30.1 | 334.5 | 36.0 |
+| ss_hot | 14.4 | 1.06 | 4.99 | 79.0 | 384.6 | 31.0 |
+| ff_hot | 16.5 | 1.12 | 6.94 | 556.9 | 740.4 | 30.6 |
+| ff_hot_lv | 18.2 | 0.99 | 4.77 | 295.4 | 474.1 | 37.2 |
 
 
 ## 4. QVCO tuning on the schematic
