@@ -57,13 +57,13 @@ XCVIPA1 LIP   VGIPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF: tw
 XCVIPA2 LIP   VGIPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPA1
 XRTIPA  VDD   VGIPA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ 4.30 kohm at tt with its heads: gate at VDD, tau about 20 ns
 XVCIPA  VTC   VGIPA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse: 1.35 pF inverted, 0.22 pF depleted
-XVFIPA  VTF   VGIPA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine: half on each bank, -2.0 / +1.5 % at tt
+XVFIPA  VTF   VGIPA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine: half on each bank, -1.6 / +1.2 % at tt
 XCVIPB1 LIP   VGIPB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF: two per bank keep the tuning ratio
 XCVIPB2 LIP   VGIPB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPB1
 XRTIPB  VDD   VGIPB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ 8.89 kohm at tt with its heads: 0.45 VDD
 XRBIPB  VGIPB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ 7.27 kohm at tt with its heads
 XVCIPB  VTC   VGIPB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse: 1.35 pF inverted, 0.22 pF depleted
-XVFIPB  VTF   VGIPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine: half on each bank, -2.0 / +1.5 % at tt
+XVFIPB  VTF   VGIPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine: half on each bank, -1.6 / +1.2 % at tt
 XCVINA1 LIN   VGINA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCVIPA1
 XCVINA2 LIN   VGINA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
 XRTINA  VDD   VGINA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ matched to XRTIPA
