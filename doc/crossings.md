@@ -64,8 +64,8 @@ in MHz: f_min and f_max at VTC = 0 and 1.8 V with VTF = 0.9 V, the fine range in
 VTC = VTF = 0.9 V, and Kvco in MHz/V over 0.3 V steps of VTC with VTF = 0.9 V. The bench refused
 ss_cold and sf_cold for their last step (both pins at 0 V), which still moves 1.03 and 1.19 MHz
 within its window while VTC settles (design note 35), so their other columns were counted from
-the same raw file with the bench's window. The rows for ss_cold_hv, ff_hot_lv_lo, ff_cold_hi
-and ff_cold_lo are from commit 76a7303, before that change.
+the same raw file with the bench's window. The rows for ss_cold_hv, ff_hot_lv_lo and ff_cold_lo
+are from commit 76a7303, before that change.
 
 | corner | f_min | f_max | both 0 V | both 1.8 V | fine | Kvco min / max | ratio |
 |---|---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ and ff_cold_lo are from commit 76a7303, before that change.
 | ss_cold_hv | 2252.7 | 2592.0 | 2230.1 | 2638.7 | -1.50 / 1.43 | 126 / 244 | 1.9 |
 | ff_hot_lv_lo | 2283.6 | 2594.2 | 2255.7 | 2626.2 | -1.81 / 0.97 | 17 / 264 | 15.3 |
 | ss_hot_hi | 2256.7 | 2582.7 | 2227.9 | 2614.3 | -1.86 / 1.07 | 20 / 263 | 13.4 |
-| ff_cold_hi | 2233.9 | 2563.3 | 2211.3 | 2609.8 | -1.46 / 1.41 | 137 / 244 | 1.8 |
+| ff_cold_hi | 2233.5 | 2563.4 | 2211.3 | 2610.0 | -1.46 / 1.41 | 137 / 244 | 1.8 |
 | ff_cold_lo | 2279.2 | 2598.7 | 2257.0 | 2645.1 | -1.47 / 1.25 | 126 / 242 | 1.9 |
 | sf_cold | 2277.7 | 2642.7 | 2247.3 | 2676.2 | -2.04 / 1.18 | 6 / 330 | 58.4 |
 | fs_cold | 2283.3 | 2615.3 | 2254.0 | 2642.6 | -2.01 / 0.93 | 4 / 276 | 66.7 |
