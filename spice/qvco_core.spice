@@ -19,6 +19,12 @@
 * shared bias node would have to carry the common-mode charge of all the gate
 * nodes, which the tank's common-mode step at enable puts there.
 *
+* The tail mirror's gate IB is held by XCBI and XCBQ to EN. Without them the
+* tail drains' envelope, coupled through the mirror's gate-drain capacitance,
+* moves IB with the amplitude and the core squegs at the bottom of the band
+* at sf_cold. A capacitor to VSS would have to be charged by the 20 uA
+* reference and delays start-up; tied to EN it is charged by EN's own edge.
+*
 * MOS junctions: finger width wf = w/nf, strips k = int(nf/2) + 1,
 * ad = as = 0.29*wf*k, pd = ps = 2*(wf + 0.29)*k (um, um^2).
 
@@ -44,19 +50,20 @@ XRCIN   LQN   GIN   VSS        sky130_fd_pr__res_high_po w=2.85 l=2.1 $ matched 
 XMEI    TAILI EN    DTI   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=30  ad=23.2   as=23.2   pd=169.28 ps=169.28 $ enable switch
 XMTI    DTI   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=680 nf=136 ad=100.05 as=100.05 pd=730.02 ps=730.02 $ 136 x XMBD: 2.2 mA at tt, l=0.15 for low Vdsat (64 mV)
 XCTI    TAILI VSS              sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
+XCBI    IB    EN               sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.49 pF: see the mirror gate note above
 
 * I tank: two AC-coupled varactor banks
 XCVIPA1 LIP   VGIPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF: two per bank keep the tuning ratio
 XCVIPA2 LIP   VGIPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPA1
 XRTIPA  VDD   VGIPA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ 4.30 kohm at tt with its heads: gate at VDD, tau about 20 ns
 XVCIPA  VTC   VGIPA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse: 1.35 pF inverted, 0.22 pF depleted
-XVFIPA  VTF   VGIPA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine: half on each bank, -2.0 / +1.5 % at tt
+XVFIPA  VTF   VGIPA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine: half on each bank, -1.6 / +1.2 % at tt
 XCVIPB1 LIP   VGIPB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF: two per bank keep the tuning ratio
 XCVIPB2 LIP   VGIPB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPB1
 XRTIPB  VDD   VGIPB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ 8.89 kohm at tt with its heads: 0.45 VDD
 XRBIPB  VGIPB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ 7.27 kohm at tt with its heads
 XVCIPB  VTC   VGIPB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse: 1.35 pF inverted, 0.22 pF depleted
-XVFIPB  VTF   VGIPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine: half on each bank, -2.0 / +1.5 % at tt
+XVFIPB  VTF   VGIPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine: half on each bank, -1.6 / +1.2 % at tt
 XCVINA1 LIN   VGINA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCVIPA1
 XCVINA2 LIN   VGINA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
 XRTINA  VDD   VGINA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ matched to XRTIPA
@@ -85,6 +92,7 @@ XRCQN   LIP   GQN   VSS        sky130_fd_pr__res_high_po w=2.85 l=2.1 $ as XRCIP
 XMEQ    TAILQ EN    DTQ   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=150 nf=30  ad=23.2   as=23.2   pd=169.28 ps=169.28 $ as XMEI
 XMTQ    DTQ   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=680 nf=136 ad=100.05 as=100.05 pd=730.02 ps=730.02 $ as XMTI
 XCTQ    TAILQ VSS              sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as XCTI
+XCBQ    IB    EN               sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ as XCBI
 
 * Q tank: two AC-coupled varactor banks
 XCVQPA1 LQP   VGQPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
