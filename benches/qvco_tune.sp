@@ -10,7 +10,7 @@
 
 * first hold covers bias settling and start-up
 .param vdd=1.8
-.param t_start=150n t_hold=60n
+.param t_start=150n t_hold=80n
 
 * supplies: the QVCO on its own source
 VDDV   vddv      0         {vdd}

@@ -25,7 +25,7 @@ from .valid import InvalidRun, check_tanks
 __all__ = ["main", "step_frequencies", "tune_figures", "STEPS"]
 
 T_START = 150e-9
-T_HOLD = 60e-9
+T_HOLD = 80e-9
 MEASURE_WINDOW = 10e-9
 SETTLED_HZ = 1e6
 
