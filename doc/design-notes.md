@@ -459,8 +459,8 @@ stays.
 The NMOS copy of the reference (XMN1) had its enable device (XMNE, 8/0.15) under its source and
 the reference diode had none. XMNE drops 1.8 mV at 20 uA, which lowered the copy's VGS and cost
 2.8 % of its current at tt: the copy gave 19.25 uA, and 19.80 uA with a matching device under
-the reference (`build/scratch/run.sh`, an operating point of the bias block into the noise bench's
-blocks, the QVCO line into one tail finger). The
+the reference (a scratch operating point of the bias block into the noise bench's
+blocks, the QVCO line into one tail finger, not kept). The
 reference now has its own enable device at the same current density (XMNE0), on EN like XMNE.
 
 ## 48. Self-cascodes of equal devices left the outputs 2 to 7 % low
@@ -469,7 +469,7 @@ Every mirror device was made a self-cascode, a lower device under an upper one o
 With the upper device the same size as the lower (all l = 1), the lower devices sat at 58 to
 77 mV of VDS, deep in triode, where a few millivolts between branches, from the upper devices'
 DIBL at their very different drain voltages, is a few percent of current. The outputs were 1.8
-to 2.7 % low at tt and 4.6 to 6.7 % low at ss_cold (`build/scratch/run.sh`), against 3.9 to 5.7
+to 2.7 % low at tt and 4.6 to 6.7 % low at ss_cold (scratch operating point), against 3.9 to 5.7
 and 8.7 to 11.2 % before. The upper
 devices became much wider and shorter than the lower ones (69 times the W/L for the NMOS, 16
 times for the PMOS), and the lower ones longer (NMOS 1/2, PMOS 4/1), so the lower devices sit at
@@ -480,7 +480,7 @@ VDD at ss_cold for both PMOS devices.
 
 With the upper PMOS devices on the mirror gate the gate area doubled, and the outputs reached
 90 % of their final current 145 ns after EN and IREF rose at ss_cold, against 64 ns before
-(`build/scratch/run_tran.sh`, the same circuit in a transient with EN and IREF stepped). The gate must fall by
+(the same scratch circuit in a transient with EN and IREF stepped). The gate must fall by
 |Vt| from VDD before any output conducts, and only the copy's 20 uA pulls it. A capacitor from
 the gate to the enable inverter's output, which kicks the gate down as EN rises, did not help at
 ss_cold, since the PMOS diode pulls the gate back up until the copy conducts. The copy now runs at
@@ -490,7 +490,7 @@ four times the reference (80 uA into a 16-finger PMOS diode): 90 % at 66 ns and 
 ## 50. Short upper NMOS devices lost the copy's accuracy
 
 Upper NMOS devices of l = 0.25 or 0.15 um, which load the reference node less, left the
-pre-amplifier's line 3.0 and 5.5 % low at ss_cold (`build/scratch/run.sh`): their DIBL moves the
+pre-amplifier's line 3.0 and 5.5 % low at ss_cold (scratch operating point): their DIBL moves the
 lower devices' drains apart, since the reference's upper drain is at 0.9 V and the copy's at the
 mirror gate, 0.36 V. The upper NMOS
 devices are 12/0.35 um fingers.
@@ -500,7 +500,96 @@ devices are 12/0.35 um fingers.
 With the mirrors of notes 48 to 50 every output is within 2.3 % of nominal at the six corners of
 `signoff/rx.toml` (`signoff sim signoff/rx.toml noise --corner X`), but at the sf_cold crossing
 (`signoff sim benches/crossings.toml noise --corner sf_cold`) the outputs are 2.3 to 3.4 % low,
-the pre-amplifier's line lowest at 48.32 uA (10.4 % low before, `build/scratch/run.sh`). The copy
+the pre-amplifier's line lowest at 48.32 uA (10.4 % low before, scratch operating point). The copy
 gives 1.9 % of it: the mirror gate is lowest there (0.34 V) and the lower NMOS device, at 0.21 V
 of VDS against 0.24 V of Vdsat, follows its upper device's DIBL. Wider or longer lower NMOS devices
 gained at most 0.3 % and slowed the reference node. Not mended; it is outside the locked corners.
+
+## 52. Squegging at sf_cold traced to the tail mirror's gate
+
+At sf_cold with both tune pins at 0 V the extracted core squegs between 0.34 and 1.08 V every
+30 ns (scratch deck sq0: the tune deck held at VTC = VTF = 0 V for 400 ns). The QVCO's supply
+current follows the envelope, 1.9 mA at its troughs and 5.2 mA at its peaks, and the tail mirror's
+gate IB moves with it (0.668 to 0.704 V). The tail is in triode at this corner (DTI 0.19 to 0.39
+V), so the drain's envelope reaches IB through the gate-drain and channel charge of XMTI and
+XMTQ. IB is held only by one 20 uA diode (XMBD), and a higher IB raises the tail current, which
+raises the amplitude: a positive loop that the lowest frequency of the band, where the tank's
+parallel resistance is least, lets run away. That the extracted core squegs and the schematic
+does not fits this: the wiring puts the case some 10 % lower in frequency, and removing the B-bank
+fine varactors, which raises the frequency, also stopped it.
+
+Trials on the same deck, one change each:
+
+| change | result |
+|---|---|
+| VTC driven through 1 ohm instead of 1 kohm | squegs, 0.40 to 1.07 V, 30 ns |
+| every varactor gate bias resistor halved (tau 21 to 10 ns) | squegs, 0.28 to 1.09 V, 30 ns |
+| tail caps XCTI and XCTQ removed | squegs, 0.47 to 1.05 V, 30 ns |
+| fine varactors on the B gate nodes removed | steady 0.844 V (frequency higher) |
+| fine width of bank B moved to bank A | squegs, 0.37 to 1.08 V |
+| 1.82 pF on IB | steady 0.815 V, starts 55 ns later |
+| 1 pF (MIM 22 x 22) on IB | steady 0.815 V after one overshoot, starts 34 ns later |
+| 1 pF (MIM 22 x 22) from IB to EN | steady 0.815 V after one overshoot, starts 23 ns earlier |
+
+So neither the gate-bias time constant, the tail cap nor the VTC node's coupling is the cause.
+
+A first mend put two MIM capacitors of 15.5 x 15.5 um (0.49 pF each) from IB to VSS, one beside
+each tail mirror. The 20 uA reference then needs about 35 ns more to charge IB, and two benches
+refused the core: the tune bench at sf_cold because the tank had not started by its first window
+(step 0, -40.7 dB at 140.4 ns; `signoff sim benches/crossings.toml qvco_tune --corner sf_cold`),
+and the startup bench at ss_cold because the low-tune case still fell 0.93 dB through its window
+(`signoff sim signoff/qvco.toml startup --corner ss_cold`).
+
+The same two capacitors now go from IB to EN (XCBI, XCBQ). They hold IB as firmly against the
+envelope, and EN's rising edge puts their charge on IB instead of the reference having to. In the
+scratch deck with bias and EN rising together the core started at 85 ns against 108 ns before,
+and settled at 0.815 V after one overshoot. Note that IB now follows EN: noise on EN reaches the
+tail current, and EN's falling edge pulls IB about 0.5 V below VSS for a moment, which XMBD's
+drain junction clamps. The receiver benches (wake, edges) have not been rerun with this change.
+
+## 53. Kvco flat at the top of VTC at 1.62 V
+
+Bank A's gate sits at VDD, so at 1.62 V and a high threshold its channel stays depleted for VTC
+above about 1.5 V, and no inversion-mode bank with a gate level at or below VDD tunes there. On
+the extracted core at ss_cold the Kvco steps were 269, 220, 280, 287, 95 and 5 MHz/V, ratio 55.9
+(`signoff sim benches/crossings.toml qvco_tune --corner ss_cold`).
+
+Attempt 1, a bank turned round (gate on VTC, channel side AC-coupled and biased at 0.3 V). Its
+capacitance rises with VTC: a w = 5, l = 1 um device goes from 8.8 fF at VTC = 0 to 54.9 fF at
+1.8 V at ss_cold (scratch deck cdep.sp, `.ac` at 2.4 GHz). It tunes the wrong way at the top of the
+pin and was not pursued. The same holds for any bank with VTC on the gate: it inverts as VTC
+rises.
+
+The only capacitance in reach that falls as VTC rises above VDD is a depletion capacitance. An
+nfet with its gate AC-coupled to the tank and biased from VTC, with source and drain at VDD, does
+not invert (VGS stays below threshold) and its gate-to-body capacitance falls from 2.23 to
+1.26 fF/um^2 over VTC = 0 to 1.8 V (l = 4 um, ss_cold, small signal). Its fractional slope at the
+top is small, about 5 % per 0.3 V, so the bank brings fixed capacitance with it.
+
+Attempt 2, bank C of w = 100, l = 4 um on each tank side with two coupling MIMs, banks A and B
+unchanged (scratch: the extracted core plus the bank, held 30 ns a step at ss_cold): the band fell
+11 % to 2039 to 2405 MHz and the core squegged at every step (note 52, before its mend). Steps
+of 30 ns proved too short for this bank: its gate nodes follow VTC with about 20 ns, so the step
+before the top had not settled and the scratch figures for the top step (42 MHz/V) were high.
+
+Attempt 3, the bank drawn: bank C of w = 40, l = 4 um with two MIMs and 4.30 kohm from VTC on
+each tank side, bank A cut to 190 um and bank B to 120 um, IB capacitors as in note 52 (DRC, LVS
+and extraction passed; the change was reverted afterwards). On the full bench:
+
+| corner | f_min | f_max | Kvco steps (MHz/V) | ratio | refused for |
+|---|---|---|---|---|---|
+| ss_cold_lo | 2265.8 | 2526.2 | 170 151 213 241 85 8 | 30.7 | step 0 drifts 1.93 MHz |
+| fs_hot | 2213.4 | 2439.2 | 95 129 103 137 180 108 | 1.9 | step 4 drifts 1.13 MHz |
+
+(`signoff sim benches/crossings.toml qvco_tune --corner CORNER`). The top step at ss_cold_lo
+only doubled (4 to 8 MHz/V), f_max at fs_hot fell 109 MHz below 2508 MHz, the VTC-biased gate
+nodes slowed every step past the bench's 1 MHz settling check, and the startup bench at ss_cold
+refused the low-tune case (-4.38 dB at 163.9 ns,
+`signoff sim signoff/qvco.toml startup --corner ss_cold`). The change was not kept.
+
+What it would take: at the top of VTC the depletion capacitance changes by about 5 % per 0.3 V,
+so a Kvco of 30 MHz/V there (ratio under ten against the 280 to 300 MHz/V of the middle) needs
+about 0.36 pF of extra fixed capacitance on each tank side, some 13 % of the tank. The band has
+about 2 % of margin at either end (f_min 2327 MHz at ss_cold_lo, f_max 2548 MHz at fs_hot), so
+that capacitance would have to come out of the rest of the tank (wiring, pair sizes) or the coil
+would have to shrink, neither of which the varactor network can do. kvco_ratio stays open.
