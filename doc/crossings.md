@@ -26,7 +26,7 @@ The crossings are listed below. Supply is in volts and temperature in degrees C.
 
 ## 2. Block benches with the extracted core
 
-The table below comes from `make crossings` (noise, s11 and startup benches) on commit 34ee850
+The table below comes from `make crossings` (noise, s11 and startup benches) on commit ca560ee
 of 2026-12-23, with the QVCO core extracted and the other blocks on their schematics. NF is the
 noise figure of LNA and pre-amp at 2.44 GHz, the pre-amp ratio is |OUTP/OUTN|, S11 is the worst
 across the band, and the start-up figures are the startup bench's (worst of its four cases, the
@@ -34,71 +34,68 @@ tail's VDS less Vdsat at the operating point with EN high, the QVCO's supply cur
 
 | crossing | NF (dB) | LNA gain (dB) | pre-amp gain (dB) | pre-amp ratio | worst S11 (dB) | start-up (ns) | op headroom (mV) | QVCO current (mA) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_lo | 2.35 | 23.4 | 11.5 | 0.873 | -13.7 | 62.9 | -30.1 | 4.35 |
-| ss_cold_hv | 2.30 | 25.2 | 11.6 | 0.892 | -19.2 | 29.8 | 186.9 | 5.64 |
-| ff_hot_lv | 3.52 | 23.9 | 9.0 | 0.899 | -15.1 | 31.8 | 295.4 | 4.76 |
-| ff_hot_lv_lo | 3.33 | 23.2 | 10.2 | 0.868 | -14.2 | 30.8 | 295.4 | 4.92 |
-| ss_hot_hi | 3.49 | 24.9 | 9.1 | 0.886 | -19.8 | 42.8 | 79.0 | 4.86 |
-| ff_cold_hi | 1.92 | 24.9 | 13.6 | 0.918 | -15.8 | 14.9 | 415.4 | 6.15 |
-| ff_cold_lo | 1.79 | 24.6 | 14.1 | 0.897 | -12.4 | 14.3 | 415.4 | 6.37 |
-| sf_cold | 2.41 | 24.9 | 10.8 | 0.902 | -18.9 | 25.3 (cf6bc04) | 13.6 | 3.68 |
-| fs_cold | 2.42 | 24.7 | 10.6 | 0.890 | -19.1 | 45.5 | 48.4 | 4.30 |
-| sf_hot | 2.97 | 23.6 | 10.8 | 0.870 | -14.3 | 22.0 | 432.5 | 6.23 |
-| fs_hot | 2.99 | 23.6 | 11.0 | 0.870 | -14.4 | 21.8 | 467.3 | 6.61 |
+| ss_cold_lo | 2.29 | 23.4 | 11.5 | 0.985 | -13.5 | 18.8 | -33.1 | 4.65 |
+| ss_cold_hv | 2.28 | 25.2 | 11.6 | 1.010 | -19.0 | 19.4 | 183.3 | 5.77 |
+| ff_hot_lv | 3.48 | 24.0 | 8.8 | 1.000 | -15.1 | 16.3 | 290.8 | 4.89 |
+| ff_hot_lv_lo | 3.28 | 23.2 | 10.1 | 0.976 | -14.2 | 12.7 | 290.8 | 5.04 |
+| ss_hot_hi | 3.43 | 25.0 | 9.0 | 1.014 | -19.9 | 15.5 | 71.2 | 5.08 |
+| ff_cold_hi | 1.91 | 24.9 | 13.5 | 1.000 | -15.7 | 15.4 | 414.4 | 6.20 |
+| ff_cold_lo | 1.78 | 24.5 | 13.9 | 0.982 | -12.3 | 13.9 | 414.4 | 6.43 |
+| sf_cold | 2.37 | 25.0 | 10.7 | 0.999 | -18.9 | 22.3 | 9.0 | 3.88 |
+| fs_cold | 2.37 | 24.8 | 10.4 | 1.014 | -19.1 | 16.7 | 41.1 | 4.57 |
+| sf_hot | 2.97 | 23.5 | 10.5 | 0.975 | -14.3 | 18.1 | 432.9 | 6.22 |
+| fs_hot | 2.97 | 23.6 | 10.8 | 0.985 | -14.3 | 16.6 | 464.5 | 6.70 |
 
-Every crossing meets the noise figure (at most 5 dB) and S11 (at most -10 dB). Start-up is met
-wherever it was measured. At sf_cold the startup bench first refused the case with both tune
-pins at 0 V, because the extracted core's amplitude squegged there between 0.32 and 1.08 V with
-a period of about 25 ns (design note 34). The tail drains' envelope moved the tail mirror's
-gate, which two MIM capacitors from IB to EN (XCBI, XCBQ) now hold. With them (commit cf6bc04,
-`signoff sim benches/crossings.toml startup --corner sf_cold`) the core starts in 25.3 ns at
-worst and the low-tune case settles at 0.82 V, in the intended sense in every case. The tail's
-operating-point headroom is negative at ss_cold_lo, as at the locked corner ss_cold, and the
-start-up time stands for it (design note 17).
+Every crossing meets the noise figure (at most 5 dB), S11 (at most -10 dB) and start-up (at most
+200 ns), and every start-up case ends in the intended sense. The startup bench first refused sf_cold,
+where the extracted core's amplitude squegged with both tune pins at 0 V (design note 34). The
+tail drains' envelope moved the tail mirror's gate, which two MIM capacitors from IB to EN (XCBI,
+XCBQ) now hold (design note 52). The tail's operating-point headroom is negative at ss_cold_lo,
+as at the locked corner ss_cold, and the start-up time stands for it (design note 17).
 
 ## 3. QVCO tuning with the extracted core
 
-The table below is from `signoff sim benches/crossings.toml qvco_tune --corner ...` with the
-extracted core (commit cf6bc04, 2026-12-23, the tail mirror's gate held to EN). Frequencies are
-in MHz: f_min and f_max at VTC = 0 and 1.8 V with VTF = 0.9 V, the fine range in % about
-VTC = VTF = 0.9 V, and Kvco in MHz/V over 0.3 V steps of VTC with VTF = 0.9 V. The bench refused
-ss_cold and sf_cold for their last step (both pins at 0 V), which still moves 1.03 and 1.19 MHz
-within its window while VTC settles (design note 35), so their other columns were counted from
-the same raw file with the bench's window. The rows for ss_cold_hv, ff_hot_lv_lo and ff_cold_lo
-are from commit 76a7303, before that change.
+The table below is from `make crossings` and `signoff sim benches/crossings.toml qvco_tune
+--corner tt,ss_cold,ss_hot,ff_hot` with the extracted core (commit ca560ee, 2026-12-23). Each
+tune step is held 80 ns. Frequencies are in MHz: f_min and f_max at VTC = 0 and 1.8 V with
+VTF = 0.9 V, the fine range in % about VTC = VTF = 0.9 V, and Kvco in MHz/V over 0.3 V steps of
+VTC with VTF = 0.9 V. With 60 ns steps the bench had refused ss_cold and sf_cold for their last
+step, which still moved just over 1 MHz within its window while VTC settled (design note 35).
 
 | corner | f_min | f_max | both 0 V | both 1.8 V | fine | Kvco min / max | ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 2268.4 | 2595.1 | 2243.6 | 2635.7 | -1.62 / 1.24 | 51 / 258 | 5.1 |
-| ss_cold | 2287.6 | 2633.6 | 2258.7 | 2662.8 | -2.05 / 0.99 | 5 / 287 | 60.3 |
-| ss_hot | 2294.9 | 2606.6 | 2266.8 | 2637.2 | -1.86 / 0.92 | 17 / 253 | 14.8 |
-| ff_hot | 2249.1 | 2548.9 | 2227.5 | 2591.9 | -1.40 / 1.21 | 123 / 226 | 1.8 |
-| ff_hot_lv | 2244.6 | 2570.0 | 2215.9 | 2603.1 | -1.80 / 1.15 | 20 / 274 | 13.9 |
-| ss_cold_lo | 2328.0 | 2656.9 | 2297.2 | 2685.1 | -2.07 / 0.83 | 4 / 275 | 65.3 |
-| ss_cold_hv | 2252.7 | 2592.0 | 2230.1 | 2638.7 | -1.50 / 1.43 | 126 / 244 | 1.9 |
-| ff_hot_lv_lo | 2283.6 | 2594.2 | 2255.7 | 2626.2 | -1.81 / 0.97 | 17 / 264 | 15.3 |
-| ss_hot_hi | 2256.7 | 2582.7 | 2227.9 | 2614.3 | -1.86 / 1.07 | 20 / 263 | 13.4 |
-| ff_cold_hi | 2233.5 | 2563.4 | 2211.3 | 2610.0 | -1.46 / 1.41 | 137 / 244 | 1.8 |
-| ff_cold_lo | 2279.2 | 2598.7 | 2257.0 | 2645.1 | -1.47 / 1.25 | 126 / 242 | 1.9 |
-| sf_cold | 2277.7 | 2642.7 | 2247.3 | 2676.2 | -2.04 / 1.18 | 6 / 330 | 58.4 |
-| fs_cold | 2283.3 | 2615.3 | 2254.0 | 2642.6 | -2.01 / 0.93 | 4 / 276 | 66.7 |
-| sf_hot | 2265.1 | 2573.3 | 2243.1 | 2617.8 | -1.41 / 1.24 | 122 / 232 | 1.9 |
-| fs_hot | 2250.2 | 2547.8 | 2228.7 | 2589.5 | -1.40 / 1.19 | 122 / 219 | 1.8 |
+| tt | 2266.5 | 2591.7 | 2240.3 | 2632.1 | -1.68 / 1.15 | 52 / 253 | 4.9 |
+| ss_cold | 2285.9 | 2626.4 | 2255.9 | 2655.4 | -2.11 / 0.88 | 6 / 273 | 49.0 |
+| ss_hot | 2292.5 | 2601.7 | 2263.0 | 2632.2 | -1.89 / 0.86 | 18 / 247 | 13.7 |
+| ff_hot | 2249.1 | 2548.9 | 2226.5 | 2591.8 | -1.42 / 1.17 | 126 / 225 | 1.8 |
+| ss_cold_lo | 2327.1 | 2651.1 | 2295.3 | 2679.2 | -2.07 / 0.77 | 5 / 265 | 55.6 |
+| ss_cold_hv | 2250.1 | 2588.2 | 2226.6 | 2634.5 | -1.56 / 1.34 | 126 / 239 | 1.9 |
+| ff_hot_lv | 2243.2 | 2567.2 | 2212.8 | 2600.0 | -1.89 / 1.04 | 20 / 269 | 13.5 |
+| ff_hot_lv_lo | 2282.0 | 2591.5 | 2253.0 | 2623.4 | -1.86 / 0.91 | 18 / 260 | 14.8 |
+| ss_hot_hi | 2253.9 | 2577.0 | 2223.6 | 2608.4 | -1.93 / 0.97 | 21 / 255 | 12.4 |
+| ff_cold_hi | 2232.3 | 2562.0 | 2208.9 | 2608.4 | -1.51 / 1.34 | 138 / 241 | 1.8 |
+| ff_cold_lo | 2278.1 | 2597.2 | 2254.9 | 2643.5 | -1.50 / 1.21 | 126 / 240 | 1.9 |
+| sf_cold | 2279.1 | 2639.4 | 2247.0 | 2672.6 | -2.14 / 1.02 | 6 / 315 | 51.2 |
+| fs_cold | 2280.6 | 2608.0 | 2249.6 | 2635.1 | -2.07 / 0.83 | 4 / 270 | 61.7 |
+| sf_hot | 2265.2 | 2573.6 | 2242.3 | 2618.1 | -1.44 / 1.20 | 125 / 231 | 1.9 |
+| fs_hot | 2249.4 | 2546.1 | 2226.6 | 2587.6 | -1.43 / 1.15 | 122 / 217 | 1.8 |
 
-The band holds with at least 1 % margin everywhere: the highest f_min is 2328.0 MHz
-(ss_cold_lo, 2.0 % below 2376 MHz) and the lowest f_max 2547.8 MHz (fs_hot, 1.6 % above
-2508.3 MHz). The Kvco ratio along VTC is 13 to 67 at the 1.62 V corners against an aim of less
-than ten, because no bank with its gate at or below VDD inverts at the top of VTC (design note
-37). Two other networks were tried in three attempts. A bank turned round, with its gate on VTC
-and its channel side AC-coupled and biased low, gains capacitance as VTC rises and tunes the
-wrong way. A depletion bank, with its gate AC-coupled and biased from VTC and its source and
-drain at VDD, tunes the right way at the top, but only about 5 % of its capacitance changes over
-the top 0.3 V. At 100 um by 4 um on each tank side it took the band 11 % down (scratch deck at
-ss_cold). Drawn at 40 um by 4 um, with banks A and B cut to 190 and 120 um, it
-left the top step at ss_cold_lo at 8 MHz/V (ratio 30.7), put f_max at fs_hot at 2439.2 MHz and
-slowed every tune step past the bench's settling check. A top step of 30 MHz/V would take about
-0.36 pF more on each tank side, which the 2 % margins at the band edges cannot carry. The ratio
-stays in `signoff/pending`.
+The band holds with at least 1 % margin everywhere: the highest f_min is 2327.1 MHz
+(ss_cold_lo, 2.1 % below 2376 MHz) and the lowest f_max 2546.1 MHz (fs_hot, 1.5 % above
+2508.3 MHz). The fine range is -1.42 to -2.14 % and +0.77 to +1.34 %, short of the plan's
++-2 %, and listed in `signoff/pending`: wider fine varactors would add capacitance that the band's
+margins cannot carry. The Kvco ratio along VTC is 12 to 62 at the 1.62 V corners against an aim
+of less than ten, because no bank with its gate at or below VDD inverts at the top of VTC
+(design note 37). Two other networks were tried in three attempts (design note 53). A bank
+turned round, with its gate on VTC and its channel side AC-coupled and biased low, gains
+capacitance as VTC rises and tunes the wrong way. A depletion bank, with its gate AC-coupled
+and biased from VTC and its source and drain at VDD, tunes the right way at the top, but only
+about 5 % of its capacitance changes over the top 0.3 V. At 100 um by 4 um on each tank side it
+took the band 11 % down (scratch deck at ss_cold). Drawn at 40 um by 4 um, with banks A and B
+cut to 190 and 120 um, it left the top step at ss_cold_lo at 8 MHz/V (ratio 30.7), put f_max at
+fs_hot at 2439.2 MHz and slowed every tune step past the bench's settling check. A top step of
+30 MHz/V would take about 0.36 pF more on each tank side, which the 2 % margins at the band
+edges cannot carry. The ratio stays in `signoff/pending`.
 
 Start-up on the extracted core at the locked corners, from
 `signoff sim signoff/qvco.toml startup --corner CORNER` on commit cf6bc04, is given below. EN's

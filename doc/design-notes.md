@@ -593,3 +593,13 @@ about 0.36 pF of extra fixed capacitance on each tank side, some 13 % of the tan
 about 2 % of margin at either end (f_min 2327 MHz at ss_cold_lo, f_max 2548 MHz at fs_hot), so
 that capacitance would have to come out of the rest of the tank (wiring, pair sizes) or the coil
 would have to shrink, neither of which the varactor network can do. kvco_ratio stays open.
+
+## 54. Last tune step refused at ss_cold and sf_cold
+
+With the mirror gate held to EN, the QVCO tune bench still refused ss_cold and sf_cold for its
+last step (VTC from 0.9 to 0 V with VTF at 0 V), which moved 1.03 and 1.19 MHz within its window
+(`signoff sim benches/crossings.toml qvco_tune --corner ss_cold,sf_cold`). The varactor gate
+nodes follow a VTC step with about 20 ns, and 60 ns was too short a hold for the largest coarse
+step at the corner with the highest Kvco at the bottom of the pin. Every step is now held 80 ns,
+as the receiver's fine tune steps are, and all fifteen corners of `benches/crossings.toml` give a
+valid run (commit ca560ee).
