@@ -91,18 +91,22 @@ corners is 2333.7 MHz (ss_hot, both tune pins at 1.8 V, same spec run). The tank
 against the extracted netlist. Putting each coupling MIM's top plate on the tank node would take about
 57 fF a tank net off the fixed load (296.9 to 239.8 fF on LIP in a trial extraction).
 
-## 4. Tank capacitance after the band fix
+## 4. Tank capacitance of the current core
 
-The wiring capacitance on each tank net after these changes is listed below, from
-`build/layout/qvco_core.pex.spice` (5243 fF of wiring in all, 68 devices).
+The wiring capacitance on each tank net of the current core (commit 066231c) is listed below, from
+`build/layout/qvco_core.pex.spice` (5358 fF of wiring in all, 70 devices with the mirror-gate
+capacitors XCBI and XCBQ).
 
 | Net | Total (fF) | Own varactor gates | Other side of the tank | Other tank | Rest (VSS, VDD, tail) |
 |-----|-----------|-------------------|------------------------|-----------|-----------------------|
-| LIP | 662.9 | 330.1 | 82.8 | 2.6 | 247.5 |
-| LQP | 665.2 | 330.1 | 82.8 | 7.9 | 244.3 |
-| LIN | 667.9 | 330.8 | 82.8 | 10.1 | 244.1 |
-| LQN | 665.7 | 330.9 | 82.8 | 4.7 | 247.3 |
+| LIP | 663.4 | 330.1 | 83.0 | 2.5 | 247.8 |
+| LQP | 665.6 | 330.1 | 83.0 | 5.6 | 247.0 |
+| LIN | 668.4 | 330.8 | 83.0 | 7.8 | 246.7 |
+| LQN | 666.1 | 330.9 | 83.0 | 4.8 | 247.5 |
 
-The I and Q tanks carry 1330.8 and 1330.9 fF for their two nets together, and single nets agree
-within 2.3 fF. The matching arrangements of the layout notes are unchanged. The core measures
-63503 um^2, and DRC, LVS and extraction pass in 14, 8 and 7 s.
+Single nets agree within 5 fF, and what matters for the quadrature is the coupling between the
+tanks. Its four capacitances sum equally across the two diagonals: C(LIP, LQP) + C(LIN, LQN) is
+5.19 fF and C(LIP, LQN) + C(LIN, LQP) is 5.20 fF, since the tank bridges go in oscillator pairs
+with a grounded shield between them (design note 43). Before the shield the two sums were 5.1 and
+7.5 fF, and the LO's quadrature error with no mismatch was 0.30 deg against 0.000 deg now. The
+core measures 72546 um^2, and DRC, LVS and extraction pass in 11, 6 and 7 s.
