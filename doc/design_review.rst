@@ -101,8 +101,9 @@ the crossings of the ranges and fed the measurements synthetic cases.
      - Each tank node drives two varactor banks through 30 x 30 um MIMs (top plate on the tank);
        bank A's gates sit at VDD through 4.3 kohm, bank B's on a 0.45 VDD divider that EN
        switches. The fixed tank MIM went and the coils became 2.75 nH for the extracted core.
-       The Kvco ratio along VTC is still 13 to 72 at the 1.62 V corners, since the top of VTC
-       needs a gate level above VDD.
+       The Kvco ratio along VTC is still 12 to 62 at the 1.62 V corners, since the top of VTC
+       would need a gate level above VDD. Three other varactor networks did not mend it (design
+       note 53), and the ratio stays open in ``signoff/pending``.
      - QVCO tune bench at every locked corner and crossing (``make crossings``); rows band_low
        and band_high; the crossing kept as corner ss_cold_lo of ``benches/crossings.toml``.
    * - L2
