@@ -603,3 +603,73 @@ nodes follow a VTC step with about 20 ns, and 60 ns was too short a hold for the
 step at the corner with the highest Kvco at the bottom of the pin. Every step is now held 80 ns,
 as the receiver's fine tune steps are, and all fifteen corners of `benches/crossings.toml` give a
 valid run (commit ca560ee).
+
+## 55. Fine range short of +-2 %: fine bank A on its own gate node
+
+The fine range about VTC = VTF = 0.9 V was -1.42 to -2.14 % and +0.77 to +1.34 % over the corners
+(doc/crossings.md, section 3). The high side comes from bank A's fine varactor, whose gate node at
+VDD it shares with bank A's coarse varactor. At VTC = 0.9 V the coarse one is inverted (about 0.94
+pF at fs_hot), so the fine varactor's swing reaches the tank through 3.64 pF of coupling MIM in
+series with some 1.1 pF, at about 0.58 of its value. At ss_cold_lo the fine varactor is also only
+half inverted at VTF = 0.9 V (2.5 against 4.2 fF/um at l = 0.5, `.ac` C-V at 2.4 GHz, scratch deck), which gives the smallest high side.
+
+The trials ran on a scratch copy of the extracted core (the tune bench's cells.spice) in a short
+tune deck with the bench's sources, loads and noise: steps (VTC, VTF) of (0, 0.9), (0.9, 0.9),
+(0.9, 1.8), (0.9, 0) and (1.8, 0.9), each held 80 ns, with the run folder's .spiceinit (`ngspice
+-b`, about 2 minutes). On the unchanged core it gave fs_hot 2249.4 / 2546.0 MHz, -1.41 / +1.16 %,
+and ss_cold_lo 2327.1 / 2651.1 MHz, -2.04 / +0.80 %, within 0.03 % of the bench.
+
+Attempt 1 moved each side's bank A fine varactor to its own gate node, with one 30 x 30 um MIM to
+the tank, 4.30 kohm to VDD and 40 fF of estimated plate wiring, and widened it to 100 um and bank
+B's fine varactor to 75 um (l = 0.5 both):
+
+| corner | f_min | f_max | fine low | fine high |
+|---|---|---|---|---|
+| fs_hot | 2181.0 | 2461.9 | -2.11 | +2.87 |
+| ss_cold_lo | 2262.7 | 2572.3 | -3.43 | +1.91 |
+
+The fine range grew as expected, but f_max at fs_hot fell 84 MHz, 46 MHz below 2508.3 MHz, and the
+high side at ss_cold_lo stayed under 2 %.
+
+## 56. f_max bought back with bank B's coarse width
+
+Attempt 2 kept the own fine node and took bank B's coarse varactor from 240 to 110 um, with bank
+A's fine varactor at 110 um and bank B's at 75 um (same deck). Bank B's coarse varactor is the
+cheaper to cut, because its gate at 0.45 VDD leaves it less inverted at VTC = 0 than bank A's.
+
+| corner | f_min | f_max | fine low | fine high |
+|---|---|---|---|---|
+| fs_hot | 2256.4 | 2492.0 | -2.31 | +3.17 |
+| ss_cold_lo | 2346.2 | 2612.6 | -3.73 | +2.11 |
+
+The fine range met +-2 % at both corners, but f_max at fs_hot was still 16 MHz short. The cut
+bought f_max back at about a third of the f_min it spent (+30 MHz at fs_hot against +84 MHz at
+ss_cold_lo), so a deeper cut would take f_min past 2376 MHz.
+
+## 57. Longer fine varactors
+
+A fine varactor of l = 1 um carries less overlap capacitance for its swing: at ss_cold_lo its
+swing from VTF = 0.9 to 1.8 V is 3.5 fF per um of width against 1.5 at l = 0.5, while at fs_hot
+its capacitance at VTF = 0.9 V is 7.6 against 3.9 fF/um (scratch C-V deck). Attempt 3 used l = 1 for both
+fine varactors, 48 um on the own node (bank A) and 35 um on bank B, with bank B's coarse varactor
+at 110 um (same deck):
+
+| corner | f_min | f_max | fine low | fine high |
+|---|---|---|---|---|
+| fs_hot | 2271.0 | 2512.1 | -2.19 | +2.98 |
+| ss_cold_lo | 2359.2 | 2630.8 | -3.51 | +2.11 |
+
+The same deck gave ff_hot 2270.9 / 2513.2 MHz, -2.15 / +3.03 %, ss_hot 2322.4 / 2578.6 MHz, -3.11
+/ +2.30 %, and sf_hot 2287.8 / 2536.1 MHz, -2.17 / +3.09 %. The full tune deck by hand on the same
+scratch core (the bench's eleven steps, figures from `meas.qvco_tune`) gave at ss_cold_lo f_min
+2359.2 MHz, -3.53 / +2.09 % and a Kvco ratio of 54.4 (55.6 before), at ss_cold -3.63 / +2.17 % and
+a ratio of 47.5 (49.0 before), at fs_hot f_max 2512.2 MHz, -2.20 / +2.97 % and a ratio of 2.8, and
+at ff_hot f_max 2513.2 MHz, -2.16 / +3.02 % and a ratio of 3.1. A scratch copy of the start-up
+deck at ss_cold gave 21.7 ns (24.3 before), every case in the intended sense, 4.51 mA.
+
+This meets the fine range and keeps both band edges, but f_max at fs_hot and ff_hot is only 4 to 5
+MHz above 2508.3 MHz, and the own gate nodes' wiring is an estimate (40 fF a node). The change is
+not drawn yet: the floorplan needs four more 30 x 30 um MIMs and resistors, two more gate trunks a
+half, and new common-centroid rows for bank B's 22 coarse fingers and the l = 1 fine fingers. Any
+extra tank wiring from that must come back out of bank B's coarse width, which costs f_min at
+ss_cold_lo (17 MHz of room).
