@@ -48,7 +48,7 @@ The macro's pins are listed in the table below.
 
 The table below gives every row of the specification at its worst corner, from
 `signoff run signoff/rx.toml` and `signoff run signoff/qvco.toml` as `.ci/run` ran them in a fresh
-clone of commit a2c8b76 on 2026-12-23 (corners tt, ss_cold, ss_hot, ff_hot, ff_hot_lv and the
+clone of commit 066231c on 2026-12-23 (corners tt, ss_cold, ss_hot, ff_hot, ff_hot_lv and the
 project's ss_cold_lo; eight fixed-seed mismatch samples at tt for the mismatch rows). The source
 column says what each figure was simulated from: "extracted" means the receiver with the QVCO
 core from its extracted layout and every other block from its schematic with estimated wire
@@ -57,38 +57,37 @@ yet.
 
 | Row | Limit | Result | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
-| Conversion gain, typical | >= 25 dB | 38.6 dB | tt | typical | extracted |
-| I/Q phase error, typical | <= 3 deg | 0.58 deg | tt | typical | extracted |
-| Active power, typical | <= 36 mW | 26.5 mW | tt | typical | extracted |
+| Conversion gain, typical | >= 25 dB | 38.9 dB | tt | typical | extracted |
+| I/Q phase error, typical | <= 3 deg | 0.06 deg | tt | typical | extracted |
+| Active power, typical | <= 36 mW | 27.5 mW | tt | typical | extracted |
 | Conversion gain after wake-up | >= 25 dB | 31.5 dB | ff_hot_lv | wake | extracted |
-| I/Q phase error after wake-up | <= 3 deg | 1.61 deg | ss_cold | wake | extracted |
+| I/Q phase error after wake-up | <= 3 deg | 0.18 deg | ss_cold | wake | extracted |
 | Wake-up time | <= 500 ns | 375.8 ns | ss_cold | wake | extracted |
-| Lowest LO frequency | <= 2400 MHz | 2281 MHz | ss_cold_lo | edges | extracted |
-| Highest LO frequency | >= 2483.5 MHz | 2575 MHz | ff_hot | edges | extracted |
-| I/Q phase error at 2.400 GHz | <= 3 deg | 1.54 deg | ss_cold | edges | extracted |
-| I/Q phase error at 2.4835 GHz | <= 3 deg | 2.45 deg | ss_cold | edges | extracted |
-| Phase error at 2.400 GHz, mismatch | <= 3 deg | 3.16 deg, missed | tt, sample 8 | edges | extracted |
-| Phase error at 2.4835 GHz, mismatch | <= 3 deg | 3.04 deg, missed | tt, sample 8 | edges | extracted |
-| Gain at 2.400 GHz (own row) | >= 25 dB | 32.1 dB | ss_hot | edges | extracted |
+| Lowest LO frequency | <= 2400 MHz | 2281.4 MHz | ss_cold_lo | edges | extracted |
+| Highest LO frequency | >= 2483.5 MHz | 2574.6 MHz | ff_hot | edges | extracted |
+| I/Q phase error at 2.400 GHz | <= 3 deg | 0.06 deg | ss_cold | edges | extracted |
+| I/Q phase error at 2.4835 GHz | <= 3 deg | 0.53 deg | ss_cold | edges | extracted |
+| Phase error at 2.400 GHz, mismatch | <= 3 deg | 1.83 deg | tt, sample 7 | edges | extracted |
+| Phase error at 2.4835 GHz, mismatch | <= 3 deg | 1.93 deg | tt, sample 7 | edges | extracted |
+| Gain at 2.400 GHz (own row) | >= 25 dB | 32.2 dB | ss_hot | edges | extracted |
 | Gain at 2.4835 GHz (own row) | >= 25 dB | 29.7 dB | ff_hot_lv | edges | extracted |
 | Input P1dB (make compression, not a CI row) | >= -40 dBm (plan) | -36.5 dBm | tt | compression | extracted |
-| Noise figure, LNA and pre-amp | <= 5 dB | 3.52 dB | ff_hot_lv | noise | schematic |
+| Noise figure, LNA and pre-amp | <= 5 dB | 3.48 dB | ff_hot_lv | noise | schematic |
 | Sleep current | <= 5 uA | 0.37 uA | ff_hot | sleep | extracted |
-| QVCO start-up, receiver configuration | <= 200 ns | 62.9 ns | ss_cold_lo | startup | extracted |
-| QVCO start-up, drawn core alone | <= 200 ns | 62.4 ns | ss_cold | startup | extracted |
+| QVCO start-up, receiver configuration | <= 200 ns | 20.8 ns | ss_cold | startup | extracted |
+| QVCO start-up, drawn core alone | <= 200 ns | 20.8 ns | ss_cold | startup | extracted |
 | DRC (KLayout and Magic decks), LVS | 0 errors, match | 0, match | - | qvco.toml | layout |
-| S11 across the band (stretch) | <= -10 dB | -13.7 dB | ss_cold_lo | s11 | schematic |
+| S11 across the band (stretch) | <= -10 dB | -13.5 dB | ss_cold_lo | s11 | schematic |
 | Sequencer bench failures | 0 | 0 of 487,358 checks | - | seq | logic |
 | Unknown outputs after reset | 0 | 0 | - | seq | logic |
 | Model gain against transistors | <= 1 dB | not built | - | model | - |
 | IIP3 on the model (stretch) | >= -20 dBm | not built | - | model | - |
 | Sequencer slack and routing | >= 0 ns, 0 | not built | - | flow | - |
 
-The phase error over the eight mismatch samples has a mean of 1.51 deg and a standard deviation
-of 0.90 deg at 2.400 GHz, and 1.72 and 0.90 deg at 2.4835 GHz. One sample of the eight misses
-the 3 deg limit at both edges, so both mismatch rows are open in `signoff/pending`. With no
-mismatch, at tt, the receiver with the extracted core gives 0.51 deg at 2.400 GHz and 0.66 deg at
-2.4835 GHz, where the first cut's schematic gave at most 0.04 deg.
+The phase error over the eight mismatch samples has a mean of 0.85 deg and a standard deviation
+of 0.62 deg at 2.400 GHz, and 0.86 and 0.67 deg at 2.4835 GHz, so the worst sample leaves 1.1 deg
+of margin to the 3 deg limit. With no mismatch, at tt, the receiver with the extracted core gives
+0.01 deg at 2.400 GHz and 0.13 deg at 2.4835 GHz.
 
 Every receiver bench that runs the QVCO simulated the extracted core: each run folder's cell list
 names it as extracted by the project. The sleep current is 0.10 uA simulated plus 0.26 uA of
