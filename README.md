@@ -71,7 +71,7 @@ yet.
 | Phase error at 2.4835 GHz, mismatch | <= 3 deg | 1.93 deg | tt, sample 7 | edges | extracted |
 | Gain at 2.400 GHz (own row) | >= 25 dB | 32.2 dB | ss_hot | edges | extracted |
 | Gain at 2.4835 GHz (own row) | >= 25 dB | 29.7 dB | ff_hot_lv | edges | extracted |
-| Input P1dB (make compression, not a CI row) | >= -40 dBm (plan) | -36.5 dBm | tt | compression | extracted |
+| Input P1dB (make compression, not a CI row) | >= -40 dBm (plan) | -36.6 dBm | tt | compression | extracted |
 | Noise figure, LNA and pre-amp | <= 5 dB | 3.48 dB | ff_hot_lv | noise | schematic |
 | Sleep current | <= 5 uA | 0.37 uA | ff_hot | sleep | extracted |
 | QVCO start-up, receiver configuration | <= 200 ns | 20.8 ns | ss_cold | startup | extracted |

@@ -20,36 +20,36 @@ The record is made by `make compression`, which runs
 
 ## 2. Results
 
-The run below was made on 2026-12-23 at commit 4c4465e by `make compression` (34 min, sharing
-the machine with a CI run), with the QVCO core extracted from its layout and the other blocks on
-their schematics.
+The run below was made on 2026-12-23 at commit 91bde1c (the design of the `.ci/run` on commit
+066231c) by `make compression` (31 min on an otherwise idle machine), with the QVCO core
+extracted from its layout and the other blocks on their schematics.
 
 | level (dBm) | gain, tt (dB) | gain, ff_hot_lv (dB) |
 |-------------|---------------|----------------------|
-| -70 | 38.595 | 31.496 |
-| -65 | 38.601 | 31.503 |
-| -60 | 38.606 | 31.505 |
-| -55 | 38.595 | 31.500 |
-| -50 | 38.561 | 31.494 |
-| -45 | 38.481 | 31.467 |
-| -40 | 38.203 | 31.399 |
-| -35 | 37.193 | 31.165 |
-| -30 | 34.520 | 30.404 |
-| -25 | 30.506 | 28.225 |
+| -70 | 38.921 | 31.524 |
+| -65 | 38.928 | 31.528 |
+| -60 | 38.927 | 31.528 |
+| -55 | 38.914 | 31.525 |
+| -50 | 38.887 | 31.518 |
+| -45 | 38.806 | 31.496 |
+| -40 | 38.532 | 31.416 |
+| -35 | 37.467 | 31.165 |
+| -30 | 34.773 | 30.374 |
+| -25 | 30.937 | 28.181 |
 
 The summary of the same run follows. The LO amplitude is the differential tank amplitude.
 
 | figure                      | tt      | ff_hot_lv |
 |-----------------------------|---------|-----------|
-| gain at -50 dBm (dB)        | 38.561  | 31.494    |
-| input P1dB (dBm)            | -36.48  | -30.42    |
-| IIP3 estimate (dBm)         | -26.88  | -20.82    |
+| gain at -50 dBm (dB)        | 38.887  | 31.518    |
+| input P1dB (dBm)            | -36.60  | -30.67    |
+| IIP3 estimate (dBm)         | -27.00  | -21.07    |
 | LO frequency (MHz)          | 2440.1  | 2440.1    |
-| LO amplitude, I tank (mV)   | 1111    | 985       |
-| VTC (V)                     | 0.954   | 0.948     |
+| LO amplitude, I tank (mV)   | 1125    | 998       |
+| VTC (V)                     | 0.967   | 0.958     |
 
 Both rows of the crossings configuration on this bench were met: gain at -50 dBm at least 25 dB,
-and input P1dB at least -40 dBm, so the -50 dBm test tone lies 13.5 dB (tt) and 19.6 dB
+and input P1dB at least -40 dBm, so the -50 dBm test tone lies 13.4 dB (tt) and 19.3 dB
 (ff_hot_lv) under the input P1dB. The IIP3 estimate misses the -20 dBm stretch row at tt; the
 model's two-tone test is still to measure it.
 

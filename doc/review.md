@@ -27,7 +27,7 @@ The table below lists each finding with its evidence and result.
 | S1 | `tests/test_iq.py`, negative-error case | A -8 deg error prints 8 deg; every phase row bounds a magnitude. |
 | S2 | rows band_gain_low and band_gain_high | Met: 32.2 dB at 2.400 GHz (ss_hot) and 29.7 dB at 2.4835 GHz (ff_hot_lv). |
 | L1 | QVCO tune bench at the locked corners and crossings (`doc/crossings.md`); rows band_low and band_high; corner ss_cold_lo | The band holds everywhere with at least 1.5 % margin on the extracted core (commit ca560ee), and ss_cold_lo is a corner of `signoff/rx.toml`. The Kvco ratio along VTC is 12 to 62 at the 1.62 V corners, against an aim of less than ten, and stays open in `signoff/pending` after three attempts (design note 53). |
-| L2 | `make compression` (`doc/compression.md`); row gain | Input P1dB -36.5 dBm at tt and -30.4 dBm at ff_hot_lv with the extracted core (`make compression`, commit 4c4465e), and -34.8 at ss_cold and -33.4 dBm at ff_hot on the schematic QVCO before the core was drawn: at least 10 dB above -50 dBm. The gain is 31.5 to 38.9 dB in the run of this page. The IIP3 estimate from P1dB is -26.8 dBm at tt, short of the -20 dBm stretch row, which the model will measure. |
+| L2 | `make compression` (`doc/compression.md`); row gain | Input P1dB -36.6 dBm at tt and -30.7 dBm at ff_hot_lv with the extracted core (`make compression`, commit 91bde1c), and -34.8 at ss_cold and -33.4 dBm at ff_hot on the schematic QVCO before the core was drawn: at least 10 dB above -50 dBm. The gain is 31.5 to 38.9 dB in the run of this page. The IIP3 estimate from P1dB is -27.0 dBm at tt, short of the -20 dBm stretch row, which the model will measure. |
 | L3 | LVS of the drawn core; netlists | Every res_high_po is at a kit width and every MIM at most 30 um a side; the drawn core matches in LVS. The coupling lag is 29.4 to 37.2 deg over the six corners. |
 | L4 | wake bench at ff_hot_lv | 31.5 dB at ff_hot_lv against 34.3 dB at ff_hot. The quad's VDS at the LO peak was not measured. |
 | L5 | startup bench, tail_headroom_op_mv | Not met at the operating point (-33.1 mV at ss_cold and ss_cold_lo). The start-up margin stands for it: 20.8 ns at ss_cold against 200 ns. |
