@@ -53,7 +53,8 @@ project's ss_cold_lo; eight fixed-seed mismatch samples at tt for the mismatch r
 column says what each figure was simulated from: "extracted" means the receiver with the QVCO
 core from its extracted layout and every other block from its schematic with estimated wire
 loads, and "schematic" means blocks from their schematics alone. No figure comes from the model
-yet.
+yet. The input P1dB is the one figure outside CI, from `make compression` on commit 91bde1c
+(`doc/compression.md`).
 
 | Row | Limit | Result | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
