@@ -116,7 +116,7 @@ The commands and their run times on 8 cores are listed below.
 | `make layout` | the core drawn, then Magic's capacitance extraction | 10 s |
 | `make typical` | tune search, then the receiver waking from PD at tt | about 13 min |
 | `make wake` | the same from sleep with the clock stopped, six corners | about 14 min |
-| `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 25 min |
+| `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 31 min |
 | `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | about 25 min |
 | `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |
 | `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml` | about 60 min |
