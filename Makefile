@@ -8,7 +8,7 @@ JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
 CORNERS  := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv,ss_cold_lo
 
-.PHONY: all kit typical wake layout layout-plot crossings compression test pytest signoff clean
+.PHONY: all kit typical wake layout layout-plot crossings compression datasheet test pytest signoff clean
 
 all: typical
 
@@ -66,6 +66,17 @@ crossings: $(PYTHON) seq-lib kit layout
 # gain against input level at tt and ff_hot_lv, outside CI
 compression: $(PYTHON) seq-lib kit layout
 	$(SIGNOFF) sim benches/crossings.toml compression --corner tt,ff_hot_lv -j 2
+
+# datasheet from the last sign-off run; with none, one is made first
+DATASHEET_RUN     ?= build/signoff
+DATASHEET_RECORDS ?= $(DATASHEET_RUN)
+datasheet: $(PYTHON)
+	@if [ ! -f $(DATASHEET_RUN)/rx/report.json ] || [ ! -f $(DATASHEET_RUN)/qvco/report.json ]; then \
+	    test "$(DATASHEET_RUN)" = build/signoff || { echo "make: no sign-off run in $(DATASHEET_RUN)" >&2; exit 1; }; \
+	    $(PYTHON) -m meas.datasheet --stamp --run $(DATASHEET_RUN); \
+	    $(MAKE) signoff || echo "make: signoff is not PASS; the datasheet shows its rows as they stand"; \
+	fi
+	$(PYTHON) -m meas.datasheet --run $(DATASHEET_RUN) --records $(DATASHEET_RECORDS)
 
 # measurement tests, then every sign-off configuration
 test: pytest signoff
