@@ -341,7 +341,8 @@ def run_identity(run, reports):
         return identity
     identity["commit"] = short
     identity["how"] = (f"The run records no commit of its own. Commit {short} was {how}, and the "
-                       f"{len(inputs)} tracked inputs whose hashes the run records match that commit.")
+                       f"{len(inputs)} tracked input{'s' if len(inputs) != 1 else ''} whose hashes the run records "
+                       f"match that commit.")
     return identity
 
 
@@ -408,6 +409,13 @@ def record_folders(records, bench, corners=()):
     folders = sorted((folder for folder in base.iterdir() if folder.is_dir()),
                      key=lambda folder: (order.get(folder.name, len(order)), folder.name))
     return {folder.name: folder for folder in folders}
+
+
+def record_date(folders):
+    """Day on which a record's corner runs finished, from their folders."""
+    stamps = [Path(folder).stat().st_mtime for folder in folders]
+    day = datetime.datetime.fromtimestamp(max(stamps), datetime.timezone.utc)
+    return day.strftime("%Y-%m-%d")
 
 
 def same_core(folder, reference):
@@ -724,12 +732,14 @@ def generate(run, records, output, plots):
         out += table(("Row", "Reason"), [(f"{row['config']}:{row['name']}", row["reason"])
                                          for row in not_run]) + [""]
     if layout_rows:
-        out += ["The drawn QVCO core passes the layout checks below in `signoff/qvco.toml`.", ""]
+        out += ["The layout checks of the drawn QVCO core in `signoff/qvco.toml` are given below.", ""]
         out += table(("Check", "Result", "Status"),
                      [(row["about"], row["text"], row["status"]) for row in layout_rows]) + [""]
     out += [f"The receiver's verdict is {rx_report['verdict']} and the drawn core's is "
-            f"{qvco_report['verdict']}. OPEN means that every row not met or not run is on "
-            "`signoff/pending`.", ""]
+            f"{qvco_report['verdict']}."]
+    if "OPEN" in (rx_report["verdict"], qvco_report["verdict"]):
+        out[-1] += " OPEN means that every row not met or not run is on `signoff/pending`."
+    out += [""]
 
     # mismatch
     samples = sorted(edges_folder.glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
@@ -795,9 +805,11 @@ def generate(run, records, output, plots):
     out += table(("Corner", "VTC = VTF = 0 (MHz)", "VTC = 0, VTF = 0.9 (MHz)",
                   "VTC = 1.8, VTF = 0.9 (MHz)", "VTC = VTF = 1.8 (MHz)"), lines) + [""]
     if crossing_curves:
+        folders = record_folders(records, "qvco_tune", corners)
         out += [f"The dotted grey curves are the QVCO core alone with its coils and mixer load "
-                f"(`make crossings`, qvco_tune bench) at {', '.join(crossing_curves)}, on the same "
-                f"extracted core as this run."]
+                f"(`make crossings`, qvco_tune bench, run on "
+                f"{record_date(folders[corner] for corner in crossing_curves)}) at "
+                f"{', '.join(crossing_curves)}, on the same extracted core as this run."]
     if crossing_other:
         out += [f"The qvco_tune records at {', '.join(crossing_other)} simulated another core "
                 "netlist than this run and are left out."]
@@ -844,19 +856,23 @@ def generate(run, records, output, plots):
 
     # gain against input level
     curves, curves_other = compression_curves(records, reference, corners)
-    origin = ("the run folders of `make compression`, on the same extracted core as this run")
+    folders = record_folders(records, "compression", corners)
+    origin = ("the run folders of `make compression`"
+              + (f" (run on {record_date(folders[corner] for corner in curves)})" if curves else "")
+              + ", on the same extracted core as this run")
     if not curves:
         curves = compression_from_record(ROOT / "doc" / "compression.md")
         origin = "the table of `doc/compression.md`, since its run folders were not found"
     out += [SECTIONS[9], ""]
     if curves:
         plot_compression(plt, curves, plots / "compression.png")
-        out += [f"Gain against available input power comes from {origin}. It is made outside CI "
-                "(`make compression`) with the receiver on its extracted core, and the dotted "
-                "lines mark the input P1dB."]
+        step = float(np.median(np.diff(next(iter(curves.values()))[0])))
+        out += [f"Gain against available input power comes from {origin}. The record is made "
+                f"outside CI, with the tone at LO + 10 MHz stepped in {step:g} dB steps, and the dotted "
+                "lines mark the input P1dB (extracted)."]
         p1db = [(corner, f"{value:.2f}") for corner, (_, _, value) in curves.items() if value is not None]
         if p1db:
-            out += ["The input P1dB at each corner run follows.", ""]
+            out += ["", "The input P1dB at each corner that was run is given below.", ""]
             out += table(("Corner", "Input P1dB (dBm)"), p1db)
         if curves_other:
             out += ["", f"The compression runs at {', '.join(curves_other)} simulated another "

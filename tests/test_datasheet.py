@@ -1,12 +1,15 @@
 # ------------------------------------------------------------
 # test_datasheet.py : datasheet generator
 # ------------------------------------------------------------
+import hashlib
 import json
+import subprocess
 
 import pytest
 
-from meas.datasheet import (SECTIONS, DatasheetError, check_sections, core_netlist,
-                            deck_params, generate, load_report, row_status, worst)
+from meas.datasheet import (ROOT, SECTIONS, DatasheetError, check_sections, core_netlist,
+                            deck_params, generate, load_report, row_status, run_identity,
+                            worst, write_stamp)
 
 
 def full_text():
@@ -111,3 +114,38 @@ def test_core_netlist_ignores_capacitor_names(tmp_path):
     assert core_netlist(first) == core_netlist(second)
     second.write_text(body.format("C7 VSS B 2f\nC3 B A 1.5f"))
     assert core_netlist(first) != core_netlist(second)
+
+
+# ---- run identity ----
+
+def fake_run(folder, digest):
+    for name in ("rx", "qvco"):
+        (folder / "signoff" / name).mkdir(parents=True)
+        report = {"verdict": "PASS", "figures": {}, "checks": {},
+                  "inputs": {"benches/../README.md": digest, "build/layout/core.gds": "0"}}
+        (folder / "signoff" / name / "report.json").write_text(json.dumps(report))
+    return folder / "signoff"
+
+
+def test_stamped_run_names_its_commit(tmp_path):
+    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "HEAD"], capture_output=True,
+                          text=True).stdout.strip()
+    readme = subprocess.run(["git", "-C", str(ROOT), "show", "HEAD:README.md"],
+                            capture_output=True).stdout
+    run = tmp_path / "signoff"
+    write_stamp(run)
+    run = fake_run(tmp_path, hashlib.sha256(readme).hexdigest())
+    reports = [load_report(run, name) for name in ("rx", "qvco")]
+    identity = run_identity(run, reports)
+    assert identity["commit"] == head[:7]
+    assert "1 tracked input" in identity["how"]
+
+
+def test_run_with_other_inputs_has_no_commit(tmp_path):
+    run = tmp_path / "signoff"
+    write_stamp(run)
+    run = fake_run(tmp_path, "0" * 64)
+    reports = [load_report(run, name) for name in ("rx", "qvco")]
+    identity = run_identity(run, reports)
+    assert identity["commit"] is None
+    assert "cannot be told" in identity["how"]
