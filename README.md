@@ -120,6 +120,7 @@ The commands and their run times on 8 cores are listed below.
 | `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | about 25 min |
 | `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |
 | `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml` | about 60 min |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` (runs `make signoff` first when there is none) | 2 s |
 
 Example: `make wake`, then `signoff run signoff/rx.toml`.
 
@@ -152,7 +153,7 @@ netlist would draw one a finger.
 | `meas/` | measurements: raw-file reader, sine fits, phase error, wake time, noise figure, validity rules, and the receiver benches' tune search |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest of the measurements; inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, review results, design notes and records |
+| `doc/` | datasheet and its plots, design review, review results, design notes and records |
 
 ## 7. Tools
 
