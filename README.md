@@ -158,5 +158,5 @@ netlist would draw one a finger.
 ## 7. Tools
 
 ngspice 45, Verilator 5, Icarus Verilog, Yosys (for the sequencer's leakage estimate), KLayout's
-Python module (under `$PYTHON_EXE`), Magic and Netgen, and Python 3 with numpy, scipy and pytest,
+Python module (under `$PYTHON_EXE`), Magic and Netgen, and Python 3 with numpy, scipy, matplotlib and pytest,
 all from the machine or from PyPI.
