@@ -7,8 +7,8 @@ import subprocess
 
 import pytest
 
-from meas.datasheet import (ROOT, SECTIONS, DatasheetError, check_sections, core_netlist,
-                            deck_params, generate, load_report, row_status, run_identity,
+from meas.datasheet import (ROOT, SECTIONS, DatasheetError, check_sections,
+                            compression_from_record, core_netlist, deck_params, generate, load_report, row_status, run_identity,
                             worst, write_stamp)
 
 
@@ -149,3 +149,11 @@ def test_run_with_other_inputs_has_no_commit(tmp_path):
     identity = run_identity(run, reports)
     assert identity["commit"] is None
     assert "cannot be told" in identity["how"]
+
+
+def test_compression_record_table():
+    curves = compression_from_record(ROOT / "doc" / "compression.md")
+    assert list(curves) == ["tt", "ff_hot_lv"]
+    levels, gains, _ = curves["tt"]
+    assert levels[0] == -70 and levels[-1] == -25
+    assert len(gains) == len(levels)

@@ -53,7 +53,7 @@ The corners of the sign-off run are listed below. Resistors and capacitors follo
 
 ## 4. Electrical characteristics
 
-The table below gives every row of `signoff/rx.toml` (with its locked limits) and of `signoff/qvco.toml`. The typical column is the value at tt, or the mean of the eight mismatch samples for a mismatch row, and the worst column is the value nearest the limit over every corner or sample that the row is judged at.
+The table below gives every row of `signoff/rx.toml` (with its locked limits) and of `signoff/qvco.toml`. The typical column is the value at tt, or the mean of the 8 mismatch samples for a mismatch row, and the worst column is the value nearest the limit over every corner or sample that the row is judged at.
 
 | Row | Description | Limit | Typical | Worst | Worst at | Source | Status |
 |---|---|---|---|---|---|---|---|
