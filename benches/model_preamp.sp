@@ -1,0 +1,32 @@
+* ------------------------------------------------------------
+* model_preamp.sp : pre-amp sweep, loaded by the mixers
+* ------------------------------------------------------------
+.include ../build/kit/sky130.spice
+.include ../build/kit/sky130_fd_sc_hd.spice
+.include ../spice/preamp.spice
+.include ../spice/mixer.spice
+.include ../spice/bias.spice
+
+* steps and LO set by the caller; a0 to a7 are EMF peaks
+.param t_max=5p vdd=1.8 frf=2.45e9 f_lo=2.44e9 lo_amp=0.56 lo_cm=0.9
+.param t_start=20n t_step=20n
+.param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0 a6=0 a7=0
+
+.include model_blocks.inc
+
+* stage under test, driven where the LNA's tank would be
+XPRE   vdd 0 lnaout rfp rfn ibpre en                                     preamp
+CWLNA  lnaout    0         30f
+
+* source, 50 ohm
+BRF    rfsrc     0         V = v(env) * sin(6.283185307179586 * {frf} * time)
+RRF    rfsrc     lnaout    50
+
+.save v(lnaout) v(rfp) v(rfn)
+.tran 5p {t_start+8*t_step} 0 {t_max}
+
+.control
+run
+write model_preamp.raw v(lnaout) v(rfp) v(rfn)
+.endc
+.end
