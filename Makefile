@@ -8,7 +8,7 @@ JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
 CORNERS  := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv,ss_cold_lo
 
-.PHONY: all kit typical wake layout layout-plot crossings compression test pytest signoff clean
+.PHONY: all kit typical wake flow layout layout-plot crossings compression test pytest signoff clean
 
 all: typical
 
@@ -40,6 +40,10 @@ typical: $(PYTHON) seq-lib kit layout
 # wake-up at every corner: wake time, gain, phase error
 wake: $(PYTHON) seq-lib kit layout
 	$(SIGNOFF) sim signoff/rx.toml wake --corner $(CORNERS) -j $(JOBS)
+
+# sequencer through the stock OpenROAD flow: slack at slow and fast, route violations
+flow:
+	$(SIGNOFF) sim signoff/rx.toml flow --corner tt
 
 # QVCO core drawn for DRC, LVS and extraction
 layout: build/layout/qvco_core.gds build/layout/qvco_core.pex.spice
