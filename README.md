@@ -83,7 +83,12 @@ yet. The input P1dB is the one figure outside CI, from `make compression` on com
 | Unknown outputs after reset | 0 | 0 | - | seq | logic |
 | Model gain against transistors | <= 1 dB | not built | - | model | - |
 | IIP3 on the model (stretch) | >= -20 dBm | not built | - | model | - |
-| Sequencer slack and routing | >= 0 ns, 0 | not built | - | flow | - |
+| Sequencer setup slack, routed, 5 % derate | >= 0 ns | 22.27 ns | slow | flow | layout |
+| Sequencer hold slack, routed, 5 % derate | >= 0 ns | 0.101 ns | fast | flow | layout |
+| Sequencer route violations | 0 | 0 | - | flow | layout |
+
+The sequencer's slack and route figures come from `make flow` on commit 0020046, outside the CI
+run above, and are described in `doc/flow.md`.
 
 The phase error over the eight mismatch samples has a mean of 0.85 deg and a standard deviation
 of 0.62 deg at 2.400 GHz, and 0.86 and 0.67 deg at 2.4835 GHz, so the worst sample leaves 1.1 deg
@@ -102,7 +107,8 @@ not built is listed in `signoff/pending`.
 
 `make typical` runs the whole receiver at tt and prints gain, I/Q phase error and supply current.
 `make wake` steps PD low at every corner and prints wake-up time, gain and phase error.
-`make layout` draws the QVCO core (`build/layout/qvco_core.gds`) and extracts it
+`make flow` takes the sequencer through the stock OpenROAD flow and prints its routed slack at the
+slow and fast corners and its route violations. `make layout` draws the QVCO core (`build/layout/qvco_core.gds`) and extracts it
 (`build/layout/qvco_core.pex.spice`). `make test` runs the measurement tests and then
 `signoff run` on every configuration in `signoff/`. On first use the Makefile builds a local
 Python environment (`.venv`) with the packages in `requirements.txt`, the sequencer's `d_cosim`
@@ -118,6 +124,7 @@ The commands and their run times on 8 cores are listed below.
 | `make wake` | the same from sleep with the clock stopped, six corners | about 14 min |
 | `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 31 min |
 | `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | about 25 min |
+| `make flow` | the sequencer through the stock OpenROAD flow, slack at slow and fast (`doc/flow.md`) | 52 s |
 | `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |
 | `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml` | about 60 min |
 
@@ -148,6 +155,7 @@ netlist would draw one a finger.
 | `spice/` | one block a file: `coil`, `lna`, `preamp`, `mixer`, `qvco_core`, `qvco`, `bias`, `rx` |
 | `rtl/` | `seq.sv`, its `d_cosim` wrapper, the Verilator bench and the Icarus reset test |
 | `benches/` | plain ngspice decks, their shared includes and `crossings.toml`, the configuration that `make crossings` and `make compression` run outside CI |
+| `flow/` | the stock OpenROAD flow's settings and constraints for `seq`, its script and the slack query |
 | `layout/` | `qvco_core.py`, the QVCO core drawn on klayout.db, and its extraction step |
 | `meas/` | measurements: raw-file reader, sine fits, phase error, wake time, noise figure, validity rules, and the receiver benches' tune search |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
@@ -156,6 +164,7 @@ netlist would draw one a finger.
 
 ## 7. Tools
 
-ngspice 45, Verilator 5, Icarus Verilog, Yosys (for the sequencer's leakage estimate), KLayout's
+ngspice 45, Verilator 5, Icarus Verilog, Yosys (for the sequencer's leakage estimate), the
+OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD and Yosys (for `make flow`), KLayout's
 Python module (under `$PYTHON_EXE`), Magic and Netgen, and Python 3 with numpy, scipy and pytest,
 all from the machine or from PyPI.
