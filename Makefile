@@ -8,7 +8,7 @@ JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
 CORNERS  := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv,ss_cold_lo
 
-.PHONY: all kit typical wake flow layout layout-plot crossings compression datasheet test pytest signoff clean
+.PHONY: all kit typical wake model iip3 flow layout layout-plot crossings compression datasheet test pytest signoff clean
 
 all: typical
 
@@ -44,6 +44,17 @@ wake: $(PYTHON) seq-lib kit layout
 # sequencer through the stock OpenROAD flow: slack at slow and fast, route violations
 flow:
 	$(SIGNOFF) sim signoff/rx.toml flow --corner tt
+
+# model fitted at every corner, then its gain against the transistors
+MODEL_RUNS := build/signoff/rx.sim.model/spec/model
+model: $(PYTHON) seq-lib kit layout
+	$(SIGNOFF) sim signoff/rx.toml model --corner $(CORNERS) -j $(JOBS)
+	$(PYTHON) -m meas.model table $(MODEL_RUNS)
+
+# long two-tone test on the model fitted at tt, recorded in doc/iip3.md
+iip3: $(PYTHON) seq-lib kit layout
+	$(SIGNOFF) sim signoff/rx.toml model --corner tt
+	$(PYTHON) -m meas.model iip3 $(MODEL_RUNS)/tt build/iip3 doc/iip3.md
 
 # QVCO core drawn for DRC, LVS and extraction
 layout: build/layout/qvco_core.gds build/layout/qvco_core.pex.spice
