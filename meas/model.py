@@ -377,9 +377,11 @@ def iip3_sweep(fitted, out):
     fitted, out = Path(fitted), Path(out)
     terms = read_figures(fitted / "model_terms.txt")
     out.mkdir(parents=True, exist_ok=True)
-    for name in (".spiceinit",):
-        if (fitted / name).exists():
-            shutil.copy(fitted / name, out / name)
+    # the start-up file of the signoff run that fitted the model
+    for init in (fitted / ".spiceinit", fitted.parents[2] / "spice" / ".spiceinit"):
+        if init.exists():
+            shutil.copy(init, out / ".spiceinit")
+            break
     run = Folder(out, str(fitted / "header.spice"), str(fitted / "cells.spice"), 1.8)
     build_model(run)
     rows = [model_two_tone(run, terms, level, f"two_tone_{k}") for k, level in enumerate(IIP3_LEVELS)]

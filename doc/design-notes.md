@@ -674,3 +674,33 @@ not drawn yet: the floorplan needs four more 30 x 30 um MIMs and resistors, two 
 half, and new common-centroid rows for bank B's 22 coarse fingers and the l = 1 fine fingers. Any
 extra tank wiring from that must come back out of bank B's coarse width, which costs f_min at
 ss_cold_lo (17 MHz of room).
+
+## 58. OpenVAF stopped on the model's all-pass
+
+The first model wrote each stage's phase as `laplace_nd` with coefficients computed in the
+analog block from the phase parameter. OpenVAF 23.5 panicked in its constant evaluation
+("invalid real operation ifcast") and built nothing. The all-pass is now written as 2 LP(y) - y,
+with the low-pass on an internal node of unit conductance and `ddt`, and the baseband poles the
+same way. The model builds in 0.13 s.
+
+## 59. Block sweeps started from a sleeping operating point
+
+The first block decks raised the enables and the reference current with a 1 ns ramp at t = 0,
+as the receiver decks do. The operating point was then the sleeping one and the LNA's gain was
+still rising 100 ns into the sweep (10 uV out for 0.48 mV in, then 28 mV for 1.5 mV), so the
+settling check refused every step. The enables and IREF are now DC sources, and every block
+starts biased.
+
+## 60. Pole window read the sweep's largest tone
+
+The mixer deck's amplitude envelope held its last step, so in the window meant for the baseband
+pole the 0.6 V tone at LO + 20 MHz was still on beside the small tone at LO + 200 MHz, and the
+settling check read -16 dB between the halves. The envelope now returns to zero after the eighth
+step, and the pole window has 60 ns to settle after it.
+
+## 61. LNA sweep top not settled at 0.4 V
+
+With the LNA swept to 0.4 V EMF (3 dB steps) the input tone at the top step drifted 0.059 dB
+between the halves of its window, against 0.05, because the gate's DC block recharges as M1
+rectifies. The top step is 0.28 V EMF (0.117 V at RFIN), where the LNA is 1.9 dB compressed and
+the fit keeps the seven steps within 1.5 dB (0.72 dB at the last).
