@@ -243,7 +243,7 @@ def build_model(run):
     """OpenVAF build of the model in the run folder."""
     if shutil.which("openvaf") is None:
         raise SystemExit("model: openvaf not found")
-    target = run.folder / "rx_model.osdi"
+    target = Path(run.folder).resolve() / "rx_model.osdi"
     done = subprocess.run(["openvaf", "--target_cpu", "generic", "-o", str(target), str(VA_SOURCE)],
                           cwd=run.folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (run.folder / "openvaf.log").write_text(done.stdout + done.stderr)
@@ -374,7 +374,7 @@ SLOPE_TOLERANCE = 0.1
 
 def iip3_sweep(fitted, out):
     """Two-tone sweep of the model fitted in a model bench's run folder."""
-    fitted, out = Path(fitted), Path(out)
+    fitted, out = Path(fitted).resolve(), Path(out).resolve()
     terms = read_figures(fitted / "model_terms.txt")
     out.mkdir(parents=True, exist_ok=True)
     # the start-up file of the signoff run that fitted the model

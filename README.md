@@ -107,6 +107,8 @@ not built is listed in `signoff/pending`.
 
 `make typical` runs the whole receiver at tt and prints gain, I/Q phase error and supply current.
 `make wake` steps PD low at every corner and prints wake-up time, gain and phase error.
+`make model` fits the Verilog-A model at every corner and prints its gain against the transistors;
+`make iip3` runs the long two-tone test on the model fitted at tt and records it in `doc/iip3.md`.
 `make flow` takes the sequencer through the stock OpenROAD flow and prints its routed slack at the
 slow and fast corners and its route violations. `make layout` draws the QVCO core (`build/layout/qvco_core.gds`) and extracts it
 (`build/layout/qvco_core.pex.spice`). `make test` runs the measurement tests and then
@@ -122,6 +124,8 @@ The commands and their run times on 8 cores are listed below.
 | `make layout` | the core drawn, then Magic's capacitance extraction | 10 s |
 | `make typical` | tune search, then the receiver waking from PD at tt | about 13 min |
 | `make wake` | the same from sleep with the clock stopped, six corners | about 14 min |
+| `make model` | model bench at the six corners, then the table of model against transistor gain (`doc/model.md`) | about 15 min |
+| `make iip3` | model bench at tt, then a two-tone sweep of the model over 22.5 dB (`doc/iip3.md`) | about 15 min |
 | `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 31 min |
 | `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | about 25 min |
 | `make flow` | the sequencer through the stock OpenROAD flow, slack at slow and fast (`doc/flow.md`) | 52 s |
@@ -158,14 +162,15 @@ netlist would draw one a finger.
 | `benches/` | plain ngspice decks, their shared includes and `crossings.toml`, the configuration that `make crossings` and `make compression` run outside CI |
 | `flow/` | the stock OpenROAD flow's settings and constraints for `seq`, its script and the slack query |
 | `layout/` | `qvco_core.py`, the QVCO core drawn on klayout.db, and its extraction step |
-| `meas/` | measurements: raw-file reader, sine fits, phase error, wake time, noise figure, validity rules, and the receiver benches' tune search |
+| `model/` | `rx_model.va`, the receiver's Verilog-A model, built by OpenVAF in each model bench run |
+| `meas/` | measurements: raw-file reader, sine fits, phase error, wake time, noise figure, validity rules, the receiver benches' tune search, the model's fits, the flow's report and the datasheet |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest of the measurements; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet and its plots, design review, review results, design notes and records |
 
 ## 7. Tools
 
-ngspice 45, Verilator 5, Icarus Verilog, Yosys (for the sequencer's leakage estimate), the
+ngspice 45, OpenVAF (for the model), Verilator 5, Icarus Verilog, Yosys (for the sequencer's leakage estimate), the
 OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD and Yosys (for `make flow`), KLayout's
 Python module (under `$PYTHON_EXE`), Magic and Netgen, and Python 3 with numpy, scipy, matplotlib and pytest,
 all from the machine or from PyPI.
