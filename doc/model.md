@@ -50,12 +50,34 @@ again in the decks.
 
 ## 3. Results
 
-RESULTS
+The model bench was run by `signoff sim signoff/rx.toml model` at tt (from `make iip3` on commit f35a651's bench) and at the other five corners with `-j 5` on commit f35a651, 2026-12-23. Each gain is the smaller of I and Q at -50 dBm, the transistor figure with the extracted QVCO core and the other blocks from their schematics. The table compares the two gains with the row's limit of 1 dB.
+
+| Corner | Transistors (dB) | Model (dB) | Difference (dB) | IIP3, model (dBm) |
+|---|---:|---:|---:|---:|
+| tt | 38.88 | 38.93 | 0.051 | -26.74 |
+| ss_cold | 36.29 | 36.66 | 0.371 | -25.38 |
+| ss_hot | 34.16 | 34.09 | 0.073 | -24.53 |
+| ff_hot | 34.32 | 34.16 | 0.168 | -23.64 |
+| ff_hot_lv | 31.48 | 31.65 | 0.172 | -21.86 |
+| ss_cold_lo | 35.64 | 35.54 | 0.091 | -25.60 |
+
+The largest difference is 0.37 dB, at ss_cold. The fitted terms at each corner are listed below (phases in degrees at 2.45 GHz, as measured, before the model folds them).
+
+| Corner | LNA a1 | LNA a3 (1/V^2) | LNA phase | Pre-amp a1 | Pre-amp a3 | Pre-amp phase | Mixer I a1 | Mixer I a3 | Pole (MHz) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 18.95 | -229.4 | 86.1 | 4.435 | -14.69 | -8.5 | 1.058 | -0.749 | 234 |
+| ss_cold | 18.48 | -397.3 | 48.7 | 3.356 | -15.81 | -45.9 | 1.103 | -0.894 | 209 |
+| ss_hot | 14.69 | -151.8 | 123.7 | 3.462 | -10.50 | 30.8 | 0.999 | -1.176 | 259 |
+| ff_hot | 15.54 | -131.9 | 120.3 | 3.657 | -12.72 | 29.2 | 0.901 | -0.625 | 269 |
+| ff_hot_lv | 15.82 | -229.9 | 42.7 | 2.768 | -10.12 | -43.3 | 0.876 | -0.528 | 212 |
+| ss_cold_lo | 14.93 | -137.9 | 122.8 | 3.884 | -13.20 | 30.3 | 1.037 | -1.210 | 271 |
+
+The mixers' Q terms agree with I's within 0.1 % at every corner. The two-tone intercept over a wider input range is recorded in `doc/iip3.md`. The stretch row `iip3` (at least -20 dBm) is not met: the model gives -21.9 to -26.7 dBm, and at tt the mixers' cubic term gives about four fifths of it, referred to the input through the LNA's and pre-amplifier's gain (input intercepts of 0.332 V for the LNA, 33.5 mV for the pre-amplifier and 16.3 mV for the mixers, at RFIN), and the pre-amplifier the rest.
 
 ## 4. Limits of the model
 
 The model holds a cubic term only, so it is valid up to moderate compression: the fits stop
 1.5 dB into compression, and above about -40 dBm per tone the fifth- and higher-order terms that
-the cascade of cubics makes start to bend the two-tone slopes. It has no noise, no DC offset, no
-LO leakage and no image of the tanks' selectivity beyond the one-frequency phase, so it serves
+the cascade of cubics makes start to bend the two-tone slopes. It has no noise, no DC offset and no
+LO leakage, and the tanks' selectivity is reduced to their phase at one frequency, so it serves
 gain and linearity records at the band centre only.
