@@ -30,7 +30,7 @@ import numpy as np
 DENSITY = 2.45e-11
 STEP = 9.973e-12
 SERIES = 1e6
-DECKS = {"qvco_noise.inc": "xrx.", "startup_noise.inc": ""}
+DECKS = {"qvco_noise.inc": "xrx.", "macro_noise.inc": "xmacro.xrx.", "startup_noise.inc": ""}
 
 
 def include(name, prefix):
