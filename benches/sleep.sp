@@ -10,11 +10,12 @@
 .include ../spice/bias.spice
 .include ../spice/qvco.spice
 .include ../spice/rx.spice
+.include ../spice/pudu_rx.spice
 
 * asleep from t = 0: PD high, CLK held low, IREF never on, no tone
 .param vdd=1.98 arf=0 frf=2.45e9 t_rf=0 t_iref=1 t_noise=1
 
-.include rx_bench.inc
+.include macro_bench.inc
 
 * tune pins held mid-range
 VVTC   vtc_src   0         0.9
@@ -26,16 +27,8 @@ RCLK   clk_src   clk       50
 VPD    pd_src    0         {vdd}
 RPD    pd_src    pd        50
 
-* sequencer through d_cosim
-.model to_logic  adc_bridge in_low={vdd/2} in_high={vdd/2}
-ABRIDGE [pd clk] [pd_d clk_d] to_logic
+* sequencer library for the macro
 .model seq_model d_cosim simulation="$ROOT/build/seq/seq_cosim.so"
-ASEQ   [pd_d clk_d] [en_bias_d en_vco_d en_mix_d ready_d] seq_model
-.model to_volts  dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-AOUT   [en_bias_d en_vco_d en_mix_d ready_d] [en_bias_a en_vco_a en_mix_a ready_a] to_volts
-XRDY1  ready_a   0 0 vdd vdd ready_n   sky130_fd_sc_hd__inv_2
-XRDY2  ready_n   0 0 vdd vdd ready     sky130_fd_sc_hd__inv_2
-CWRDY  ready     0         20f
 
 .save i(vdd) v(ip) v(in) v(qp) v(qn) i(vvtc) i(vvtf)
 .tran 0.1n 300n 0 1n

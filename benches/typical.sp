@@ -10,13 +10,14 @@
 .include ../spice/bias.spice
 .include ../spice/qvco.spice
 .include ../spice/rx.spice
+.include ../spice/pudu_rx.spice
 
 * tune from the search; PD high for two clocks, then low
 .param t_max=5p
 .param vdd=1.8 vtc=0.9 vtf=0.9 arf=2m frf=2.45e9 t_rf=0 t_iref=1n
 .param t_pd=62.5n t_stop={t_pd+700n}
 
-.include rx_bench.inc
+.include macro_bench.inc
 
 * tune pins held
 VVTC   vtc_src   0         {vtc}
@@ -28,22 +29,14 @@ RCLK   clk_src   clk       50
 VPD    pd_src    0         PWL(0 {vdd} {t_pd} {vdd} {t_pd+1n} 0)
 RPD    pd_src    pd        50
 
-* sequencer through d_cosim
-.model to_logic  adc_bridge in_low={vdd/2} in_high={vdd/2}
-ABRIDGE [pd clk] [pd_d clk_d] to_logic
+* sequencer library for the macro
 .model seq_model d_cosim simulation="$ROOT/build/seq/seq_cosim.so"
-ASEQ   [pd_d clk_d] [en_bias_d en_vco_d en_mix_d ready_d] seq_model
-.model to_volts  dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-AOUT   [en_bias_d en_vco_d en_mix_d ready_d] [en_bias_a en_vco_a en_mix_a ready_a] to_volts
-XRDY1  ready_a   0 0 vdd vdd ready_n   sky130_fd_sc_hd__inv_2
-XRDY2  ready_n   0 0 vdd vdd ready     sky130_fd_sc_hd__inv_2
-CWRDY  ready     0         20f
 
-.save v(ip) v(in) v(qp) v(qn) v(xrx.lip) v(xrx.lin) v(xrx.lqp) v(xrx.lqn) v(rfin) v(pd) v(ready) i(vdd)
+.save v(ip) v(in) v(qp) v(qn) v(xmacro.xrx.lip) v(xmacro.xrx.lin) v(xmacro.xrx.lqp) v(xmacro.xrx.lqn) v(rfin) v(pd) v(ready) i(vdd)
 .tran 5p {t_stop} 0 {t_max}
 
 .control
 run
-write typical.raw v(ip) v(in) v(qp) v(qn) v(xrx.lip) v(xrx.lin) v(xrx.lqp) v(xrx.lqn) v(rfin) v(pd) v(ready) i(vdd)
+write typical.raw v(ip) v(in) v(qp) v(qn) v(xmacro.xrx.lip) v(xmacro.xrx.lin) v(xmacro.xrx.lqp) v(xmacro.xrx.lqn) v(rfin) v(pd) v(ready) i(vdd)
 .endc
 .end

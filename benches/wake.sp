@@ -10,6 +10,7 @@
 .include ../spice/bias.spice
 .include ../spice/qvco.spice
 .include ../spice/rx.spice
+.include ../spice/pudu_rx.spice
 
 * tune from the search; asleep with CLK stopped, CLK starts at t_clk and PD
 * falls 2 ns after its third rising edge, with IREF
@@ -17,7 +18,7 @@
 .param vdd=1.8 vtc=0.9 vtf=0.9 arf=2m frf=2.45e9 t_rf=0
 .param t_clk=20n t_pd={t_clk+2*31.25n+2n} t_iref={t_pd} t_stop={t_pd+750n}
 
-.include rx_bench.inc
+.include macro_bench.inc
 
 * tune pins held
 VVTC   vtc_src   0         {vtc}
@@ -29,22 +30,14 @@ RCLK   clk_src   clk       50
 VPD    pd_src    0         PWL(0 {vdd} {t_pd} {vdd} {t_pd+1n} 0)
 RPD    pd_src    pd        50
 
-* sequencer through d_cosim
-.model to_logic  adc_bridge in_low={vdd/2} in_high={vdd/2}
-ABRIDGE [pd clk] [pd_d clk_d] to_logic
+* sequencer library for the macro
 .model seq_model d_cosim simulation="$ROOT/build/seq/seq_cosim.so"
-ASEQ   [pd_d clk_d] [en_bias_d en_vco_d en_mix_d ready_d] seq_model
-.model to_volts  dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-AOUT   [en_bias_d en_vco_d en_mix_d ready_d] [en_bias_a en_vco_a en_mix_a ready_a] to_volts
-XRDY1  ready_a   0 0 vdd vdd ready_n   sky130_fd_sc_hd__inv_2
-XRDY2  ready_n   0 0 vdd vdd ready     sky130_fd_sc_hd__inv_2
-CWRDY  ready     0         20f
 
-.save v(ip) v(in) v(qp) v(qn) v(xrx.lip) v(xrx.lin) v(xrx.lqp) v(xrx.lqn) v(rfin) v(pd) v(ready) i(vdd)
+.save v(ip) v(in) v(qp) v(qn) v(xmacro.xrx.lip) v(xmacro.xrx.lin) v(xmacro.xrx.lqp) v(xmacro.xrx.lqn) v(rfin) v(pd) v(ready) i(vdd)
 .tran 5p {t_stop} 0 {t_max}
 
 .control
 run
-write wake.raw v(ip) v(in) v(qp) v(qn) v(xrx.lip) v(xrx.lin) v(xrx.lqp) v(xrx.lqn) v(rfin) v(pd) v(ready) i(vdd)
+write wake.raw v(ip) v(in) v(qp) v(qn) v(xmacro.xrx.lip) v(xmacro.xrx.lin) v(xmacro.xrx.lqp) v(xmacro.xrx.lqn) v(rfin) v(pd) v(ready) i(vdd)
 .endc
 .end

@@ -52,6 +52,11 @@ T_FINE = 80e-9
 T_COUNT = 6e-9
 REFINE_SPAN = 0.06
 
+# tank nodes: the receiver alone in tune.sp and hold.sp, inside the macro in
+# typical.sp and wake.sp
+RX_TANKS = "xrx."
+MACRO_TANKS = "xmacro.xrx."
+
 # typical.sp and wake.sp, relative to READY
 T_AFTER_READY = 100e-9
 T_SETTLED = 150e-9
@@ -136,6 +141,11 @@ class Run:
 
 # ---- tune search ----
 
+def tanks(data, prefix):
+    """LIP, LIN, LQP and LQN of the receiver under prefix."""
+    return [data[f"v({prefix}{node})"] for node in ("lip", "lin", "lqp", "lqn")]
+
+
 def step_windows(count, hold):
     """Counting window of each tune step: its last T_COUNT, less the edge."""
     ends = [T_START + (k + 1) * hold for k in range(count)]
@@ -154,7 +164,8 @@ def tune_steps(run, tag, coarse, fine, hold):
     params |= {"t_start": T_START, "t_hold": hold, "n_steps": count}
     data = run.simulate("tune", tag, params, "tune.raw")
     t = data["time"]
-    vi = data["v(xrx.lip)"] - data["v(xrx.lin)"]
+    lip, lin, lqp, lqn = tanks(data, RX_TANKS)
+    vi = lip - lin
     found = []
     for k, (t0, t1) in enumerate(step_windows(count, hold)):
         window = (t >= t0) & (t <= t1)
@@ -162,8 +173,7 @@ def tune_steps(run, tag, coarse, fine, hold):
         if amp.size < 4 or amp.mean() < 0.05:
             raise InvalidRun(f"tune search {tag}: LO_I not oscillating at step {k} "
                              f"(VTC {coarse[k]:.3f} V, VTF {fine[k]:.3f} V)")
-        sense = lo_sense(t, data["v(xrx.lip)"], data["v(xrx.lin)"],
-                         data["v(xrx.lqp)"], data["v(xrx.lqn)"], t0, t1)
+        sense = lo_sense(t, lip, lin, lqp, lqn, t0, t1)
         check_sense(sense["sense"])
         found.append(frequency(t, vi, t0, t1))
     return np.array(found)
@@ -218,15 +228,15 @@ def tune_for(run, targets):
 
 # ---- measurements on one run ----
 
-def lo_checks(data, t0, t1, target):
+def lo_checks(data, t0, t1, target, prefix=RX_TANKS):
     """Settled tanks, intended sense and LO on target; returns (f_lo, sense)."""
     t = data["time"]
-    vi = data["v(xrx.lip)"] - data["v(xrx.lin)"]
-    vq = data["v(xrx.lqp)"] - data["v(xrx.lqn)"]
+    lip, lin, lqp, lqn = tanks(data, prefix)
+    vi = lip - lin
+    vq = lqp - lqn
     amp_i = check_tanks(t, vi, t0, t1)
     amp_q = check_tanks(t, vq, t0, t1)
-    sense = lo_sense(t, data["v(xrx.lip)"], data["v(xrx.lin)"],
-                     data["v(xrx.lqp)"], data["v(xrx.lqn)"], t0, t1)
+    sense = lo_sense(t, lip, lin, lqp, lqn, t0, t1)
     check_sense(sense["sense"])
     f_lo = frequency(t, vi, t0, t1)
     check_lo(f_lo, target)
@@ -295,7 +305,7 @@ def typical(run):
                         "typical.raw")
     t = data["time"]
     t0 = ready_time(data) + T_AFTER_READY
-    f_lo, sense, amp_i, amp_q = lo_checks(data, t0, t[-1], F_LO)
+    f_lo, sense, amp_i, amp_q = lo_checks(data, t0, t[-1], F_LO, MACRO_TANKS)
     f_if = F_LO + F_IF - f_lo
     figures = baseband(data, t0, f_if, 2, F_LO + F_IF)
     t1 = t0 + 2 / f_if
@@ -312,7 +322,7 @@ def wake(run):
     data = run.simulate("wake", "wake", {"vtc": vtc, "vtf": TUNE_MID, "frf": F_LO + F_IF}, "wake.raw")
     t = data["time"]
     t0 = ready_time(data) + T_SETTLED
-    f_lo, sense, amp_i, amp_q = lo_checks(data, t0, t[-1], F_LO)
+    f_lo, sense, amp_i, amp_q = lo_checks(data, t0, t[-1], F_LO, MACRO_TANKS)
     f_if = F_LO + F_IF - f_lo
     figures = baseband(data, t0, f_if, 2, F_LO + F_IF)
     timing = wake_time(t, data["v(pd)"], data["v(ready)"], data["v(ip)"] - data["v(in)"],
