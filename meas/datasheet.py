@@ -631,16 +631,19 @@ def bench_pin_conditions():
     return found
 
 
+def macro_ports():
+    """Ports of the macro's subcircuit, upper case, without its parameters."""
+    macro = (ROOT / "spice" / "pudu_rx.spice").read_text()
+    line = re.search(r"^\.subckt pudu_rx (.*)$", macro, re.M | re.I).group(1)
+    return [word.upper() for word in line.split() if "=" not in word]
+
+
 def check_pins():
-    """Every pin of the table is a port of the receiver or of the sequencer."""
-    rx = (ROOT / "spice" / "rx.spice").read_text()
-    ports = set(re.search(r"^\.subckt rx (.*)$", rx, re.M | re.I).group(1).upper().split())
-    seq = (ROOT / "rtl" / "seq.sv").read_text()
-    ports |= {name.upper() for name in re.findall(r"(?:input|output)\s+logic\s+(\w+)", seq)}
-    for pins, _, _ in PINS:
-        for pin in pins.split(", "):
-            if pin not in ports:
-                raise DatasheetError(f"pin {pin} is a port of neither rx.spice nor seq.sv")
+    """The pins of the table are exactly the macro's ports."""
+    ports = set(macro_ports())
+    pins = {pin for names, _, _ in PINS for pin in names.split(", ")}
+    if pins != ports:
+        raise DatasheetError(f"pin table and pudu_rx.spice differ: {sorted(pins ^ ports)}")
 
 
 class Sheet:
