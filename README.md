@@ -20,8 +20,13 @@ RFIN --||--Lg--M1/M2 cascode--||--M1   M2 (gate AC ground)--+==||== degenerated 
                   30 to 40 deg lag (Q drives I directly, I drives Q crossed), two banks of nfet
                   varactors on each tank node, AC-coupled through MIM and biased from fixed
                   levels; tail and tail capacitor. One 2.75 nH coil per tank outside the core
-IREF --> bias: mirrors --> a bias line into each block     PD, CLK --> seq --> EN_BIAS, EN_VCO, EN_MIX, READY
+IREF --> bias: mirrors --> a bias line into each block
+PD, CLK --> seq (d_cosim) --> two kit inverters each --> EN_BIAS, EN_VCO, EN_MIX to the blocks, READY
 ```
+
+The macro's top is subcircuit `pudu_rx` in `spice/pudu_rx.spice`. It holds the receiver `rx`
+(`spice/rx.spice`), the sequencer as a `d_cosim` instance between an input and an output bridge,
+and two kit inverters (`sky130_fd_sc_hd__inv_2`) on each enable and on READY.
 
 The QVCO core is drawn by `layout/qvco_core.py` and simulated from its extraction in every row
 that the specification marks as extracted; the other blocks are simulated from their schematics
@@ -31,7 +36,8 @@ with estimated wire loads. The layout is described in `doc/qvco-layout.md`.
 
 ## 2. Pins
 
-The macro's pins are listed in the table below.
+The macro's pins are listed in the table below. They are the ports of `pudu_rx`, in the order
+VDD, VSS, RFIN, IP, IN, QP, QN, VTC, VTF, IREF, CLK, PD, READY.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -146,7 +152,7 @@ netlist would draw one a finger.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file: `coil`, `lna`, `preamp`, `mixer`, `qvco_core`, `qvco`, `bias`, `rx` |
+| `spice/` | one block a file: `coil`, `lna`, `preamp`, `mixer`, `qvco_core`, `qvco`, `bias`, `rx`, and the macro's top `pudu_rx` |
 | `rtl/` | `seq.sv`, its `d_cosim` wrapper, the Verilator bench and the Icarus reset test |
 | `benches/` | plain ngspice decks, their shared includes and `crossings.toml`, the configuration that `make crossings` and `make compression` run outside CI |
 | `layout/` | `qvco_core.py`, the QVCO core drawn on klayout.db, and its extraction step |
@@ -154,6 +160,16 @@ netlist would draw one a finger.
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest of the measurements; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet and its plots, design review, review results, design notes and records |
+
+The decks that run the sequencer (`typical.sp`, `wake.sp` and `sleep.sp`) place the macro as
+`XMACRO` through `benches/macro_bench.inc`, with the same pin sources and loads as
+`benches/rx_bench.inc`, so probes inside it carry its path (`v(xmacro.xrx.lip)`). The `d_cosim`
+instance sits inside `pudu_rx`, but each deck defines its model `seq_model`, because signoff and
+`meas/rx.py` fill in the library's path (`$ROOT/build/seq/seq_cosim.so`) in deck lines only. The
+XSPICE bridges work against the deck's ground, so VSS must be node 0, and the macro's parameter
+`vdd` must equal the supply. The tune, hold and compression decks drive the receiver's enables
+from sources through `rx_bench.inc`. Its element order must not change, because a mismatch seed
+must draw the same devices in a tune search as in the run that uses its result.
 
 ## 7. Tools
 
