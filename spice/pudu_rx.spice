@@ -2,8 +2,7 @@
 * pudu_rx.spice : macro top, receiver with its wake-up sequencer
 * ----------------------------------------------------------------------------
 * The deck defines seq_model, the d_cosim model of build/seq/seq_cosim.so,
-* because the library's path is written in by the run and only deck lines get
-* it. The XSPICE bridges read and drive against the deck's ground, so VSS must
+* because meas/rx.py writes the library's path into deck lines only. The XSPICE bridges read and drive against the deck's ground, so VSS must
 * be node 0, and parameter vdd must be the supply's value, which sets their
 * threshold and high level.
 

@@ -164,8 +164,8 @@ netlist would draw one a finger.
 The decks that run the sequencer (`typical.sp`, `wake.sp` and `sleep.sp`) place the macro as
 `XMACRO` through `benches/macro_bench.inc`, with the same pin sources and loads as
 `benches/rx_bench.inc`, so probes inside it carry its path (`v(xmacro.xrx.lip)`). The `d_cosim`
-instance sits inside `pudu_rx`, but each deck defines its model `seq_model`, because signoff and
-`meas/rx.py` fill in the library's path (`$ROOT/build/seq/seq_cosim.so`) in deck lines only. The
+instance sits inside `pudu_rx`, but each deck defines its model `seq_model`, because `meas/rx.py`
+fills in the library's path (`$ROOT/build/seq/seq_cosim.so`) in deck lines and not in includes. The
 XSPICE bridges work against the deck's ground, so VSS must be node 0, and the macro's parameter
 `vdd` must equal the supply. The tune, hold and compression decks drive the receiver's enables
 from sources through `rx_bench.inc`. Its element order must not change, because a mismatch seed
