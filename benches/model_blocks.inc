@@ -18,6 +18,8 @@ XBIAS  vdd 0 iref en iblna ibpre ibmxi ibmxq ibvco                       bias
 VIBVCO ibvco     0         0.6
 
 * quadrature LO, Q lagging I
+* Ideal sources on purpose: they repeat at the mixers' LO pins the swing that
+* the transistor run measured at those same pins, the tank nodes.
 VLIP   lip       0         SIN({lo_cm} {lo_amp} {f_lo} 0 0 90)
 VLIN   lin       0         SIN({lo_cm} {lo_amp} {f_lo} 0 0 270)
 VLQP   lqp       0         SIN({lo_cm} {lo_amp} {f_lo} 0 0 0)

@@ -2,8 +2,9 @@
 * pudu_rx.spice : macro top, receiver with its wake-up sequencer
 * ----------------------------------------------------------------------------
 * The deck defines seq_model, the d_cosim model of build/seq/seq_cosim.so,
-* because meas/rx.py writes the library's path into deck lines only. The XSPICE bridges read and drive against the deck's ground, so VSS must
-* be node 0, and parameter vdd must be the supply's value, which sets their
+* because meas/rx.py writes the library's path into deck lines only. The
+* XSPICE bridges read and drive against the deck's ground, so VSS must be
+* node 0, and parameter vdd must be the supply's value, which sets their
 * threshold and high level.
 
 .subckt pudu_rx VDD VSS RFIN IP IN QP QN VTC VTF IREF CLK PD READY vdd=1.8
