@@ -243,6 +243,8 @@ def spec_rows(run, config_name, config, report):
         line |= {"typical": typical, "worst": value, "where": where,
                  "status": {"pass": "met", "fail": "not met"}.get(status, status),
                  "source": netlist_source(run, config_name, bench)}
+        if bench == "flow":
+            line["source"] = "routed layout"
         if bench == "model":
             # the model bench compares the model with the extracted receiver
             line["source"] = "model" if name == "iip3" else f"model and {line['source']}"
@@ -693,7 +695,7 @@ class Sheet:
                 "Every figure below names its source. Extracted means the whole receiver with the "
                 "QVCO core simulated from its drawn and extracted layout and every other block "
                 "from its schematic with estimated wire loads. Schematic means blocks from their "
-                "schematics alone, RTL means the sequencer in Verilator and Icarus, and model "
+                "schematics alone, RTL means the sequencer in Verilator and Icarus, routed layout means the sequencer after the stock flow timed with the slow and fast Liberty, and model "
                 "means the Verilog-A model fitted from block sweeps at the same corner.", ""]
 
     def pins(self):

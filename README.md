@@ -54,12 +54,12 @@ VDD, VSS, RFIN, IP, IN, QP, QN, VTC, VTF, IREF, CLK, PD, READY.
 
 The table below gives every row of the specification at its worst corner, from
 `signoff run signoff/rx.toml` and `signoff run signoff/qvco.toml` as `.ci/run` ran them in a fresh
-clone of commit 066231c on 2026-12-23 (corners tt, ss_cold, ss_hot, ff_hot, ff_hot_lv and the
+clone of commit 183335c on 2026-12-23 (corners tt, ss_cold, ss_hot, ff_hot, ff_hot_lv and the
 project's ss_cold_lo; eight fixed-seed mismatch samples at tt for the mismatch rows). The source
 column says what each figure was simulated from: "extracted" means the receiver with the QVCO
 core from its extracted layout and every other block from its schematic with estimated wire
-loads, and "schematic" means blocks from their schematics alone. No figure comes from the model
-yet. The input P1dB is the one figure outside CI, from `make compression` on commit 91bde1c
+loads, "schematic" means blocks from their schematics alone, and "model" means the Verilog-A
+model fitted from block sweeps in the same run (`doc/model.md`). The input P1dB is the one figure outside CI, from `make compression` on commit 91bde1c
 (`doc/compression.md`).
 
 | Row | Limit | Result | Worst corner | Bench | Source |
@@ -87,14 +87,18 @@ yet. The input P1dB is the one figure outside CI, from `make compression` on com
 | S11 across the band (stretch) | <= -10 dB | -13.5 dB | ss_cold_lo | s11 | schematic |
 | Sequencer bench failures | 0 | 0 of 487,358 checks | - | seq | logic |
 | Unknown outputs after reset | 0 | 0 | - | seq | logic |
-| Model gain against transistors | <= 1 dB | not built | - | model | - |
-| IIP3 on the model (stretch) | >= -20 dBm | not built | - | model | - |
+| Model gain against transistors | <= 1 dB | 0.37 dB | ss_cold | model | model and extracted |
+| IIP3 on the model (stretch, not met) | >= -20 dBm | -26.7 dBm | tt | model | model |
 | Sequencer setup slack, routed, 5 % derate | >= 0 ns | 22.27 ns | slow | flow | layout |
 | Sequencer hold slack, routed, 5 % derate | >= 0 ns | 0.101 ns | fast | flow | layout |
 | Sequencer route violations | 0 | 0 | - | flow | layout |
 
-The sequencer's slack and route figures come from `make flow` on commit 0020046, outside the CI
-run above, and are described in `doc/flow.md`.
+The sequencer's slack and route figures come from the flow bench of the same run and are
+described in `doc/flow.md`. The model's gain lies within 0.05 to 0.37 dB of the transistors' at
+the six corners, and its two-tone intercept over 22.5 dB of input is recorded in `doc/iip3.md`
+(`make iip3`, -26.6 dBm). The stretch row `iip3` asks for -20 dBm and is printed as missed; it
+gates nothing. The four planted faults (mixer header polarity, LNA wire load, READY clear, a
+coupling finger in the layout) were each caught by their rows in the same run.
 
 The phase error over the eight mismatch samples has a mean of 0.85 deg and a standard deviation
 of 0.62 deg at 2.400 GHz, and 0.86 and 0.67 deg at 2.4835 GHz, so the worst sample leaves 1.1 deg
@@ -136,7 +140,7 @@ The commands and their run times on 8 cores are listed below.
 | `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | about 25 min |
 | `make flow` | the sequencer through the stock OpenROAD flow, slack at slow and fast (`doc/flow.md`) | 52 s |
 | `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |
-| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml` | about 60 min |
+| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml` | about 108 min |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` (runs `make signoff` first when there is none) | 2 s |
 
 Example: `make wake`, then `signoff run signoff/rx.toml`.

@@ -6,7 +6,7 @@
 
 pudu-rx is a 2.4 GHz direct-conversion receive front-end, placed as a hard macro on SKY130 at 1.8 V. RF from a 50 ohm port passes an inductively degenerated cascode LNA and a differential pre-amplifier, then two double-balanced Gilbert mixers driven in quadrature by a MOS-coupled QVCO, which deliver differential I and Q baseband. Bias mirrors take the 20 uA reference, and a synthesised wake-up sequencer enables bias, QVCO and mixers in turn after PD falls and then asserts READY.
 
-Every figure below names its source. Extracted means the whole receiver with the QVCO core simulated from its drawn and extracted layout and every other block from its schematic with estimated wire loads. Schematic means blocks from their schematics alone, RTL means the sequencer in Verilator and Icarus, and model means the Verilog-A model, which is not built yet.
+Every figure below names its source. Extracted means the whole receiver with the QVCO core simulated from its drawn and extracted layout and every other block from its schematic with estimated wire loads. Schematic means blocks from their schematics alone, RTL means the sequencer in Verilator and Icarus, routed layout means the sequencer after the stock flow timed with the slow and fast Liberty, and model means the Verilog-A model fitted from block sweeps at the same corner.
 
 ## 2. Pins
 
@@ -72,31 +72,19 @@ The table below gives every row of `signoff/rx.toml` (with its locked limits) an
 | rx:noise_figure | Noise figure of LNA and pre-amplifier at 2.44 GHz, source at 290 K | <= 5 dB | 2.54 | 3.482 | ff_hot_lv | schematic | met |
 | rx:sleep_current | Supply current asleep: PD high, clock stopped, reference gated off | <= 5 uA | - | 0.367 | ff_hot | extracted | met |
 | rx:qvco_startup | QVCO start-up: enable to both tanks within 1 dB of settled amplitude, device-noise stimulus only | <= 200 ns | 16.41 | 20.78 | ss_cold | extracted | met |
-| rx:model_gain | Model conversion gain against the transistors, LO 2.44 GHz, magnitude of the difference | <= 1 dB | - | - | - | model | not run |
-| rx:iip3 | IIP3 from a two-tone test on the model, cubic terms fitted from single-tone sweeps of each block | >= -20 dBm | - | - | - | model | not run (stretch) |
+| rx:model_gain | Model conversion gain against the transistors, LO 2.44 GHz, magnitude of the difference | <= 1 dB | 0.05104 | 0.371 | ss_cold | model and extracted | met |
+| rx:iip3 | IIP3 from a two-tone test on the model, cubic terms fitted from single-tone sweeps of each block | >= -20 dBm | -26.74 | -26.74 | tt | model | not met (stretch) |
 | rx:s11 | Worst S11 across 2.400 to 2.4835 GHz | <= -10 dB | -22.82 | -13.48 | ss_cold_lo | schematic | met (stretch) |
 | rx:seq_bench | Failed checks of the self-checking bench around the sequencer | <= 0 count | 0 | 0 | tt | RTL | met |
 | rx:seq_reset | Outputs unknown after reset in the Icarus reset test | <= 0 count | 0 | 0 | tt | RTL | met |
-| rx:flow_setup_slow | Worst setup slack at the slow Liberty corner, 5% derate, routed | >= 0 ns | - | - | - | - | not run |
-| rx:flow_hold_slow | Worst hold slack at the slow Liberty corner, 5% derate, routed | >= 0 ns | - | - | - | - | not run |
-| rx:flow_setup_fast | Worst setup slack at the fast Liberty corner, 5% derate, routed | >= 0 ns | - | - | - | - | not run |
-| rx:flow_hold_fast | Worst hold slack at the fast Liberty corner, 5% derate, routed | >= 0 ns | - | - | - | - | not run |
-| rx:flow_route | Violations left after detailed routing of the sequencer | <= 0 count | - | - | - | - | not run |
+| rx:flow_setup_slow | Worst setup slack at the slow Liberty corner, 5% derate, routed | >= 0 ns | 22.27 | 22.27 | tt | routed layout | met |
+| rx:flow_hold_slow | Worst hold slack at the slow Liberty corner, 5% derate, routed | >= 0 ns | 0.8529 | 0.8529 | tt | routed layout | met |
+| rx:flow_setup_fast | Worst setup slack at the fast Liberty corner, 5% derate, routed | >= 0 ns | 23.93 | 23.93 | tt | routed layout | met |
+| rx:flow_hold_fast | Worst hold slack at the fast Liberty corner, 5% derate, routed | >= 0 ns | 0.1008 | 0.1008 | tt | routed layout | met |
+| rx:flow_route | Violations left after detailed routing of the sequencer | <= 0 count | 0 | 0 | tt | routed layout | met |
 | rx:band_gain_low | Conversion gain with LO at 2.400 GHz, tone at LO + 10 MHz | >= 25 dB | 38.55 | 32.22 | ss_hot | extracted | met |
 | rx:band_gain_high | Conversion gain with LO at 2.4835 GHz, tone at LO + 10 MHz | >= 25 dB | 38.45 | 29.69 | ff_hot_lv | extracted | met |
 | qvco:qvco_startup | QVCO start-up from EN to both tanks within 1 dB of settled amplitude in the intended sense, extracted core with its two coils and both mixers as LO load | <= 200 ns | 16.41 | 20.78 | ss_cold | extracted | met |
-
-The rows below have no figure yet. The reason for each is the one that the sign-off report gives.
-
-| Row | Reason |
-|---|---|
-| rx:model_gain | no model bench yet: the Verilog-A model, its block sweeps and OpenVAF build are not written |
-| rx:iip3 | there is no [[bench]] named model yet |
-| rx:flow_setup_slow | no flow bench yet: the stock OpenROAD flow has not been run on the sequencer |
-| rx:flow_hold_slow | no flow bench yet: the stock OpenROAD flow has not been run on the sequencer |
-| rx:flow_setup_fast | no flow bench yet: the stock OpenROAD flow has not been run on the sequencer |
-| rx:flow_hold_fast | no flow bench yet: the stock OpenROAD flow has not been run on the sequencer |
-| rx:flow_route | no flow bench yet: the stock OpenROAD flow has not been run on the sequencer |
 
 The layout checks of the drawn QVCO core in `signoff/qvco.toml` are given below.
 
@@ -106,7 +94,7 @@ The layout checks of the drawn QVCO core in `signoff/qvco.toml` are given below.
 | LVS against the schematic | 70 devices and 10 ports match; as the configuration's ports | met |
 | capacitance extraction | 5358 fF and 0 resistors of wiring in build/signoff/qvco/netlists/qvco_core.spice | met |
 
-The receiver's verdict is OPEN and the drawn core's is PASS. OPEN means that every row not met or not run is on `signoff/pending`.
+The receiver's verdict is PASS and the drawn core's is PASS.
 
 ## 5. Mismatch
 
@@ -197,4 +185,4 @@ The QVCO core is drawn by `layout/qvco_core.py` and extracted with Magic (capaci
 
 ## 12. Run
 
-Every figure above comes from the `signoff run` of commit 066231c that finished at 2026-12-23 09:30 UTC, read from a build folder outside this clone. The run records no commit of its own. Commit 066231c was checked out in the run's own clone, and the 17 tracked inputs whose hashes the run records match that commit.
+Every figure above comes from the `signoff run` of commit 183335c that finished at 2026-12-23 15:17 UTC, read from a build folder outside this clone. The run records no commit of its own. Commit 183335c was checked out in the run's own clone, and the 20 tracked inputs whose hashes the run records match that commit.
