@@ -134,7 +134,7 @@ The commands and their run times on 8 cores are listed below.
 | `make layout` | the core drawn, then Magic's capacitance extraction | 10 s |
 | `make typical` | tune search, then the receiver waking from PD at tt | about 13 min |
 | `make wake` | the same from sleep with the clock stopped, six corners | about 14 min |
-| `make model` | model bench at the six corners, then the table of model against transistor gain (`doc/model.md`) | about 15 min |
+| `make model` | model bench at the six corners, then the table of model against transistor gain (`doc/model.md`) | about 15 min (estimate: the bench took 13 to 14 min a corner, five corners in parallel) |
 | `make iip3` | model bench at tt, then a two-tone sweep of the model over 22.5 dB (`doc/iip3.md`) | about 15 min |
 | `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 31 min |
 | `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | about 25 min |

@@ -50,7 +50,7 @@ again in the decks.
 
 ## 3. Results
 
-The figures below are the model bench's at the six corners of `signoff run signoff/rx.toml`, as `.ci/run` ran it in a fresh clone of commit 183335c on 2026-12-23 (`make model` and the earlier runs of the bench on commit f35a651 gave the same figures to every printed digit). Each gain is the smaller of I and Q at -50 dBm, the transistor figure with the extracted QVCO core and the other blocks from their schematics. The table compares the two gains, which the row holds within 1 dB.
+The figures below are the model bench's at the six corners of `signoff run signoff/rx.toml`, as `.ci/run` ran it in a fresh clone of commit 183335c on 2026-12-23 (the earlier runs of the bench by `signoff sim`, at tt on commit 6d61de5 and at the other five corners on commit f35a651, gave the same figures to every printed digit). Each gain is the smaller of I and Q at -50 dBm, the transistor figure with the extracted QVCO core and the other blocks from their schematics. The table compares the two gains, which the row holds within 1 dB.
 
 | Corner | Transistors (dB) | Model (dB) | Difference (dB) | IIP3, model (dBm) |
 |---|---:|---:|---:|---:|
