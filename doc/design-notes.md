@@ -704,3 +704,25 @@ With the LNA swept to 0.4 V EMF (3 dB steps) the input tone at the top step drif
 between the halves of its window, against 0.05, because the gate's DC block recharges as M1
 rectifies. The top step is 0.28 V EMF (0.117 V at RFIN), where the LNA is 1.9 dB compressed and
 the fit keeps the seven steps within 1.5 dB (0.72 dB at the last).
+
+## 62. First logic fault stopped the build instead of the bench
+
+The first planted READY fault moved READY into its own `always_ff @(posedge clk)` with a
+synchronous `if (pd)`. Verilator's `-Wall` build stopped on SYNCASYNCNET (PD used as both an
+asynchronous and a synchronous reset), so `rtl/run_seq.sh` exited 2 with "build failed", which
+is a crash and not a catch. The fault now leaves READY out of the existing asynchronous clear;
+the bench builds without a warning and counts 97206 failures in 487358 checks.
+
+## 63. Stock report's hold slack read low at the fast corner
+
+The stock flow's `6_report.json` gives a worst hold slack of 0.0944 ns, while the per-corner
+query on the routed database gives 0.1008 ns at fast. The stock report reads the SPEF once with
+no corner; the same single read in the query script reproduces 0.0944 ns, so the fast corner
+was timed without the routed wiring there. `flow/slack.tcl` reads the SPEF for each corner.
+
+## 64. Sign-off table labels extracted rows as schematic
+
+In the run folders of `signoff/rx.toml`, `values.csv` and `spec/table.md` mark every row "on
+the schematic", while each receiver bench's `cells.spice` begins with the QVCO core marked as
+extracted by the project. This is how signoff labels rows of kind models. The datasheet takes
+each row's source from its bench's `cells.spice` instead of from `values.csv`.
