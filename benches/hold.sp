@@ -12,7 +12,7 @@
 .include ../spice/rx.spice
 
 * tune from the search; measured over two IF periods after t_meas
-.param t_max=5p
+.param t_max=6p
 .param vdd=1.8 vtc=0.9 vtf=0.9 arf=2m frf=2.45e9 t_rf=0 t_iref=1n
 .param t_meas=300n t_stop={t_meas+225n}
 

@@ -9,7 +9,7 @@
 .include ../spice/bias.spice
 
 * steps and LO set by the caller; a0 to a7 are EMF peaks
-.param t_max=5p vdd=1.8 frf=2.45e9 f_lo=2.44e9 lo_amp=0.56 lo_cm=0.9
+.param t_max=6p vdd=1.8 frf=2.45e9 f_lo=2.44e9 lo_amp=0.56 lo_cm=0.9
 .param t_start=20n t_step=30n
 .param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0 a6=0 a7=0
 

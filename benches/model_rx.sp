@@ -3,7 +3,7 @@
 * ------------------------------------------------------------
 
 * fitted terms and the stimulus, set by the caller
-.param t_max=5p t_stop=400n
+.param t_max=6p t_stop=400n
 .param arf=2m frf=2.45e9 arf2=0 frf2=2.451e9
 .param f_lo=2.44e9 lo_lag=90 f_ref=2.45e9 r_in=50 v_cm=0.9
 .param lna_a1=1 lna_a3=0 lna_phase=0 pre_a1=1 pre_a3=0 pre_phase=0

@@ -44,5 +44,5 @@ IREF   vdd       iref      PWL(0 0 {t_iref} 0 {t_iref+1n} 20u)
 RVTC   vtc_src   vtc       1k
 RVTF   vtf_src   vtf       1k
 
-* start-up stimulus at the tank nodes
-.include qvco_noise.inc
+* The start-up noise across the tanks is added by the deck's writer (meas/rx.py),
+* windowed around EN_VCO's edge and seeded by the run.

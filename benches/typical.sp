@@ -12,10 +12,11 @@
 .include ../spice/rx.spice
 .include ../spice/pudu_rx.spice
 
-* tune from the search; PD high for two clocks, then low
-.param t_max=5p
+* tune from the search; PD high for two clocks, then low 2 ns after the
+* clock's edge, so that no edge meets PD's fall
+.param t_max=6p
 .param vdd=1.8 vtc=0.9 vtf=0.9 arf=2m frf=2.45e9 t_rf=0 t_iref=1n
-.param t_pd=62.5n t_stop={t_pd+700n}
+.param t_pd=64.5n t_stop={t_pd+700n}
 
 .include macro_bench.inc
 
@@ -32,11 +33,11 @@ RPD    pd_src    pd        50
 * sequencer library for the macro
 .model seq_model d_cosim simulation="$ROOT/build/seq/seq_cosim.so"
 
-.save v(ip) v(in) v(qp) v(qn) v(xmacro.xrx.lip) v(xmacro.xrx.lin) v(xmacro.xrx.lqp) v(xmacro.xrx.lqn) v(rfin) v(pd) v(ready) i(vdd)
+.save v(ip) v(in) v(qp) v(qn) v(xmacro.xrx.lip) v(xmacro.xrx.lin) v(xmacro.xrx.lqp) v(xmacro.xrx.lqn) v(rfin) v(pd) v(ready) v(xmacro.en_vco) i(vdd)
 .tran 5p {t_stop} 0 {t_max}
 
 .control
 run
-write typical.raw v(ip) v(in) v(qp) v(qn) v(xmacro.xrx.lip) v(xmacro.xrx.lin) v(xmacro.xrx.lqp) v(xmacro.xrx.lqn) v(rfin) v(pd) v(ready) i(vdd)
+write typical.raw v(ip) v(in) v(qp) v(qn) v(xmacro.xrx.lip) v(xmacro.xrx.lin) v(xmacro.xrx.lqp) v(xmacro.xrx.lqn) v(rfin) v(pd) v(ready) v(xmacro.en_vco) i(vdd)
 .endc
 .end

@@ -14,9 +14,9 @@
 
 * tune from the search; asleep with CLK stopped, CLK starts at t_clk and PD
 * falls 2 ns after its third rising edge, with IREF
-.param t_max=5p
+.param t_max=6p
 .param vdd=1.8 vtc=0.9 vtf=0.9 arf=2m frf=2.45e9 t_rf=0
-.param t_clk=20n t_pd={t_clk+2*31.25n+2n} t_iref={t_pd} t_stop={t_pd+750n}
+.param t_clk=20n t_pd={t_clk+2*31.25n+2n} t_iref={t_pd} t_stop={t_pd+700n}
 
 .include macro_bench.inc
 
@@ -33,11 +33,11 @@ RPD    pd_src    pd        50
 * sequencer library for the macro
 .model seq_model d_cosim simulation="$ROOT/build/seq/seq_cosim.so"
 
-.save v(ip) v(in) v(qp) v(qn) v(xmacro.xrx.lip) v(xmacro.xrx.lin) v(xmacro.xrx.lqp) v(xmacro.xrx.lqn) v(rfin) v(pd) v(ready) i(vdd)
+.save v(ip) v(in) v(qp) v(qn) v(xmacro.xrx.lip) v(xmacro.xrx.lin) v(xmacro.xrx.lqp) v(xmacro.xrx.lqn) v(rfin) v(pd) v(ready) v(xmacro.en_vco) i(vdd)
 .tran 5p {t_stop} 0 {t_max}
 
 .control
 run
-write wake.raw v(ip) v(in) v(qp) v(qn) v(xmacro.xrx.lip) v(xmacro.xrx.lin) v(xmacro.xrx.lqp) v(xmacro.xrx.lqn) v(rfin) v(pd) v(ready) i(vdd)
+write wake.raw v(ip) v(in) v(qp) v(qn) v(xmacro.xrx.lip) v(xmacro.xrx.lin) v(xmacro.xrx.lqp) v(xmacro.xrx.lqn) v(rfin) v(pd) v(ready) v(xmacro.en_vco) i(vdd)
 .endc
 .end

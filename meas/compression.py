@@ -13,7 +13,8 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from meas.rx import F_IF, F_LO, Run, baseband, lo_checks, show, tune_for
+from meas.rx import (F_IF, F_LO, NOISE_SPAN_ENABLED, RX_TANKS, T_ENABLE, Run, baseband, check_start, lo_checks,
+                     noise_at, show, tune_for)
 from meas.valid import InvalidRun
 
 LEVELS_DBM = np.arange(-70.0, -24.0, 5.0)
@@ -76,7 +77,9 @@ def compression(run):
     f_rf = F_LO + F_IF
     params = {"vtc": vtc, "vtf": 0.9, "frf": f_rf, "t_meas": T_MEAS, "t_level": T_LEVEL}
     params |= {f"e{k}": value for k, value in enumerate(emf_peak(LEVELS_DBM))}
-    data = run.simulate("compression", "compression", params, "compression.raw")
+    noise = noise_at(T_ENABLE, RX_TANKS, NOISE_SPAN_ENABLED)
+    data = run.simulate("compression", "compression", params, "compression.raw", noise)
+    check_start(data, RX_TANKS, noise, T_MEAS)
 
     f_lo, sense, amp_i, amp_q = lo_checks(data, T_MEAS, data["time"][-1], F_LO)
     f_if = f_rf - f_lo

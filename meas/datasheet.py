@@ -374,8 +374,9 @@ def edges_tuning(folder):
     t = data["time"]
     vi = data["v(xrx.lip)"] - data["v(xrx.lin)"]
     steps = []
-    for k in range(int(params["n_steps"])):
-        end = params["t_start"] + (k + 1) * params["t_hold"]
+    # steps past the last one are padded beyond the run's end
+    ends = [params[f"e{k}"] for k in range(8) if params[f"e{k}"] <= params["t_stop"] * (1 + 1e-9)]
+    for k, end in enumerate(ends):
         f = frequency(t, vi, end - T_COUNT, end - T_EDGE)
         steps.append((params[f"c{k}"], params[f"f{k}"], f / 1e6))
 

@@ -223,10 +223,7 @@ def mixer_sweep(run, lo):
 def transistor_gain(run):
     """Receiver gain at -50 dBm with the LO tuned to 2.44 GHz, and its LO swing."""
     vtc = rx.tune_for(run, [F_LO])[0]
-    data = run.simulate("hold", "reference",
-                        {"vtc": vtc, "vtf": rx.TUNE_MID, "frf": F_RF, "arf": emf_for(P_GAIN_DBM),
-                         "t_meas": rx.T_MEAS, "t_stop": rx.T_MEAS + (rx.HOLD_PERIODS + 0.25) / F_IF},
-                        "hold.raw")
+    data = rx.hold(run, "reference", vtc, F_RF, emf_for(P_GAIN_DBM))
     t = data["time"]
     f_lo, sense, amp_i, amp_q = rx.lo_checks(data, rx.T_MEAS, t[-1], F_LO)
     result = rx.baseband(data, rx.T_MEAS, F_RF - f_lo, rx.HOLD_PERIODS, F_RF)

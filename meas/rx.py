@@ -24,10 +24,11 @@ from pathlib import Path
 
 import numpy as np
 
+from meas import tank_noise
 from meas.iq import lo_sense, phase_error
 from meas.raw import read_raw
 from meas.signal import cycle_amplitude, fit_sine, frequency
-from meas.valid import InvalidRun, check_lo, check_sense, check_tanks
+from meas.valid import InvalidRun, check_lo, check_sense, check_started, check_tanks
 from meas.wake import wake_time
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,36 +42,81 @@ BAND_HIGH = 2.4835e9
 TUNE_MAX = 1.8
 TUNE_MID = 0.9
 
-# tune.sp: counting starts once the mixers' gate bias, part of the LO load,
-# has settled. A tune step settles with a tail of about 17 ns, the varactor
-# gates' bias RC behind their coupling MIMs, so coarse steps are held 3.5
-# and fine steps 4.7 of it.
+# tune.sp: counting starts at T_START, once the tanks and the mixers' gate
+# bias (part of the LO load) have settled, so that the LO drifts by about
+# 0.1 MHz more. A tune step settles with a tail of about 17 ns, the varactor
+# gates' bias RC behind their coupling MIMs, so coarse steps are held 3 of
+# it, refine steps 4.7 and a jump between two targets 7.
 STEPS = 8
-T_START = 200e-9
-T_COARSE = 60e-9
+T_START = 180e-9
+T_COARSE = 50e-9
 T_FINE = 80e-9
+T_JUMP = 120e-9
+T_LAST = 100e-9
 T_COUNT = 6e-9
-REFINE_SPAN = 0.06
+COARSE_STEPS = 5
+REFINE_SPAN = 0.04
+REFINE_ROUNDS = 2
 
 # tank nodes: the receiver alone in tune.sp and hold.sp, inside the macro in
 # typical.sp and wake.sp
 RX_TANKS = "xrx."
 MACRO_TANKS = "xmacro.xrx."
 
+# start-up noise, from a little before EN_VCO's edge until both tanks have
+# settled; it is off through every counted or measured window
+NOISE_LEAD = 2e-9
+NOISE_SPAN = 50e-9
+
+# tune.sp and hold.sp raise every enable over their first ns. The QVCO then
+# starts before its bias has settled, dies back to a few mV as the tail
+# mirror's gate settles and starts again at about 75 ns (tt), so the noise
+# runs through both starts.
+T_ENABLE = 0.5e-9
+NOISE_SPAN_ENABLED = 100e-9
+
+# typical.sp and wake.sp: the clock (rising through VDD/2 0.5 ns into each
+# period) and PD's fall as the decks set them, PD 2 ns clear of an edge. The
+# sequencer raises EN_VCO on the third clock after the first one that sees PD
+# low (N1 = 2 after its two-flop synchroniser); EN_VCO, with the QVCO's
+# enable gates and capacitors on it, then crosses VDD/2 about 6 ns later.
+# The run's own EN_VCO edge is checked against the noise window.
+T_CLOCK = 31.25e-9
+T_PD_TYPICAL = 2 * T_CLOCK + 2e-9
+T_CLK_WAKE = 20e-9
+T_PD_WAKE = T_CLK_WAKE + 2 * T_CLOCK + 2e-9
+VCO_CLOCKS = 3
+
 # typical.sp and wake.sp, relative to READY
 T_AFTER_READY = 100e-9
-T_SETTLED = 150e-9
+T_SETTLED = 100e-9
 
-# hold.sp: two IF periods, so that the settling check has two whole halves
+# hold.sp and edges_hold.sp: two IF periods, so that the settling check has
+# two whole halves, after the gate-bias networks have settled (about 36 ns at
+# tt). edges_hold.sp steps to the high edge after the low edge's window and
+# waits 7 of the tune step's 17 ns tail.
 T_MEAS = 300e-9
+T_RESETTLE = 120e-9
 HOLD_PERIODS = 2
 
 # baseband settling: the two halves of a window within this
 SETTLED_DB = 0.1
 
-# ngspice 45 can stop with "Timestep too small" where an XSPICE bridge's
-# breakpoint falls a rounding error from a step; another maximum step passes
-T_MAX = (5e-12, 4.9e-12, 5.1e-12, 4.8e-12)
+# Maximum time step. The trapezoidal rule runs an LC oscillator slow by about
+# (2 pi f h)^2 / 12: 0.06 % at 6 ps and 2.44 GHz, against 0.17 % at 10 ps. A
+# tune search and the run that uses it share the step. ngspice 45 can stop
+# with "Timestep too small" where an XSPICE bridge's breakpoint falls a
+# rounding error from a step; another maximum step passes.
+T_MAX = (6e-12, 5.9e-12, 6.1e-12, 5.8e-12)
+
+
+def run_seed(header):
+    """The run's own seed, as signoff gives it to ngspice in the header."""
+    found = re.findall(r"^\.option\s+seed\s*=\s*(\d+)", Path(header).read_text(),
+                       re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"rx: {header} gives {len(found)} seeds, one expected")
+    return int(found[0])
 
 
 class Run:
@@ -84,9 +130,14 @@ class Run:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         except KeyError as missing:
             raise SystemExit(f"rx: {missing} is not set; run through signoff") from None
+        self.seed = run_seed(self.header)
 
-    def deck(self, bench, tag, params):
-        """Write benches/BENCH.sp as a deck for this run, with params last."""
+    def deck(self, bench, tag, params, noise=None):
+        """Write benches/BENCH.sp as a deck for this run, with params last.
+
+        noise is (prefix, windows): the tank noise of the core under prefix,
+        on over each (start, stop) window.
+        """
         source = ROOT / "benches" / f"{bench}.sp"
         lines = source.read_text().splitlines()
         body = [lines[0], f'.include "{self.header}"', f'.include "{self.netlist}"']
@@ -106,17 +157,20 @@ class Run:
                     continue
                 line = f'.include "{path}"'
             body.append(line.replace("$ROOT", str(ROOT)))
+        if noise is not None:
+            prefix, windows = noise
+            body += tank_noise.deck_lines(prefix, self.seed, windows)
         body += [f".param {name}={value:.9g}" for name, value in params.items()]
         body += [f".param vdd={self.vdd:.9g}", ".end"]
         path = self.folder / f"{tag}.sp"
         path.write_text("\n".join(body) + "\n")
         return path
 
-    def simulate(self, bench, tag, params, raw):
+    def simulate(self, bench, tag, params, raw, noise=None):
         """Run one deck; return its raw file's vectors."""
         for attempt, t_max in enumerate(T_MAX):
             name = tag if attempt == 0 else f"{tag}_retry{attempt}"
-            deck = self.deck(bench, name, params | {"t_max": t_max})
+            deck = self.deck(bench, name, params | {"t_max": t_max}, noise)
             log = self.folder / f"{name}.log"
             (self.folder / raw).unlink(missing_ok=True)
             done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
@@ -139,6 +193,46 @@ class Run:
         return read_raw(kept)
 
 
+# ---- start-up noise ----
+
+def vco_edge(t_clk, t_pd):
+    """Clock edge that raises EN_VCO in a deck whose clock starts at t_clk and PD falls at t_pd."""
+    pd_low = t_pd + 0.5e-9
+    first = t_clk + 0.5e-9 + T_CLOCK * np.ceil((pd_low - t_clk - 0.5e-9) / T_CLOCK + 1e-6)
+    return float(first + VCO_CLOCKS * T_CLOCK)
+
+
+def noise_at(t_edge, prefix, span=NOISE_SPAN):
+    """Tank noise around one EN_VCO edge: (prefix, windows) for Run.deck."""
+    return prefix, [(max(0.0, t_edge - NOISE_LEAD), t_edge + span)]
+
+
+def noise_end(noise):
+    return noise[1][-1][1]
+
+
+def check_vco_edge(data, node, noise):
+    """Refuse a run whose EN_VCO rose outside its noise window."""
+    t, en = data["time"], data[node]
+    high = np.nonzero(en > 0.5 * en.max())[0]
+    if high.size == 0 or en.max() < 0.5:
+        raise InvalidRun("EN_VCO never rises")
+    edge = float(t[high[0]])
+    start, stop = noise[1][0]
+    if not start < edge < stop - NOISE_SPAN / 2:
+        raise InvalidRun(f"EN_VCO rose at {edge * 1e9:.1f} ns, outside the start-up noise "
+                         f"[{start * 1e9:.1f}, {stop * 1e9:.1f}] ns")
+    return edge
+
+
+def check_start(data, prefix, noise, t1):
+    """Both tanks settled between the end of the noise and t1."""
+    t = data["time"]
+    lip, lin, lqp, lqn = tanks(data, prefix)
+    check_started(t, lip - lin, noise_end(noise), t1)
+    check_started(t, lqp - lqn, noise_end(noise), t1)
+
+
 # ---- tune search ----
 
 def tanks(data, prefix):
@@ -146,28 +240,40 @@ def tanks(data, prefix):
     return [data[f"v({prefix}{node})"] for node in ("lip", "lin", "lqp", "lqn")]
 
 
-def step_windows(count, hold):
+def step_ends(holds):
+    """End of each tune step: the first at T_START, each later one held its time."""
+    return [T_START + float(np.sum(holds[1:k + 1])) for k in range(len(holds))]
+
+
+def step_windows(holds):
     """Counting window of each tune step: its last T_COUNT, less the edge."""
-    ends = [T_START + (k + 1) * hold for k in range(count)]
-    return [(end - T_COUNT, end - 0.2e-9) for end in ends]
+    return [(end - T_COUNT, end - 0.2e-9) for end in step_ends(holds)]
 
 
-def tune_steps(run, tag, coarse, fine, hold):
-    """LO frequency and sense on each held (VTC, VTF) step, at most eight."""
+def tune_steps(run, tag, coarse, fine, holds):
+    """LO frequency and sense on each held (VTC, VTF) step, at most eight.
+
+    holds[k] is how long step k is held; the first step lasts until T_START.
+    """
     count = len(coarse)
-    if not 1 <= count <= STEPS or len(fine) != count:
-        raise ValueError(f"tune_steps takes 1 to {STEPS} steps of both pins")
+    if not 1 <= count <= STEPS or len(fine) != count or len(holds) != count:
+        raise ValueError(f"tune_steps takes 1 to {STEPS} steps of both pins and their holds")
+    ends = step_ends(holds)
     padded = list(coarse) + [coarse[-1]] * (STEPS - count)
     padded_fine = list(fine) + [fine[-1]] * (STEPS - count)
+    padded_ends = ends + [ends[-1] + 1e-9 * (k + 1) for k in range(STEPS - count)]
     params = {f"c{k}": value for k, value in enumerate(padded)}
     params |= {f"f{k}": value for k, value in enumerate(padded_fine)}
-    params |= {"t_start": T_START, "t_hold": hold, "n_steps": count}
-    data = run.simulate("tune", tag, params, "tune.raw")
+    params |= {f"e{k}": value for k, value in enumerate(padded_ends)}
+    params |= {"t_stop": ends[-1]}
+    noise = noise_at(T_ENABLE, RX_TANKS, NOISE_SPAN_ENABLED)
+    data = run.simulate("tune", tag, params, "tune.raw", noise)
+    check_start(data, RX_TANKS, noise, T_START - T_COUNT)
     t = data["time"]
     lip, lin, lqp, lqn = tanks(data, RX_TANKS)
     vi = lip - lin
     found = []
-    for k, (t0, t1) in enumerate(step_windows(count, hold)):
+    for k, (t0, t1) in enumerate(step_windows(holds)):
         window = (t >= t0) & (t <= t1)
         _, amp = cycle_amplitude(t[window], vi[window])
         if amp.size < 4 or amp.mean() < 0.05:
@@ -199,29 +305,73 @@ def solve_coarse(coarse, freqs, target, tag):
     return float(np.interp(target, y[:last + 1], x[:last + 1]))
 
 
+def refine_points(estimates):
+    """Two steps about each estimate, within the pin's range, and their holds."""
+    coarse, holds = [], []
+    for n, (vtc, _) in enumerate(estimates):
+        centre = min(TUNE_MAX - REFINE_SPAN, max(REFINE_SPAN, vtc))
+        coarse += [centre - REFINE_SPAN, centre + REFINE_SPAN]
+        holds += [T_JUMP if n else 0.0, T_FINE]
+    return coarse, holds
+
+
+def refine_root(x, y, target):
+    """VTC where the line through two steps meets the target, and whether to trust it.
+
+    The line is trusted only within a quarter of the span outside the steps;
+    a falling line is never trusted.
+    """
+    slope = (y[1] - y[0]) / (x[1] - x[0])
+    if not slope > 0:
+        return None, False
+    root = x[0] + (target - y[0]) / slope
+    reach = 0.25 * (x[1] - x[0])
+    return float(root), bool(x[0] - reach <= root <= x[1] + reach)
+
+
 def refine(run, tag, estimates):
-    """Four close steps around each estimate; a quadratic fit gives the VTC."""
-    per = 4
-    offsets = np.linspace(-REFINE_SPAN, REFINE_SPAN, per)
-    coarse = [min(TUNE_MAX, max(0.0, vtc + offset)) for vtc, _ in estimates for offset in offsets]
-    freqs = tune_steps(run, tag, coarse, [TUNE_MID] * len(coarse), T_FINE)
-    solved = []
-    for n, (vtc, target) in enumerate(estimates):
-        x = np.array(coarse[n * per:(n + 1) * per])
-        y = freqs[n * per:(n + 1) * per]
-        fit = np.polyfit(x - vtc, y - target, 2)
-        roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-12 and abs(r.real) <= 0.1]
-        if not roots:
-            raise InvalidRun(f"tune refine {tag}: no VTC within 0.1 V of {vtc:.3f} V "
-                             f"gives {target / 1e6:.2f} MHz")
-        solved.append(vtc + min(roots, key=abs))
-    return solved
+    """Two close steps around each estimate; the line through them gives the VTC.
+
+    Over 0.08 V the tune curve's bend puts the line at most a few tenths of a
+    MHz off. An estimate whose root falls outside its steps gets one more
+    round about that root.
+    """
+    estimates = list(estimates)
+    solved = [None] * len(estimates)
+    pending = list(range(len(estimates)))
+    for round_number in range(REFINE_ROUNDS):
+        coarse, holds = refine_points([estimates[n] for n in pending])
+        name = tag if round_number == 0 else f"{tag}{round_number + 1}"
+        freqs = tune_steps(run, name, coarse, [TUNE_MID] * len(coarse), holds)
+        still = []
+        for k, n in enumerate(pending):
+            x = np.array(coarse[2 * k:2 * k + 2])
+            y = freqs[2 * k:2 * k + 2]
+            root, trusted = refine_root(x, y, estimates[n][1])
+            if trusted:
+                solved[n] = root
+                continue
+            if root is None or not 0.0 <= root <= TUNE_MAX:
+                raise InvalidRun(f"tune refine {name}: {estimates[n][1] / 1e6:.2f} MHz not "
+                                 f"reached near VTC {x.mean():.3f} V ("
+                                 + ", ".join(f"{f / 1e6:.2f}" for f in y) + " MHz)")
+            estimates[n] = (root, estimates[n][1])
+            still.append(n)
+        pending = still
+        if not pending:
+            return solved
+    raise InvalidRun(f"tune refine {tag}: no VTC between its steps after {REFINE_ROUNDS} rounds")
+
+
+def coarse_holds(count):
+    return [0.0] + [T_COARSE] * (count - 1)
 
 
 def tune_for(run, targets):
     """VTC for each target LO frequency, with VTF at mid-range."""
-    coarse = list(np.linspace(0.0, TUNE_MAX, STEPS))
-    freqs = tune_steps(run, "tune_coarse", coarse, [TUNE_MID] * STEPS, T_COARSE)
+    coarse = list(np.linspace(0.0, TUNE_MAX, COARSE_STEPS))
+    freqs = tune_steps(run, "tune_coarse", coarse, [TUNE_MID] * COARSE_STEPS,
+                       coarse_holds(COARSE_STEPS))
     estimates = [(solve_coarse(coarse, freqs, target, "tune_coarse"), target) for target in targets]
     return refine(run, "tune_fine", estimates)
 
@@ -301,10 +451,13 @@ def show(figures):
 
 def typical(run):
     vtc = tune_for(run, [F_LO])[0]
+    noise = noise_at(vco_edge(0.0, T_PD_TYPICAL), MACRO_TANKS)
     data = run.simulate("typical", "typical", {"vtc": vtc, "vtf": TUNE_MID, "frf": F_LO + F_IF},
-                        "typical.raw")
+                        "typical.raw", noise)
+    check_vco_edge(data, "v(xmacro.en_vco)", noise)
     t = data["time"]
     t0 = ready_time(data) + T_AFTER_READY
+    check_start(data, MACRO_TANKS, noise, t0)
     f_lo, sense, amp_i, amp_q = lo_checks(data, t0, t[-1], F_LO, MACRO_TANKS)
     f_if = F_LO + F_IF - f_lo
     figures = baseband(data, t0, f_if, 2, F_LO + F_IF)
@@ -319,9 +472,13 @@ def typical(run):
 
 def wake(run):
     vtc = tune_for(run, [F_LO])[0]
-    data = run.simulate("wake", "wake", {"vtc": vtc, "vtf": TUNE_MID, "frf": F_LO + F_IF}, "wake.raw")
+    noise = noise_at(vco_edge(T_CLK_WAKE, T_PD_WAKE), MACRO_TANKS)
+    data = run.simulate("wake", "wake", {"vtc": vtc, "vtf": TUNE_MID, "frf": F_LO + F_IF},
+                        "wake.raw", noise)
+    check_vco_edge(data, "v(xmacro.en_vco)", noise)
     t = data["time"]
     t0 = ready_time(data) + T_SETTLED
+    check_start(data, MACRO_TANKS, noise, t0)
     f_lo, sense, amp_i, amp_q = lo_checks(data, t0, t[-1], F_LO, MACRO_TANKS)
     f_if = F_LO + F_IF - f_lo
     figures = baseband(data, t0, f_if, 2, F_LO + F_IF)
@@ -334,29 +491,49 @@ def wake(run):
     show(figures)
 
 
+def hold(run, tag, vtc, frf, arf=None):
+    """hold.sp with the tune held from the start; its start-up checked."""
+    params = {"vtc": vtc, "vtf": TUNE_MID, "frf": frf,
+              "t_meas": T_MEAS, "t_stop": T_MEAS + (HOLD_PERIODS + 0.25) / F_IF}
+    if arf is not None:
+        params["arf"] = arf
+    noise = noise_at(T_ENABLE, RX_TANKS, NOISE_SPAN_ENABLED)
+    data = run.simulate("hold", tag, params, "hold.raw", noise)
+    check_start(data, RX_TANKS, noise, T_MEAS)
+    return data
+
+
 def edges(run):
     # tune extremes, then the coarse curve at mid fine tune
     # (0, 0) first, the curve in rising order, (1.8, 1.8) last: small steps
-    coarse = [0.0] + list(np.linspace(0.0, TUNE_MAX, STEPS - 2)) + [TUNE_MAX]
-    fine = [0.0] + [TUNE_MID] * (STEPS - 2) + [TUNE_MAX]
-    freqs = tune_steps(run, "edges_search", coarse, fine, T_COARSE)
+    coarse = [0.0] + list(np.linspace(0.0, TUNE_MAX, COARSE_STEPS)) + [TUNE_MAX]
+    fine = [0.0] + [TUNE_MID] * COARSE_STEPS + [TUNE_MAX]
+    holds = coarse_holds(COARSE_STEPS + 1) + [T_LAST]
+    freqs = tune_steps(run, "edges_search", coarse, fine, holds)
     f_min, f_max = freqs[0], freqs[-1]
     figures = {"f_min_mhz": f_min / 1e6, "f_max_mhz": f_max / 1e6}
     show(figures)
     if np.any(freqs[1:-1] < f_min) or np.any(freqs[1:-1] > f_max):
         raise InvalidRun("edges: a mid-range step lies outside the tune extremes")
 
-    # one held run at each band edge
+    # both band edges held in one run, the low one first
     estimates = [(solve_coarse(coarse[1:-1], freqs[1:-1], target, "edges_search"), target)
                  for target in (BAND_LOW, BAND_HIGH)]
-    solved = refine(run, "edges_refine", estimates)
-    for name, vtc, target in (("low", solved[0], BAND_LOW), ("high", solved[1], BAND_HIGH)):
-        data = run.simulate("hold", f"hold_{name}",
-                            {"vtc": vtc, "vtf": TUNE_MID, "frf": target + F_IF,
-                             "t_meas": T_MEAS, "t_stop": T_MEAS + (HOLD_PERIODS + 0.25) / F_IF},
-                            "hold.raw")
-        f_lo, sense, _, _ = lo_checks(data, T_MEAS, data["time"][-1], target)
-        result = baseband(data, T_MEAS, target + F_IF - f_lo, HOLD_PERIODS, target + F_IF)
+    vtc_low, vtc_high = refine(run, "edges_refine", estimates)
+    t_switch = T_MEAS + (HOLD_PERIODS + 0.25) / F_IF
+    t_second = t_switch + T_RESETTLE
+    noise = noise_at(T_ENABLE, RX_TANKS, NOISE_SPAN_ENABLED)
+    data = run.simulate("edges_hold", "edges_hold",
+                        {"vtc_low": vtc_low, "vtc_high": vtc_high, "vtf": TUNE_MID,
+                         "f_low": BAND_LOW + F_IF, "f_high": BAND_HIGH + F_IF,
+                         "t_switch": t_switch,
+                         "t_stop": t_second + (HOLD_PERIODS + 0.25) / F_IF},
+                        "edges_hold.raw", noise)
+    check_start(data, RX_TANKS, noise, T_MEAS)
+    for name, vtc, target, t0, t1 in (("low", vtc_low, BAND_LOW, T_MEAS, t_switch),
+                                      ("high", vtc_high, BAND_HIGH, t_second, data["time"][-1])):
+        f_lo, sense, _, _ = lo_checks(data, t0, t1, target)
+        result = baseband(data, t0, target + F_IF - f_lo, HOLD_PERIODS, target + F_IF)
         show({f"phase_{name}_deg": result["phase_err_deg"], f"gain_{name}_db": result["gain_db"],
               f"lo_{name}_mhz": f_lo / 1e6, f"lo_sense_{name}": sense["sense"],
               f"vtc_{name}_v": vtc})

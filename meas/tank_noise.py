@@ -17,15 +17,18 @@ DENSITY is ngspice .noise at tt with EN high, VTC = VTF = 0.9 V and both
 mixers as the LO load: inoise_spectrum of a 1 A AC current across LIP-LIN,
 output v(lip,lin), at 2.44 GHz.
 
-STEP is 9.973 ps, not 10 ps, and every window starts 1.234 ps past the time
-asked for: a sample falling on another source's breakpoint (deck edges lie
-on a 10 ps grid) can stop ngspice with "Timestep too small".
+Samples 25 ps apart carry the density to 2.44 GHz within 0.1 dB (the
+linear joins weigh it by sinc^4(f STEP)) and set far fewer breakpoints than
+the 10 ps of the earlier whole-run noise. STEP is 24.973 ps, not 25 ps, and
+every window starts 1.234 ps past the time asked for: a sample falling on
+another source's breakpoint (deck edges lie on a 10 ps grid) can stop
+ngspice with "Timestep too small".
 """
 
 import numpy as np
 
 DENSITY = 2.45e-11
-STEP = 9.973e-12
+STEP = 24.973e-12
 SERIES = 1e6
 OFFSET = 1.234e-12
 TANKS = (("I", "lip", "lin"), ("Q", "lqp", "lqn"))

@@ -12,7 +12,7 @@ import numpy as np
 
 from .signal import cycle_amplitude
 
-__all__ = ["InvalidRun", "check_tanks", "check_sense", "check_lo",
+__all__ = ["InvalidRun", "check_tanks", "check_started", "check_sense", "check_lo",
            "MIN_CYCLES", "MIN_AMPLITUDE"]
 
 # tank limits
@@ -69,6 +69,20 @@ def check_tanks(t, v_diff, t_meas0, t_meas1, tol_db=1.0):
         raise InvalidRun(f"tank: amplitude falls {drop:.2f} dB through the "
                          f"window (limit {tol_db / 2:.2f} dB; decaying)")
     return settled
+
+
+def check_started(t, v_diff, t_noise_off, t_meas1, tol_db=1.0):
+    """Refuse a tank that is not settled when its start-up noise stops.
+
+    After the noise window an oscillation that is still growing grows from
+    numerical residue alone, so every cycle from t_noise_off to t_meas1 must
+    lie within +-tol_db of the settled amplitude (check_tanks).
+    """
+    try:
+        return check_tanks(t, v_diff, t_noise_off, t_meas1, tol_db)
+    except InvalidRun as error:
+        raise InvalidRun(f"start-up noise stops at {t_noise_off * 1e9:.1f} ns before the "
+                         f"tank has settled: {error}") from None
 
 
 def check_sense(sense, intended=+1):

@@ -105,3 +105,39 @@ def test_baseband_refuses_a_strong_half_if_ripple_in_two_periods():
 def test_baseband_refuses_an_odd_or_empty_window(periods):
     with pytest.raises(InvalidRun, match="IF periods"):
         baseband(_tones(0.3, 0.3, 90.0), 50e-9, 10e6, periods, 2.45e9)
+
+
+# tune steps and refine
+def test_step_ends_hold_each_step_after_the_first():
+    from meas.rx import T_START, step_ends
+    ends = step_ends([0.0, 50e-9, 80e-9])
+    assert ends == pytest.approx([T_START, T_START + 50e-9, T_START + 130e-9])
+
+
+def test_refine_root_on_a_line_between_its_steps():
+    from meas.rx import refine_root
+    root, trusted = refine_root(np.array([0.76, 0.84]), np.array([2.396e9, 2.412e9]), 2.40e9)
+    assert trusted and root == pytest.approx(0.78, abs=1e-9)
+
+
+@pytest.mark.parametrize("target", [2.30e9, 2.50e9])
+def test_refine_root_far_outside_its_steps_is_not_trusted(target):
+    from meas.rx import refine_root
+    root, trusted = refine_root(np.array([0.76, 0.84]), np.array([2.396e9, 2.412e9]), target)
+    assert not trusted and root is not None
+
+
+def test_refine_root_on_a_falling_line_is_refused():
+    from meas.rx import refine_root
+    root, trusted = refine_root(np.array([0.76, 0.84]), np.array([2.412e9, 2.396e9]), 2.40e9)
+    assert root is None and not trusted
+
+
+def test_run_seed_reads_the_header(tmp_path):
+    from meas.rx import run_seed
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=17 \n.temp 27\n")
+    assert run_seed(header) == 17
+    header.write_text("* tt\n.temp 27\n")
+    with pytest.raises(SystemExit, match="0 seeds"):
+        run_seed(header)
