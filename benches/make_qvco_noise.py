@@ -1,10 +1,12 @@
 # ------------------------------------------------------------
 # make_qvco_noise.py : seeded start-up noise for the QVCO decks
 # ------------------------------------------------------------
-"""Writes the seeded tank noise that starts the QVCO in every deck.
+"""Writes the whole-run tank noise of the QVCO tune deck (make crossings).
 
 ngspice devices are silent in a transient, so a QVCO deck starts from these
-currents alone, one across each tank. Each is an ngspice trrandom source
+currents alone, one across each tank. The sign-off benches window their
+noise around the QVCO's enable (meas/tank_noise.py); the tune deck outside
+CI keeps it over the whole run. Each is an ngspice trrandom source
 (type 2, Gaussian) with a new sample every STEP seconds from t = 0 to the end
 of the run. It is zero in the operating point and draws its samples from the
 simulator's generator, which signoff seeds with `.option seed`, so a run
@@ -30,7 +32,7 @@ import numpy as np
 DENSITY = 2.45e-11
 STEP = 9.973e-12
 SERIES = 1e6
-DECKS = {"qvco_noise.inc": "xrx.", "macro_noise.inc": "xmacro.xrx.", "startup_noise.inc": ""}
+DECKS = {"startup_noise.inc": ""}
 
 
 def include(name, prefix):

@@ -39,7 +39,9 @@ def test_macro_bench_matches_rx_bench():
 
 
 def test_noise_reaches_macro_tanks():
-    text = (ROOT / "benches" / "macro_noise.inc").read_text()
+    from meas.rx import MACRO_TANKS
+    from meas.tank_noise import deck_lines
+    text = "\n".join(deck_lines(MACRO_TANKS, 1, [(0.0, 1e-9)]))
     for node in ("lip", "lin", "lqp", "lqn"):
         assert f" xmacro.xrx.{node} " in text
     assert "XMACRO" in elements("macro_bench.inc")
