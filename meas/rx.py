@@ -72,6 +72,10 @@ SETTLED_DB = 0.1
 # breakpoint falls a rounding error from a step; another maximum step passes
 T_MAX = (5e-12, 4.9e-12, 5.1e-12, 4.8e-12)
 
+# a .control section prints no run time unless asked, and meas.bench_times
+# reads it from every log; ngspice ignores "totaltime" without a word
+RUSAGE = "rusage time tranpoints"
+
 
 class Run:
     """One corner or sample: its folder, models, cells and supply."""
@@ -98,6 +102,8 @@ class Run:
                 continue
             if words and words[0].lower() == ".end":
                 continue
+            if words and words[0].lower() == ".endc":
+                body.append(RUSAGE)
             if words and words[0].lower().startswith(".inc"):
                 path = Path(words[1].strip("'\""))
                 if not path.is_absolute():
