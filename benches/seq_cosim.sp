@@ -3,7 +3,9 @@
 * ------------------------------------------------------------
 * The library comes from `make seq-lib` (ngspice vlnggen). signoff turns
 * $ROOT into the project's root; ngspice does not, so by hand:
-*   sed "s#\$ROOT#$PWD#" benches/seq_cosim.sp > /tmp/x/seq_cosim.sp
+*   sed "s#\$ROOT#$PWD#" benches/seq_cosim.sp > build/seq_cosim.sp
+*   ngspice -b build/seq_cosim.sp
+* The copy must sit one folder below the root, or its includes do not resolve.
 * PD falls twice: a first wake, then a second one after a power-down.
 
 .include ../build/kit/sky130.spice
