@@ -7,7 +7,9 @@ working concrete cases through it. Findings R1 to R10 came from the first round 
 into the plan. S1 and S2 came from a second reading of the plan and the specification and are
 handled in the benches and measurements. Results of the tests and runs named here are kept in
 ``doc/review.md``. L1 to L12 came from a design review of the first cut, which ran its benches at
-the crossings of the ranges and fed the measurements synthetic cases.
+the crossings of the ranges and fed the measurements synthetic cases. D1 to D7 came from a design
+review of the signed-off receiver, which read the netlists, layout, model and run folders and
+profiled the CPU time of the benches.
 
 .. list-table:: Findings, fixes and the tests that cover them
    :header-rows: 1
@@ -194,3 +196,58 @@ the crossings of the ranges and fed the measurements synthetic cases.
      - Every receiver run keeps its raw file under its own name (``hold_low.raw``,
        ``hold_high.raw``, ``tune_coarse.raw``).
      - edges bench run folders.
+   * - D1
+     - CI took 108 min on 8 cores, against an aim of 30 min. The seeded start-up noise on the
+       tanks places a breakpoint every 10 ps for the whole transient, so the median step is
+       about 2 ps whatever the maximum step. A tune deck with no stimulus after start-up ran at
+       its 5 ps maximum step in 2.5 times less CPU time. The faults shared the cores with the
+       rows, and the LNA wire-load fault's six model runs had two of them.
+     - Medium
+     - Start-up noise only while the QVCO starts, a maximum step chosen for the integration's
+       frequency error, fewer tune steps and shorter settling, and faults placed on short
+       benches. No row, corner, sample or validity check is dropped.
+     - ``.ci/run`` wall time; the bench-time and accuracy records in ``doc/``.
+   * - D2
+     - The gates of varactor bank A sit at VDD and carry part of the tank swing through the
+       coupling MIM while the channel side sits on the tune pin. At ff_hot with both tune pins
+       at 0 V the gate reaches about 2.36 V against 0 V, beyond the 1.98 V that a 1.8 V device
+       may see. No bench printed it.
+     - High
+     - Bank A's gate bias lowered so that its peak less the lowest tune voltage stays within
+       1.98 V; the oxide voltage of every varactor and tank device printed as row gate_oxide.
+     - startup bench, row gate_oxide at every corner; rows band_low and band_high.
+   * - D3
+     - The model treats each RF stage as flat across the band, while the transistor gain
+       tilts with the fixed LNA and pre-amp tanks by up to 2 dB between the band edges. Row
+       model_gain compares them only at 2.44 GHz.
+     - Medium
+     - Open, for the next piece of work.
+     - None yet.
+   * - D4
+     - At 1.62 V the mixer's RF pair is in triode at the operating point (VDS 87 mV against
+       a Vdsat of 118 mV at ss_cold). The gain rows hold, but the pair compresses early.
+     - Medium
+     - Open, for the next piece of work.
+     - None yet.
+   * - D5
+     - Eight mismatch samples at tt put the 3 deg limit less than three standard deviations of
+       the signed error out, and ss_cold, the corner with the largest error without mismatch,
+       had no mismatch run.
+     - Medium
+     - ``make mismatch`` runs 30 samples at tt and at ss_cold outside CI and records mean,
+       standard deviation, worst sample, failed samples and the estimated yield to 3 deg.
+     - ``make mismatch``, ``doc/mismatch.md``.
+   * - D6
+     - The wrong quadrature mode was shown to lose only during start-up. Nothing showed that
+       it decays once established at full amplitude, for example after a disturbance at
+       EN_MIX.
+     - Medium
+     - A start-up case that holds the wrong mode at full amplitude, releases it and prints the
+       final sense and the time to recover.
+     - startup bench, wrong-mode hold-and-release case.
+   * - D7
+     - Supply pushing was not measured. Bank A is biased from VDD and bank B from a fraction of
+       it, so a supply step moves the LO, and every bench used an ideal supply.
+     - Low
+     - The LO's pushing in MHz/V printed at tt and at the extremes.
+     - startup bench, pushing figure, given in the datasheet and the README.
