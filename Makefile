@@ -8,7 +8,7 @@ JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
 CORNERS  := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv,ss_cold_lo
 
-.PHONY: all kit typical wake model iip3 flow layout layout-plot crossings compression datasheet test pytest signoff clean
+.PHONY: all kit typical wake model iip3 flow layout layout-plot crossings compression mismatch bench-times datasheet test pytest signoff clean
 
 all: typical
 
@@ -81,6 +81,24 @@ crossings: $(PYTHON) seq-lib kit layout
 # gain against input level at tt and ff_hot_lv, outside CI
 compression: $(PYTHON) seq-lib kit layout
 	$(SIGNOFF) sim benches/crossings.toml compression --corner tt,ff_hot_lv -j 2
+
+# band-edge phase error over mismatch samples, recorded in doc/mismatch.md, outside CI
+MISMATCH_CORNERS ?= tt,ss_cold
+MISMATCH_SAMPLES ?= 30
+MISMATCH_RUN     := build/signoff/mismatch.sim.edges
+MISMATCH_RECORD  ?= doc/mismatch.md
+mismatch: $(PYTHON) kit layout
+	@status=0; \
+	$(SIGNOFF) sim benches/mismatch.toml edges --corner $(MISMATCH_CORNERS) \
+	    --samples $(MISMATCH_SAMPLES) -j $(JOBS) || status=1; \
+	$(PYTHON) -m meas.mismatch $(MISMATCH_RUN) $(MISMATCH_RECORD) \
+	    --corners $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) || status=1; \
+	exit $$status
+
+# CPU and simulated time of every ngspice run in a signoff out folder
+BENCH_TIMES_RUN ?= build/signoff/rx
+bench-times: $(PYTHON)
+	$(PYTHON) -m meas.bench_times $(BENCH_TIMES_RUN)
 
 # datasheet from the last sign-off run; with none, one is made first
 DATASHEET_RUN     ?= build/signoff
