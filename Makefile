@@ -96,9 +96,10 @@ mismatch: $(PYTHON) kit layout
 	exit $$status
 
 # CPU and simulated time of every ngspice run in a signoff out folder
-BENCH_TIMES_RUN ?= build/signoff/rx
+BENCH_TIMES_RUN     ?= build/signoff/rx
+BENCH_TIMES_BENCHES ?=
 bench-times: $(PYTHON)
-	$(PYTHON) -m meas.bench_times $(BENCH_TIMES_RUN)
+	$(PYTHON) -m meas.bench_times $(BENCH_TIMES_RUN) $(BENCH_TIMES_BENCHES)
 
 # datasheet from the last sign-off run; with none, one is made first
 DATASHEET_RUN     ?= build/signoff

@@ -75,5 +75,6 @@ let pre_ratio = mag(v(rfp))/mag(v(rfn))
 let pre_phase = 180/pi*cph(v(rfp)/v(rfn))
 meas ac pre_ratio find pre_ratio at=2.44e9
 meas ac pre_phase_deg find pre_phase at=2.44e9
+rusage time tranpoints
 .endc
 .end

@@ -70,5 +70,6 @@ RVTF   vtf_src   vtf       1k
 .control
 run
 write qvco_tune.raw v(lip) v(lin) v(lqp) v(lqn) v(vtc) v(vtf)
+rusage time tranpoints
 .endc
 .end

@@ -41,5 +41,6 @@ let zin = v(rfin)/(-i(vs))
 let s11 = db(abs((zin-50)/(zin+50)))
 meas ac s11_db max s11 from=2.400e9 to=2.4835e9
 meas ac s11_center find s11 at=2.44e9
+rusage time tranpoints
 .endc
 .end

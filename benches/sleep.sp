@@ -50,5 +50,6 @@ let pins_ua = (ip_avg + in_avg + qp_avg + qn_avg)/10e3*1e6
 let tune_ua = (abs(ivtc_avg) + abs(ivtf_avg))*1e6
 print idd_analog_ua pins_ua tune_ua
 write sleep.raw i(vdd)
+rusage time tranpoints
 .endc
 .end

@@ -157,9 +157,12 @@ def runs(out):
     return found
 
 
-def table(out):
+def table(out, benches=()):
+    found = [run for run in runs(out) if not benches or run[0].rpartition("/")[2] in benches]
+    if missing := sorted(set(benches) - {run[0].rpartition("/")[2] for run in found}):
+        raise Unreadable(f"no ngspice run of {', '.join(missing)} under {out}")
     rows = [(label, corner, name, cpu_seconds(log), simulated_seconds(deck), time_points(log))
-            for label, corner, name, log, deck in runs(out)]
+            for label, corner, name, log, deck in found]
     lines = ["| Bench | Corner | Run | CPU (s) | Simulated (ns) | Time points | CPU per ns (s) |",
              "|---|---|---|---:|---:|---:|---:|"]
     for label, corner, name, cpu, simulated, points in rows:
@@ -181,9 +184,9 @@ def table(out):
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: python -m meas.bench_times OUT_FOLDER")
-    print("\n".join(table(sys.argv[1])))
+    if len(sys.argv) < 2:
+        raise SystemExit("usage: python -m meas.bench_times OUT_FOLDER [BENCH ...]")
+    print("\n".join(table(sys.argv[1], sys.argv[2:])))
 
 
 if __name__ == "__main__":

@@ -144,8 +144,8 @@ def qvco_source(run):
     """extracted or schematic: where the run's QVCO core came from, the same in every run."""
     found = set()
     for cells in sorted((Path(run) / "spec" / "edges").glob("*/cells.spice")):
-        # Magic's netlist names the extraction file it was written from
-        found.add("extracted" if "qvco_core.ext" in cells.read_text(errors="replace") else "schematic")
+        lines = cells.read_text(errors="replace").splitlines()
+        found.add("extracted" if "* qvco_core, extracted by the project" in lines else "schematic")
     if len(found) != 1:
         raise Garbled(f"the runs under {run} have the QVCO core from " + (" and ".join(sorted(found)) or "no netlist"))
     return found.pop()

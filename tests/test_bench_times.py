@@ -143,3 +143,15 @@ def test_receiver_decks_call_rusage_before_the_end_of_control(tmp_path):
     run.folder, run.header, run.netlist, run.vdd = tmp_path, "header.spice", "cells.spice", 1.8
     lines = run.deck("hold", "hold_low", {"t_stop": 525e-9}).read_text().splitlines()
     assert lines[lines.index(".endc") - 1] == RUSAGE_LINE
+
+
+def test_named_benches_only(tmp_path):
+    write_run(tmp_path / "spec" / "edges" / "tt", "edges_search", TUNE, RUSAGE.format(cpu="93.0"))
+    write_run(tmp_path / "spec" / "startup" / "tt", "run", STARTUP, "no time here\n")
+    lines = table(tmp_path, ["edges"])
+    assert any(line.startswith("| edges | tt | edges_search | 93.0 |") for line in lines)
+    assert not any("startup" in line for line in lines)
+    with pytest.raises(SystemExit, match="Total analysis time"):
+        table(tmp_path)
+    with pytest.raises(SystemExit, match="no ngspice run of wake"):
+        table(tmp_path, ["edges", "wake"])

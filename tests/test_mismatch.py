@@ -6,7 +6,7 @@ import pytest
 from meas import mismatch
 from meas.mismatch import estimated_yield, phase_summary, range_summary, read_run, worst
 
-EXTRACTED = "* NGSPICE file created from qvco_core.ext - technology: sky130A\n"
+EXTRACTED = "* qvco_core, extracted by the project\n* qvco_core\n.subckt qvco_core VDD VSS LIP LIN\n"
 
 
 def figures(phase_low, phase_high=1.0, gain_low=30.0, gain_high=29.0, f_min=2280.0, f_max=2580.0):
@@ -183,3 +183,13 @@ def test_record_names_the_run_and_the_extracted_core(tmp_path):
     assert "from its extracted layout" in text
     assert "| ss_cold | 2.400 GHz | 2 | 0 | 1.500 | 1.414 | 2.500 | 2 | 0 |" in text
     assert "| 1.803 | 90.391 % |" in text
+
+
+def test_record_says_when_the_core_was_a_schematic(tmp_path):
+    run = make_run(tmp_path / "run", {("tt", 1): figures(1.0), ("tt", 2): figures(1.5)})
+    cells = run / "spec" / "edges" / "tt_sample_2" / "cells.spice"
+    cells.write_text("* The cells of bench edges\n* qvco_core\n.subckt qvco_core VDD VSS\n")
+    with pytest.raises(SystemExit, match="extracted and schematic"):
+        mismatch.qvco_source(run)
+    (run / "spec" / "edges" / "tt_sample_1" / "cells.spice").write_text(cells.read_text())
+    assert mismatch.qvco_source(run) == "schematic"

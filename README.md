@@ -119,6 +119,10 @@ not built is listed in `signoff/pending`.
 `make wake` steps PD low at every corner and prints wake-up time, gain and phase error.
 `make model` fits the Verilog-A model at every corner and prints its gain against the transistors;
 `make iip3` runs the long two-tone test on the model fitted at tt and records it in `doc/iip3.md`.
+`make mismatch` runs the edges bench over 30 mismatch samples at tt and at ss_cold and records
+the phase error's mean, standard deviation, worst sample and estimated yield in `doc/mismatch.md`.
+`make bench-times` prints the CPU and simulated time of every ngspice run in a sign-off run folder
+(`BENCH_TIMES_RUN`, by default `build/signoff/rx`), and refuses a log that does not give them.
 `make flow` takes the sequencer through the stock OpenROAD flow and prints its routed slack at the
 slow and fast corners and its route violations. `make layout` draws the QVCO core (`build/layout/qvco_core.gds`) and extracts it
 (`build/layout/qvco_core.pex.spice`). `make test` runs the measurement tests and then
@@ -138,6 +142,8 @@ The commands and their run times on 8 cores are listed below.
 | `make iip3` | model bench at tt, then a two-tone sweep of the model over 22.5 dB (`doc/iip3.md`) | about 15 min |
 | `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 31 min |
 | `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | about 25 min |
+| `make mismatch` | edges bench over 30 mismatch samples at tt and ss_cold (`doc/mismatch.md`) | about 2.5 h (estimate: each of two samples at tt took 19 CPU-minutes in `make mismatch MISMATCH_CORNERS=tt MISMATCH_SAMPLES=2` on commit e249074) |
+| `make bench-times` | the table of CPU and simulated time of each ngspice run in a run folder | 1 s |
 | `make flow` | the sequencer through the stock OpenROAD flow, slack at slow and fast (`doc/flow.md`) | 52 s |
 | `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |
 | `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml` | about 108 min |
@@ -169,7 +175,7 @@ netlist would draw one a finger.
 |---|---|
 | `spice/` | one block a file: `coil`, `lna`, `preamp`, `mixer`, `qvco_core`, `qvco`, `bias`, `rx`, and the macro's top `pudu_rx` |
 | `rtl/` | `seq.sv`, its `d_cosim` wrapper, the Verilator bench and the Icarus reset test |
-| `benches/` | plain ngspice decks, their shared includes and `crossings.toml`, the configuration that `make crossings` and `make compression` run outside CI |
+| `benches/` | plain ngspice decks, their shared includes, and the configurations run outside CI: `crossings.toml` (`make crossings`, `make compression`) and `mismatch.toml` (`make mismatch`) |
 | `flow/` | the stock OpenROAD flow's settings and constraints for `seq`, its script and the slack query |
 | `layout/` | `qvco_core.py`, the QVCO core drawn on klayout.db, and its extraction step |
 | `model/` | `rx_model.va`, the receiver's Verilog-A model, built by OpenVAF in each model bench run |
