@@ -118,6 +118,10 @@ def run_seed(header):
         raise SystemExit(f"rx: {header} gives {len(found)} seeds, one expected")
     return int(found[0])
 
+# a .control section prints no run time unless asked, and meas.bench_times
+# reads it from every log; ngspice ignores "totaltime" without a word
+RUSAGE = "rusage time tranpoints"
+
 
 class Run:
     """One corner or sample: its folder, models, cells and supply."""
@@ -149,6 +153,8 @@ class Run:
                 continue
             if words and words[0].lower() == ".end":
                 continue
+            if words and words[0].lower() == ".endc":
+                body.append(RUSAGE)
             if words and words[0].lower().startswith(".inc"):
                 path = Path(words[1].strip("'\""))
                 if not path.is_absolute():
