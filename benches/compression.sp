@@ -13,15 +13,15 @@
 
 * ten levels of EMF peak (e0 to e9), each held for t_level from t_meas
 .param t_max=6p
-.param vdd=1.8 vtc=0.9 vtf=0.9 arf=0 frf=2.45e9 t_rf=0 t_iref=1n t_noise=45n
+.param vdd=1.8 vtc=0.9 vtf=0.9 arf=0 frf=2.45e9 t_rf=0 iref_dc=20u t_iref=1n t_noise=45n
 .param t_meas=300n t_level=280n t_stop={t_meas+10*t_level}
 .param e0=0.2m e1=0.356m e2=0.632m e3=1.12m e4=2m e5=3.56m e6=6.32m e7=11.2m e8=20m e9=35.6m
 
 .include rx_bench.inc
 
-VEB    en_bias_a 0         PWL(0 0 1n {vdd})
-VEV    en_vco_a  0         PWL(0 0 1n {vdd})
-VEM    en_mix_a  0         PWL(0 0 1n {vdd})
+VEB    en_bias_a 0         DC {vdd}
+VEV    en_vco_a  0         DC {vdd}
+VEM    en_mix_a  0         DC {vdd}
 
 VVTC   vtc_src   0         {vtc}
 VVTF   vtf_src   0         {vtf}

@@ -15,16 +15,17 @@
 * t_switch, each measured over two IF periods; the tone follows the LO
 .param t_max=6p
 .param vdd=1.8 vtc_low=0.8 vtc_high=1.2 vtf=0.9 a_tone=2m f_low=2.41e9 f_high=2.4935e9
-.param t_rf=0 t_iref=1n t_switch=525n t_stop=870n
+.param t_rf=0 iref_dc=20u t_iref=1n t_switch=525n t_stop=870n
 
 * the bench's own tone is off: BTONE below drives the pin through RRF
 .param arf=0 frf=2.45e9
 .include rx_bench.inc
 
-* every block enabled from the start
-VEB    en_bias_a 0         PWL(0 0 1n {vdd})
-VEV    en_vco_a  0         PWL(0 0 1n {vdd})
-VEM    en_mix_a  0         PWL(0 0 1n {vdd})
+* every block enabled and biased in the operating point, so the transient
+* starts from the receiver's settled bias with the QVCO at rest
+VEB    en_bias_a 0         DC {vdd}
+VEV    en_vco_a  0         DC {vdd}
+VEM    en_mix_a  0         DC {vdd}
 
 * tune pins: one step at t_switch with a 0.5 ns edge
 VVTC   vtc_src   0         PWL(0 {vtc_low} {t_switch} {vtc_low} {t_switch+0.5n} {vtc_high})

@@ -13,15 +13,16 @@
 
 * tune from the search; measured over two IF periods after t_meas
 .param t_max=6p
-.param vdd=1.8 vtc=0.9 vtf=0.9 arf=2m frf=2.45e9 t_rf=0 t_iref=1n
+.param vdd=1.8 vtc=0.9 vtf=0.9 arf=2m frf=2.45e9 t_rf=0 iref_dc=20u t_iref=1n
 .param t_meas=300n t_stop={t_meas+225n}
 
 .include rx_bench.inc
 
-* every block enabled from the start
-VEB    en_bias_a 0         PWL(0 0 1n {vdd})
-VEV    en_vco_a  0         PWL(0 0 1n {vdd})
-VEM    en_mix_a  0         PWL(0 0 1n {vdd})
+* every block enabled and biased in the operating point, so the transient
+* starts from the receiver's settled bias with the QVCO at rest
+VEB    en_bias_a 0         DC {vdd}
+VEV    en_vco_a  0         DC {vdd}
+VEM    en_mix_a  0         DC {vdd}
 
 * tune pins held
 VVTC   vtc_src   0         {vtc}

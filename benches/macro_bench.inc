@@ -26,8 +26,8 @@ CWRDY  ready     0         20f
 VRF    rfsrc     0         DC 0 SIN(0 {arf} {frf} {t_rf})
 RRF    rfsrc     rfin      50
 
-* reference current, on from t_iref with a 1 ns edge
-IREF   vdd       iref      PWL(0 0 {t_iref} 0 {t_iref+1n} 20u)
+* reference current: iref_dc in the operating point, 20 uA from t_iref
+IREF   vdd       iref      PWL(0 {iref_dc} {t_iref} {iref_dc} {t_iref+1n} 20u)
 
 * tune pins through 1 kohm
 RVTC   vtc_src   vtc       1k

@@ -13,7 +13,7 @@
 .include ../spice/pudu_rx.spice
 
 * asleep from t = 0: PD high, CLK held low, IREF never on, no tone
-.param vdd=1.98 arf=0 frf=2.45e9 t_rf=0 t_iref=1 t_noise=1
+.param vdd=1.98 arf=0 frf=2.45e9 t_rf=0 iref_dc=0 t_iref=1 t_noise=1
 
 .include macro_bench.inc
 

@@ -14,17 +14,18 @@
 * end of each tune step (e0 to e7) and the steps (coarse, fine), set by the
 * caller; steps past the last one are padded beyond t_stop
 .param t_max=6p
-.param vdd=1.8 arf=0 frf=2.45e9 t_rf=0 t_iref=1n t_stop=500n
+.param vdd=1.8 arf=0 frf=2.45e9 t_rf=0 iref_dc=20u t_iref=1n t_stop=500n
 .param e0=100n e1=150n e2=200n e3=250n e4=300n e5=350n e6=400n e7=450n
 .param c0=0.0  c1=0.3  c2=0.6  c3=0.9  c4=1.2  c5=1.5  c6=1.8  c7=1.8
 .param f0=0.9  f1=0.9  f2=0.9  f3=0.9  f4=0.9  f5=0.9  f6=0.9  f7=1.8
 
 .include rx_bench.inc
 
-* every block enabled from the start
-VEB    en_bias_a 0         PWL(0 0 1n {vdd})
-VEV    en_vco_a  0         PWL(0 0 1n {vdd})
-VEM    en_mix_a  0         PWL(0 0 1n {vdd})
+* every block enabled and biased in the operating point, so the transient
+* starts from the receiver's settled bias with the QVCO at rest
+VEB    en_bias_a 0         DC {vdd}
+VEV    en_vco_a  0         DC {vdd}
+VEM    en_mix_a  0         DC {vdd}
 
 * tune steps with 0.5 ns edges
 VVTC   vtc_src   0         PWL(0 {c0} {e0} {c0} {e0+0.5n} {c1} {e1} {c1} {e1+0.5n} {c2}

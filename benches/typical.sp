@@ -15,7 +15,7 @@
 * tune from the search; PD high for two clocks, then low 2 ns after the
 * clock's edge, so that no edge meets PD's fall
 .param t_max=6p
-.param vdd=1.8 vtc=0.9 vtf=0.9 arf=2m frf=2.45e9 t_rf=0 t_iref=1n
+.param vdd=1.8 vtc=0.9 vtf=0.9 arf=2m frf=2.45e9 t_rf=0 iref_dc=0 t_iref=1n
 .param t_pd=64.5n t_stop={t_pd+700n}
 
 .include macro_bench.inc

@@ -16,7 +16,7 @@
 * falls 2 ns after its third rising edge, with IREF
 .param t_max=6p
 .param vdd=1.8 vtc=0.9 vtf=0.9 arf=2m frf=2.45e9 t_rf=0
-.param t_clk=20n t_pd={t_clk+2*31.25n+2n} t_iref={t_pd} t_stop={t_pd+700n}
+.param t_clk=20n t_pd={t_clk+2*31.25n+2n} iref_dc=0 t_iref={t_pd} t_stop={t_pd+700n}
 
 .include macro_bench.inc
 

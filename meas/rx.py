@@ -42,13 +42,12 @@ BAND_HIGH = 2.4835e9
 TUNE_MAX = 1.8
 TUNE_MID = 0.9
 
-# tune.sp: counting starts at T_START, once the tanks and the mixers' gate
-# bias (part of the LO load) have settled, so that the LO drifts by about
-# 0.1 MHz more. A tune step settles with a tail of about 17 ns, the varactor
+# tune.sp: counting starts at T_START, once the tanks have settled from the
+# start-up (the LO then drifts by about 0.2 MHz more at ss_cold). A tune step settles with a tail of about 17 ns, the varactor
 # gates' bias RC behind their coupling MIMs, so coarse steps are held 3 of
 # it, refine steps 4.7 and a jump between two targets 7.
 STEPS = 8
-T_START = 180e-9
+T_START = 150e-9
 T_COARSE = 50e-9
 T_FINE = 80e-9
 T_JUMP = 120e-9
@@ -68,12 +67,10 @@ MACRO_TANKS = "xmacro.xrx."
 NOISE_LEAD = 2e-9
 NOISE_SPAN = 50e-9
 
-# tune.sp and hold.sp raise every enable over their first ns. The QVCO then
-# starts before its bias has settled, dies back to a few mV as the tail
-# mirror's gate settles and starts again at about 75 ns (tt), so the noise
-# runs through both starts.
-T_ENABLE = 0.5e-9
-NOISE_SPAN_ENABLED = 100e-9
+# tune.sp, hold.sp and edges_hold.sp start from the operating point with
+# every block enabled and biased; the QVCO grows from the noise at once
+T_ENABLE = 0.0
+NOISE_SPAN_ENABLED = 40e-9
 
 # typical.sp and wake.sp: the clock (rising through VDD/2 0.5 ns into each
 # period) and PD's fall as the decks set them, PD 2 ns clear of an edge. The
@@ -92,11 +89,11 @@ T_AFTER_READY = 100e-9
 T_SETTLED = 100e-9
 
 # hold.sp and edges_hold.sp: two IF periods, so that the settling check has
-# two whole halves, after the gate-bias networks have settled (about 36 ns at
-# tt). edges_hold.sp steps to the high edge after the low edge's window and
-# waits 7 of the tune step's 17 ns tail.
-T_MEAS = 300e-9
-T_RESETTLE = 120e-9
+# two whole halves, once the LO and the baseband's phase have settled after
+# start-up. edges_hold.sp steps to the high edge after the low edge's window
+# and waits as long again for the LO's step.
+T_MEAS = 200e-9
+T_RESETTLE = 200e-9
 HOLD_PERIODS = 2
 
 # baseband settling: the two halves of a window within this
@@ -187,6 +184,7 @@ class Run:
             print(f"rx: {name}: timestep too small at t_max {t_max * 1e12:g} ps", file=sys.stderr)
         errors = [line for line in text.splitlines()
                   if re.match(r"\s*(Error|ERROR)\b", line) or "d_cosim failed" in line
+                  or "stepping failed" in line
                   or "simulation(s) aborted" in line or "Timestep too small" in line]
         if done.returncode != 0 or errors:
             detail = "; ".join(line.strip()[:200] for line in errors[:3]) or f"exit code {done.returncode}"
