@@ -43,9 +43,10 @@ TUNE_MAX = 1.8
 TUNE_MID = 0.9
 
 # tune.sp: counting starts at T_START, once the tanks have settled from the
-# start-up (the LO then drifts by about 0.2 MHz more at ss_cold). A tune step settles with a tail of about 17 ns, the varactor
-# gates' bias RC behind their coupling MIMs, so coarse steps are held 3 of
-# it, refine steps 4.7 and a jump between two targets 7.
+# start-up (the LO then drifts by about 0.2 MHz more at ss_cold). A tune step
+# settles with a tail of about 17 ns, the varactor gates' bias RC behind
+# their coupling MIMs, so coarse steps are held 3 of it, refine steps 4.7
+# and a jump between two targets 7.
 STEPS = 8
 T_START = 150e-9
 T_COARSE = 50e-9
