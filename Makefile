@@ -118,10 +118,24 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, each with three times the cores. signoff
+# runs a configuration's faults side by side and divides -j among them, so
+# with -j $(JOBS) the receiver's six-corner model fault would get a third of
+# the cores while the two short faults leave theirs idle. The simulations are
+# CPU-bound and share the machine's cores either way.
+SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) * 3 )))
 signoff: $(PYTHON) seq-lib kit layout
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	    name=$$(basename $$config .toml); rm -f build/logs/signoff-$$name.status; \
+	    ( $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) > build/logs/signoff-$$name.log 2>&1; \
+	      echo $$? > build/logs/signoff-$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    name=$$(basename $$config .toml); cat build/logs/signoff-$$name.log; \
+	    test "$$(cat build/logs/signoff-$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 
 clean:
