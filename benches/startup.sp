@@ -1,15 +1,8 @@
 * ------------------------------------------------------------
-* startup.sp : QVCO start-up from seeded tank noise
+* startup.sp : QVCO start-up, wrong mode, oxide and pushing
 * ------------------------------------------------------------
-* Fed as in the receiver: the bias block from a 20 uA reference, its IBVCO
-* into the core and its mixer outputs into the two mixers, which load the LO.
-* The bias and the mixers are enabled at 1 ns and the QVCO at t_en, once the
-* tail mirror's gate has charged. Cases: tune centre, both tune extremes, and
-* a burst with Q leading I that must still end with Q lagging.
-* One raw file per case in the run folder and the I tail's drain in its own
-* file. The operating point with every enable high, where start-up begins,
-* goes to startup_op.raw with a one-finger replica of the tail for its Vdsat,
-* and the coupling lag at 2.44 GHz from the same point to startup_lag.raw.
+* Template of meas/startup.py, which writes one deck a case with its own
+* parameters and windowed tank noise in place of startup_noise.inc.
 .include ../build/kit/sky130.spice
 .include ../spice/coil.spice
 .include ../spice/mixer.spice
@@ -17,17 +10,22 @@
 .include ../spice/qvco_core.spice
 .include ../spice/qvco.spice
 
-.param vdd=1.8
-.param vtc=0.9 vtf=0.9 kick=0 en_dc=0 t_en=64n
+.param vdd=1.8 vtc=0.9 vtf=0.9
+.param en_dc=0 t_bias=1n t_en=64n
+.param kick=0 drive=0 f_drive=2.44e9 t_release=1
+.param dvdd=0 t_step=1
+.param t_stop=130n t_max=5p
 
-* supplies: the QVCO on its own source for its current
-VDDV   vddv      0         {vdd}
-VDDM   vddm      0         {vdd}
+* supplies, stepped together by dvdd at t_step
+VDDV   vddv      0         PWL(0 {vdd} {t_step} {vdd} {t_step+1n} {vdd-dvdd})
+VDDM   vddm      0         PWL(0 {vdd} {t_step} {vdd} {t_step+1n} {vdd-dvdd})
 
-* reference and enables
-IREF   vddm      iref      PWL(0 {en_dc*20u} 1n {en_dc*20u} 2n 20u)
-VENB   en_bias   0         PWL(0 {en_dc*vdd} 1n {en_dc*vdd} 2n {vdd})
-VEN    en        0         PWL(0 {en_dc*vdd} {t_en} {en_dc*vdd} {t_en+1n} {vdd})
+* reference and enables; the enables follow the supply as logic levels do
+IREF   vddm      iref      PWL(0 {en_dc*20u} {t_bias} {en_dc*20u} {t_bias+1n} 20u)
+VENB   en_bias   0         PWL(0 {en_dc*vdd} {t_bias} {en_dc*vdd} {t_bias+1n} {vdd}
++                              {t_step} {vdd} {t_step+1n} {vdd-dvdd})
+VEN    en        0         PWL(0 {en_dc*vdd} {t_en} {en_dc*vdd} {t_en+1n} {vdd}
++                              {t_step} {vdd} {t_step+1n} {vdd-dvdd})
 
 * bias block as in the receiver, unused outputs into diode loads
 XBIAS  vddm 0 iref en_bias iblna ibpre ibmxi ibmxq ibvco bias
@@ -65,44 +63,31 @@ XMREP  rep_d ibvco 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 p
 * seeded tank noise
 .include startup_noise.inc
 
-* wrong-mode burst: Q leading I by 90 deg, decaying in 1 ns (amplitude kick);
-* the Q current also carries the AC drive of the lag measurement
+* wrong-mode burst: Q leading I by 90 deg, decaying in 1 ns; the Q current
+* also carries the AC drive of the lag measurement
 IKI    lin       lip       SIN(0 {kick} 2.5e9 {t_en+1n} 1e9 0)
 IKQ    lqn       lqp       DC 0 AC 1m SIN(0 {kick} 2.5e9 {t_en+1n} 1e9 90)
 
+* wrong-mode hold: Q leading I at full amplitude until t_release
+VHOLD  hold      0         PWL(0 1 {t_release} 1 {t_release+0.5n} 0)
+BHI    lin       lip       I = v(hold) * {drive} * sin(6.283185307 * {f_drive} * time)
+BHQ    lqn       lqp       I = v(hold) * {drive} * cos(6.283185307 * {f_drive} * time)
+
+.save v(lip) v(lin) v(lqp) v(lqn) v(en) i(vddv) v(vddv) v(xvco.xcore.dti) v(xvco.xcore.gip)
+.save @m.xmrep.msky130_fd_pr__nfet_01v8[vdsat]
+.tran 5p {t_stop} 0 {t_max}
+
 .control
-set num_threads=1
 set filetype=binary
 
-* operating point with every enable high, tail replica and coupling lag
-alterparam en_dc = 1
-reset
+* operating point and coupling lag at 2.44 GHz
 op
 write startup_op.raw v(xvco.xcore.dti) @m.xmrep.msky130_fd_pr__nfet_01v8[vdsat]
 ac lin 1 2.44e9 2.44e9
 let lag_deg = (phase(v(lqp)) - phase(v(xvco.xcore.gip))) * 180 / pi
 write startup_lag.raw lag_deg
-destroy all
-alterparam en_dc = 0
 
-* start-up cases
-set names = ( centre low high wrong )
-set vtcs  = ( 0.9    0   1.8  0.9 )
-set vtfs  = ( 0.9    0   1.8  0.9 )
-set kicks = ( 0      0   0    200u )
-let k = 1
-repeat 4
-  set name = $names[$&k]
-  alterparam vtc = $vtcs[$&k]
-  alterparam vtf = $vtfs[$&k]
-  alterparam kick = $kicks[$&k]
-  reset
-  save v(lip) v(lin) v(lqp) v(lqn) v(en) i(vddv) v(xvco.xcore.dti)
-  tran 2p 180n 0 2p
-  write startup_{$name}.raw v(lip) v(lin) v(lqp) v(lqn) v(en) i(vddv)
-  write startup_{$name}_tail.raw v(xvco.xcore.dti)
-  destroy all
-  let k = k + 1
-end
+run
+write startup.raw
 .endc
 .end
