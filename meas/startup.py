@@ -51,8 +51,10 @@ KIT_MODELS = "build/kit/sky130.spice"
 NOISE_INCLUDE = "startup_noise.inc"
 TANKS = {"qvco_core": ("LIP", "LIN", "LQP", "LQN"), "mixer": ("LOP", "LON")}
 
-# The trapezoidal rule runs an LC oscillator low by (2 pi f h)^2 / 12: at a
-# 5 ps maximum step that is 0.04 %, 1 MHz at 2.44 GHz.
+# The trapezoidal rule runs an LC oscillator low by (2 pi f h)^2 / 12, which
+# is 0.17 % (4 MHz at 2.44 GHz) at this 10 ps maximum step. No row here is a
+# frequency, and a pushing step sees the same error on both sides. Inside a
+# noise window the noise's own breakpoints set the step.
 T_MAX = 10e-12
 
 # ---- timeline ----
