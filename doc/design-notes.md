@@ -726,3 +726,44 @@ In the run folders of `signoff/rx.toml`, `values.csv` and `spec/table.md` mark e
 the schematic", while each receiver bench's `cells.spice` begins with the QVCO core marked as
 extracted by the project. This is how signoff labels rows of kind models. The datasheet takes
 each row's source from its bench's `cells.spice` instead of from `values.csv`.
+
+## 65. Start-up noise set the receiver benches' time step
+
+Every receiver deck carried the tanks' `trrandom` noise over the whole run, 10 ps samples, and
+each sample is a breakpoint: the median step was 2 ps whatever the maximum step, and a
+whole-receiver bench cost 13 to 17 CPU-minutes. The noise is now a seeded PWL written into each
+deck (`meas/tank_noise.py`, seed from the run's own `.option seed`), on from 2 ns before
+EN_VCO's edge until 50 ns after it (40 ns in decks started enabled) and flat at zero after, with
+samples 25 ps apart (the density at 2.44 GHz within 0.1 dB). A run is refused when either tank
+is not within 1 dB of its settled amplitude when the noise stops, or when EN_VCO rises outside
+the window.
+
+## 66. QVCO restarted in decks that enable every block at once
+
+With EN_BIAS, EN_VCO and EN_MIX rising together at t = 0 (tune, hold and compression decks), the
+QVCO started at 16 ns, fell back to -50 dB by 59 ns and started again at 76 ns (tt, envelope of
+a tune deck at VTC = VTF = 0). EN's edge, coupled onto the tail mirror's gate by XCBI and XCBQ,
+gives a strong tail current before the bias line has settled; the macro never does this, since
+EN_VCO follows EN_BIAS by two clocks. A first window that stopped the noise at 50 ns was refused
+by the settling check. The decks now start from the operating point with every block enabled and
+biased (enables and IREF at their DC values): the tanks are settled 10 ns in, and the held runs'
+baseband no longer waits for the gate-bias networks (about 36 ns a time constant at tt), so the
+held window starts at 200 ns instead of 300 ns.
+
+## 67. Phase error still moving after the step to the high band edge
+
+Both band edges are now measured in one held run (`benches/edges_hold.sp`), the tone moving to the
+high edge's frequency with the tune step. With 120 ns after the step, phase_high at ss_cold read
+0.453 deg against 0.528 deg in the earlier separate run. One-period sine fits slid along the run
+showed the phase error settling about 150 ns after the step (0.64, 0.50, 0.47, 0.51, 0.49 deg at
+645 to 745 ns), at 3 ps and at 6 ps alike, so the step size was not the cause. The high edge is
+measured from 200 ns after the step, and reads 0.485 deg.
+
+## 68. Time step chosen for the LO's frequency error
+
+The trapezoidal rule runs an LC oscillator slow by about (2 pi f h)^2 / 12. On a 500 ns deck at
+VTC = VTF = 0.9 V (tt, enables at 0) the settled LO was 2423.90, 2422.74 and 2420.41 MHz at
+5, 7 and 10 ps, and at 7 ps f_max at tt read 0.10 % below the earlier bench's 2613.9 MHz. At
+6 ps the error is 0.06 % at 2.44 GHz and 0.07 % at 2.6 GHz, within the 0.1 % that the band
+figures are held to against the earlier benches; a tune search and the run that uses it share
+the step, so the LO check is unaffected.
