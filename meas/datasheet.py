@@ -838,7 +838,32 @@ class Sheet:
                     "than this run and are left out."]
         if not crossings and not other:
             out += ["No qvco_tune record of `make crossings` was found."]
-        return out + ["", self.picture("Tuning curves", "tuning.png"), ""]
+        out += ["", self.picture("Tuning curves", "tuning.png"), ""]
+        return out + self.pushing()
+
+    def pushing(self):
+        """Supply pushing and wrong-mode recovery from the start-up bench at each corner."""
+        lines = []
+        for corner in self.corners:
+            found = self.figures("startup", corner)
+            for key in ("pushing_mhz_per_v", "wrong_mode_recovered"):
+                if key not in found:
+                    raise DatasheetError(f"the startup bench printed no {key} at {corner}")
+            if found["wrong_mode_recovered"] == 1:
+                if "t_recover_ns" not in found:
+                    raise DatasheetError(f"the startup bench printed no t_recover_ns at {corner}")
+                recovered, time = "yes", f"{found['t_recover_ns']:.1f}"
+            else:
+                recovered, time = "no", "-"
+            lines.append((corner, f"{found['pushing_mhz_per_v']:.0f}", recovered, time))
+        return ["The start-up bench (QVCO core extracted, both mixers as its load, VTC = VTF = "
+                "0.9 V) steps both supplies down by 50 mV and counts the LO on either side of the "
+                "step, which gives the supply pushing below. The same bench holds the QVCO in the "
+                "wrong quadrature mode (Q leading I) at full amplitude with a drive at the tanks, "
+                "releases it with the start-up noise on, and times its return to the intended "
+                "mode.", ""] + table(
+                    ("Corner", "Supply pushing (MHz/V)", "Wrong mode recovers", "Recovery (ns)"),
+                    lines) + [""]
 
     def wake(self):
         values = [item for item in read_values(self.run, "rx").get("wake", [])
