@@ -105,7 +105,7 @@ SETTLED_DB = 0.1
 # tune search and the run that uses it share the step. ngspice 45 can stop
 # with "Timestep too small" where an XSPICE bridge's breakpoint falls a
 # rounding error from a step; another maximum step passes.
-T_MAX = (6e-12, 5.9e-12, 6.1e-12, 5.8e-12)
+T_MAX = (5.9e-12, 6e-12, 5.8e-12, 6.1e-12)
 
 
 def run_seed(header):
