@@ -37,6 +37,7 @@ import numpy as np
 
 from . import oxide, tank_noise
 from .iq import lo_sense
+from .rx import RUSAGE
 from .raw import RawFileError, read_raw
 from .signal import cycle_amplitude, frequency, rising_crossings, settle_time
 from .valid import InvalidRun, check_sense, check_tanks
@@ -170,6 +171,8 @@ class Run:
                 line = f'.include "{path}"'
             if words and words[0].lower() == ".end":
                 continue
+            if words and words[0].lower() == ".endc":
+                body.append(RUSAGE)
             body.append(line)
         body += [f".save {' '.join(f'v({net})' for net in saves[k:k + 8])}"
                  for k in range(0, len(saves), 8)]
