@@ -37,6 +37,7 @@ import numpy as np
 
 from . import oxide, tank_noise
 from .iq import lo_sense
+from . import rx
 from .rx import RUSAGE
 from .raw import RawFileError, read_raw
 from .signal import cycle_amplitude, frequency, rising_crossings, settle_time
@@ -133,21 +134,11 @@ CASES = (
 
 # ---- decks ----
 
-class Run:
-    """One corner or sample: its folder, models, cells, supply and seed."""
+class Run(rx.Run):
+    """One corner or sample, with the cells that signoff supplies in its netlist."""
 
     def __init__(self):
-        try:
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            seed = os.environ["SIGNOFF_SEED"]
-        except KeyError as missing:
-            raise SystemExit(f"startup: {missing} is not set; run through signoff") from None
-
-        # signoff leaves the seed empty at a corner and seeds its header with 1
-        self.seed = int(seed) if seed.strip() else 1
+        super().__init__()
         self.cells = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(self.netlist).read_text()))
         self.cells = {name.lower() for name in self.cells}
 

@@ -1,0 +1,54 @@
+# pudu-rx bench speed and accuracy
+
+## 1. What sets a bench's time
+
+Every receiver bench simulates the whole receiver with the extracted QVCO core at 2.4 GHz, so
+its CPU time is its number of time points times about 1 to 2 ms a point. Two things set the
+number of points. The first is the maximum step, which must stay small because the trapezoidal
+rule runs an LC oscillator slow by about (2 pi f h)^2 / 12. The second is every breakpoint in the
+deck: the earlier benches carried the tanks' start-up noise over the whole run with a new sample
+every 10 ps, and each sample is a breakpoint, so the median step was 2 ps whatever the maximum
+step.
+
+The benches now work as follows.
+
+| Item | Earlier benches (commit 183335c) | Present benches |
+|---|---|---|
+| start-up noise | `trrandom`, 10 ps samples, whole run | seeded PWL, 25 ps samples, from 2 ns before EN_VCO's edge to 50 ns after it (40 ns in decks started enabled), zero after |
+| noise seed | ngspice's generator, seeded by signoff | the run's own `.option seed` (receiver benches) or SIGNOFF_SEED (start-up bench) |
+| maximum step | 5 ps (receiver), 2 ps (start-up) | 5.9 ps (receiver), 10 ps (start-up, which has no frequency figure) |
+| LO frequency error of the step at 2.44 GHz | 0.04 % | 0.06 % (0.07 % at 2.6 GHz) |
+| tune, held and compression decks | every enable rising at t = 0 | started from the operating point with every block enabled and biased |
+| tune search, one target | 8 coarse steps of 60 ns, then 4 refine steps of 80 ns, each deck after 200 ns | 5 coarse steps of 50 ns, then 2 refine steps of 80 ns (a second round if the target lies outside them), each deck after 150 ns |
+| edges bench | search, refine, two held runs of 525 ns | search, refine, one held run of 850 ns with both band edges (the high edge 200 ns after the tune step) |
+| held window | from 300 ns | from 200 ns |
+| wake window | 150 ns after READY | 100 ns after READY |
+| start-up bench | deck, four cases of 180 ns | command bench, ten cases (start-up, wrong-mode hold, gate oxide, pushing) |
+
+A run is refused when the noise stops before both tanks are within 1 dB of their settled
+amplitude, and when EN_VCO rises outside the noise window. Every other check stays: settled
+tanks, intended sense, LO within 1 MHz of its target, and both halves of each baseband window
+within 0.1 dB.
+
+## 2. Accuracy
+
+The figures of the present benches are compared below with those of the earlier benches on the
+same circuit. The earlier figures are from the `.ci/run` of commit 183335c (`doc/datasheet.md` as
+generated from it, the start-up figures from its qvco configuration). The present figures are
+from `signoff sim signoff/rx.toml typical wake edges model --corner tt,ss_cold --samples 0` and
+`signoff sim signoff/qvco.toml startup --corner tt,ss_cold` on commit 347bd41 (receiver benches;
+the typical and wake decks ran at 5.9 ps after a first try at 6 ps stopped at a bridge edge) and
+commit e19e1e6 (start-up bench), with the QVCO core of 183335c.
+
+ACCURACY_TABLE
+
+The step's own frequency error is 0.06 % at 2.44 GHz and 0.07 % at 2.6 GHz, so the band figures
+read about that much lower than the earlier ones, whose median step was 2 ps.
+
+## 3. Bench times
+
+BENCH_TIME_TABLE
+
+## 4. CI wall time
+
+CI_TIME_TABLE
