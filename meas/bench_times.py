@@ -7,8 +7,10 @@ import re
 import sys
 from pathlib import Path
 
-# printed by "rusage time tranpoints", and by ngspice -b on a deck with no .control
-CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
+# "rusage time" prints the analysis's elapsed time, not its CPU time; the
+# command benches append the CPU time that the run's ngspice process used
+ELAPSED_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
+CPU_LINE = re.compile(r"^CPU time of the run \(seconds\) = (\S+)\s*$", re.M)
 POINTS_LINE = re.compile(r"^Transient timepoints = (\S+)\s*$", re.M)
 
 WORD = re.compile(r"\{[^}]*\}|'[^']*'|\S+")
@@ -119,9 +121,9 @@ def simulated_seconds(deck):
 
 # ---- log ----
 
-def cpu_seconds(log):
-    """Analysis CPU time of one ngspice run, the last that its log prints."""
-    found = CPU_LINE.findall(Path(log).read_text(errors="replace"))
+def elapsed_seconds(log):
+    """Elapsed analysis time of one ngspice run, the last that its log prints."""
+    found = ELAPSED_LINE.findall(Path(log).read_text(errors="replace"))
     if not found:
         raise Unreadable(f"{log} has no line 'Total analysis time (seconds) = ...'; the run "
                          "did not finish or its deck does not call rusage")
@@ -129,6 +131,17 @@ def cpu_seconds(log):
         return float(found[-1])
     except ValueError:
         raise Unreadable(f"cannot read the analysis time {found[-1]!r} in {log}") from None
+
+
+def cpu_seconds(log):
+    """CPU time of the run's ngspice process, where its runner wrote it, else None."""
+    found = CPU_LINE.findall(Path(log).read_text(errors="replace"))
+    if not found:
+        return None
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise Unreadable(f"cannot read the CPU time {found[-1]!r} in {log}") from None
 
 
 def time_points(log):
@@ -161,25 +174,28 @@ def table(out, benches=()):
     found = [run for run in runs(out) if not benches or run[0].rpartition("/")[2] in benches]
     if missing := sorted(set(benches) - {run[0].rpartition("/")[2] for run in found}):
         raise Unreadable(f"no ngspice run of {', '.join(missing)} under {out}")
-    rows = [(label, corner, name, cpu_seconds(log), simulated_seconds(deck), time_points(log))
-            for label, corner, name, log, deck in found]
-    lines = ["| Bench | Corner | Run | CPU (s) | Simulated (ns) | Time points | CPU per ns (s) |",
+    rows = [(label, corner, name, cpu_seconds(log), elapsed_seconds(log), simulated_seconds(deck),
+             time_points(log)) for label, corner, name, log, deck in found]
+    lines = ["| Bench | Corner | Run | CPU (s) | Elapsed (s) | Simulated (ns) | Time points |",
              "|---|---|---|---:|---:|---:|---:|"]
-    for label, corner, name, cpu, simulated, points in rows:
+    for label, corner, name, cpu, elapsed, simulated, points in rows:
         span = "-" if simulated is None else f"{simulated * 1e9:.1f}"
-        rate = "-" if not simulated else f"{cpu / (simulated * 1e9):.3f}"
-        lines.append(f"| {label} | {corner} | {name} | {cpu:.1f} | {span} | "
-                     f"{'-' if points is None else points} | {rate} |")
+        lines.append(f"| {label} | {corner} | {name} | {'-' if cpu is None else f'{cpu:.1f}'} | "
+                     f"{elapsed:.1f} | {span} | {'-' if points is None else points} |")
 
     totals = {}
-    for label, corner, _, cpu, simulated, _ in rows:
-        entry = totals.setdefault((label, corner), [0, 0.0, 0.0])
+    for label, corner, _, cpu, elapsed, simulated, _ in rows:
+        entry = totals.setdefault((label, corner), [0, 0.0, 0.0, 0.0, True])
         entry[0] += 1
-        entry[1] += cpu
-        entry[2] += simulated or 0.0
-    lines += ["", "| Bench | Corner | Runs | CPU (s) | Simulated (ns) |", "|---|---|---:|---:|---:|"]
-    for (label, corner), (count, cpu, simulated) in totals.items():
-        lines.append(f"| {label} | {corner} | {count} | {cpu:.1f} | {simulated * 1e9:.1f} |")
+        entry[1] += cpu or 0.0
+        entry[4] = entry[4] and cpu is not None
+        entry[2] += elapsed
+        entry[3] += simulated or 0.0
+    lines += ["", "| Bench | Corner | Runs | CPU (s) | Elapsed (s) | Simulated (ns) |",
+              "|---|---|---:|---:|---:|---:|"]
+    for (label, corner), (count, cpu, elapsed, simulated, known) in totals.items():
+        lines.append(f"| {label} | {corner} | {count} | {f'{cpu:.1f}' if known else '-'} | "
+                     f"{elapsed:.1f} | {simulated * 1e9:.1f} |")
     return lines
 
 

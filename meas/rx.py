@@ -18,6 +18,7 @@ model line and the cells' includes are replaced by the header and netlist.
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -108,6 +109,23 @@ SETTLED_DB = 0.1
 T_MAX = (5.9e-12, 6e-12, 5.8e-12, 6.1e-12)
 
 
+def ngspice(folder, deck, log):
+    """ngspice -b on one deck; its CPU time goes at the end of its log.
+
+    "rusage time" gives the analysis's elapsed time, which grows with the
+    load on the machine, so the CPU time is taken from the child's usage.
+    """
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (spent.ru_utime - used.ru_utime) + (spent.ru_stime - used.ru_stime)
+    if log.exists():
+        with log.open("a") as text:
+            text.write(f"CPU time of the run (seconds) = {cpu:.3f}\n")
+    return done
+
+
 def run_seed(header):
     """The run's own seed, as signoff gives it to ngspice in the header."""
     found = re.findall(r"^\.option\s+seed\s*=\s*(\d+)", Path(header).read_text(),
@@ -177,8 +195,7 @@ class Run:
             deck = self.deck(bench, name, params | {"t_max": t_max}, noise)
             log = self.folder / f"{name}.log"
             (self.folder / raw).unlink(missing_ok=True)
-            done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
-                                  stdin=subprocess.DEVNULL, capture_output=True, text=True)
+            done = ngspice(self.folder, deck, log)
             text = log.read_text(errors="replace") if log.exists() else ""
             if "Timestep too small" not in text:
                 break

@@ -181,8 +181,7 @@ class Run(rx.Run):
         log = self.folder / f"startup_{case.name}.log"
         for name in ("startup.raw", "startup_op.raw", "startup_lag.raw"):
             (self.folder / name).unlink(missing_ok=True)
-        done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        done = rx.ngspice(self.folder, deck, log)
         text = log.read_text(errors="replace") if log.exists() else ""
         errors = [line for line in text.splitlines()
                   if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "Timestep too small" in line

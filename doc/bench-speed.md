@@ -40,7 +40,35 @@ from `signoff sim signoff/rx.toml typical wake edges model --corner tt,ss_cold -
 the typical and wake decks ran at 5.9 ps after a first try at 6 ps stopped at a bridge edge) and
 commit e19e1e6 (start-up bench), with the QVCO core of 183335c.
 
-ACCURACY_TABLE
+The table below gives each figure at tt and ss_cold and the tolerance it is held to.
+
+| Figure | Corner | Earlier benches | Present benches | Difference | Tolerance |
+|---|---|---|---|---|---|
+| Conversion gain, typical bench (dB) | tt | 38.898 | 38.944 | +0.046 dB | 0.1 dB |
+| I/Q phase error, typical bench (deg) | tt | 0.060 | 0.047 | -0.013 deg | 0.05 deg |
+| Active power (mW) | tt | 27.52 | 27.51 | -0.01 mW | - |
+| Conversion gain after wake-up (dB) | tt | 38.90 | 38.94 | +0.04 dB | 0.1 dB |
+| Conversion gain after wake-up (dB) | ss_cold | 36.33 | 36.32 | -0.01 dB | 0.1 dB |
+| I/Q phase error after wake-up (deg) | tt | 0.0463 | 0.0472 | +0.001 deg | 0.05 deg |
+| I/Q phase error after wake-up (deg) | ss_cold | 0.179 | 0.189 | +0.011 deg | 0.05 deg |
+| Wake-up time (ns) | tt | 375.7 | 375.7 | 0.0 ns | 5 ns |
+| Wake-up time (ns) | ss_cold | 375.8 | 375.8 | 0.0 ns | 5 ns |
+| Lowest LO frequency (MHz) | tt | 2227.6 | 2226.5 | -0.051 % | 0.1 % |
+| Lowest LO frequency (MHz) | ss_cold | 2241.4 | 2240.1 | -0.060 % | 0.1 % |
+| Highest LO frequency (MHz) | tt | 2613.9 | 2612.0 | -0.073 % | 0.1 % |
+| Highest LO frequency (MHz) | ss_cold | 2636.2 | 2634.2 | -0.074 % | 0.1 % |
+| I/Q phase error at 2.400 GHz (deg) | tt | 0.0074 | 0.0095 | +0.002 deg | 0.05 deg |
+| I/Q phase error at 2.400 GHz (deg) | ss_cold | 0.060 | 0.031 | -0.029 deg | 0.05 deg |
+| I/Q phase error at 2.4835 GHz (deg) | tt | 0.127 | 0.082 | -0.045 deg | 0.05 deg |
+| I/Q phase error at 2.4835 GHz (deg) | ss_cold | 0.528 | 0.487 | -0.041 deg | 0.05 deg |
+| Conversion gain at 2.400 GHz (dB) | tt | 38.55 | 38.64 | +0.09 dB | 0.1 dB |
+| Conversion gain at 2.400 GHz (dB) | ss_cold | 37.65 | 37.69 | +0.04 dB | 0.1 dB |
+| Conversion gain at 2.4835 GHz (dB) | tt | 38.45 | 38.48 | +0.03 dB | 0.1 dB |
+| Conversion gain at 2.4835 GHz (dB) | ss_cold | 34.57 | 34.59 | +0.02 dB | 0.1 dB |
+| QVCO start-up (ns) | tt | 16.41 | 15.86 | -0.55 ns | 5 ns |
+| QVCO start-up (ns) | ss_cold | 20.78 | 20.32 | -0.46 ns | 5 ns |
+| Model gain error (dB) | tt | 0.051 | 0.008 | -0.043 dB | - |
+| Model gain error (dB) | ss_cold | 0.371 | 0.322 | -0.049 dB | - |
 
 The step's own frequency error is 0.06 % at 2.44 GHz and 0.07 % at 2.6 GHz, so the band figures
 read about that much lower than the earlier ones, whose median step was 2 ps.
