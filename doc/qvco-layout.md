@@ -131,3 +131,26 @@ with its twin sees this capacitance twice, in series with the coupling MIM.
 Before the gate trunks were shortened and separated by VTC, the three couplings were 44.9, 49.6
 and 31.5 fF, and the core tuned 72 MHz lower at the top of VTC at ff_hot (2475.6 against 2547.2
 MHz with bank B's coarse varactor at 120 um).
+
+The tune bench on the extracted core gives the figures below at the locked corners
+(`signoff sim benches/crossings.toml qvco_tune --corner CORNER`). The band limits with 1 % of
+margin are 2376 MHz for f_min and 2508.3 MHz for f_max, and the fine range is taken about
+VTC = VTF = 0.9 V.
+
+| Corner | f_min (MHz) | f_max (MHz) | Fine range (%) | Start-up (ns) |
+|--------|-------------|-------------|----------------|---------------|
+| tt | 2282.4 | 2575.8 | -2.73 / +2.52 | 17.2 |
+| ss_cold | 2310.5 | 2617.4 | -3.53 / +2.17 | 21.9 |
+| ss_hot | 2307.0 | 2586.4 | -2.95 / +2.22 | |
+| ff_hot | 2255.6 | 2533.5 | -2.11 / +2.33 | 16.4 |
+| ff_hot_lv | 2264.0 | 2553.7 | -3.02 / +2.40 | |
+| ss_cold_lo | 2343.2 | 2638.5 | -3.40 / +2.13 | |
+
+At the nine further crossings of `benches/crossings.toml` f_min is at most 2305.0 MHz (fs_cold),
+f_max at least 2530.9 MHz (fs_hot) and the fine range at least -2.11 / +2.08 %. Start-up comes
+from `signoff sim signoff/qvco.toml startup --corner tt,ss_cold,ff_hot`, every case in the
+intended sense. The peak gate-to-channel voltage of every varactor, pair and enable device in the
+core and of the mixers' LO quads, with the tune pins at each combination of 0 and 1.8 V, is at
+most 1.935 V (ff_hot, bank A's fine varactor with VTF at 0 V). The VTFH divider loads VTF with
+30.8 kohm while the core is enabled, so the bench's 1 kohm source leaves the pin 47 to 69 mV low
+at 1.8 V.
