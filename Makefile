@@ -118,12 +118,14 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs at once, each with three times the cores. signoff
-# runs a configuration's faults side by side and divides -j among them, so
-# with -j $(JOBS) the receiver's six-corner model fault would get a third of
-# the cores while the two short faults leave theirs idle. The simulations are
-# CPU-bound and share the machine's cores either way.
-SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) * 3 )))
+# Every configuration runs at once, each with six times the cores, so that
+# every run of the rows starts at once and the cores stay shared until the
+# last one ends, instead of the last benches in signoff's queue running on a
+# few cores at the end. signoff also runs a configuration's faults side by
+# side and divides -j among them: the receiver's six-corner model fault then
+# runs its corners together. The simulations are CPU-bound and share the
+# machine's cores either way.
+SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) * 6 )))
 signoff: $(PYTHON) seq-lib kit layout
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
