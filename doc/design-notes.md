@@ -767,3 +767,50 @@ VTC = VTF = 0.9 V (tt, enables at 0) the settled LO was 2423.90, 2422.74 and 242
 6 ps the error is 0.06 % at 2.44 GHz and 0.07 % at 2.6 GHz, within the 0.1 % that the band
 figures are held to against the earlier benches; a tune search and the run that uses it share
 the step, so the LO check is unaffected.
+
+## 69. Varactor gate oxide at VDD
+
+Bank A's gate nodes sat at VDD through 4.3 kohm and carried 0.4 to 0.5 V of the tank swing through
+the coupling MIMs, with source and drain on a tune pin. The peak gate-to-channel voltage was
+2.36 V at ff_hot with VTC = VTF = 0 V, 2.45 V on the fine varactor with VTC at 1.8 V and VTF at
+0 V, and 2.19 V at tt (scratch deck with the tune bench's sources and loads, peaks over 150 to
+200 ns; the start-up bench's gate_oxide row gave 2.451 V at ff_hot). Bank A now sits on a
+divider at 0.76 VDD and bank A's fine varactor on a gate node of its own at 0.75 VDD, which is
+the fine-range change of note 57 drawn. At that level the fine varactor is depleted at
+VTF = 0.9 V: a scratch copy with its channel on VTF gave +0.58 % at ss_cold_lo and +1.34 % at tt
+above the centre. Its channel moved to VTFH = 0.65 VTF, a divider with its own enable switch so
+that nothing flows from VTF asleep, which gave -3.70 / +2.10 % at ss_cold_lo and -2.37 / +2.39 %
+at ff_hot. The gate_oxide row now reads 1.937 V at ff_hot and at most 1.81 V elsewhere
+(`signoff sim signoff/rx.toml startup --corner X`). The cost is bank A's C-V step at lower VTC:
+the Kvco ratio along VTC rose to 21 to 2480 (`signoff sim benches/crossings.toml qvco_tune`),
+and VTF now sees 30.8 kohm while the core is enabled.
+
+## 70. Gate trunks of the redrawn core on the band
+
+The first redraw ran every varactor gate trunk to the top edge with the P and N twins side by
+side. It gave f_max 2475.6 MHz at ff_hot and 2488.9 MHz at ff_hot_lv (QVCO tune bench), because
+the antiphase P-N couplings of 45, 50 and 31 fF count twice on the gate nodes. Each inner trunk
+now stops at its last track and VTC runs between the P and N trunks, which cut them to 22, 26
+and 9 fF and raised f_max at ff_hot to 2547.2 MHz on a five-step scratch deck. Bank B's coarse
+varactor was then widened to 150 um to bring f_min at ss_cold_lo back to 2343.2 MHz, leaving
+f_max at 2533.5 MHz at ff_hot and 2530.9 MHz at fs_hot (tune bench, commit b888798).
+
+## 71. Start-up bench cost
+
+The start-up bench took 293 s at tt in CI because its `trrandom` tank noise ran through all four
+180 ns cases at a 2 ps step. It is now a command bench (`meas/startup.py`) that writes one deck a
+case. The seeded tank noise runs only from before each start until the tanks have settled, and
+elsewhere the step is allowed up to 10 ps (the LO 0.17 % slow, and no figure of this bench is a
+frequency). A case whose tanks are not within 1 dB when its noise ends is refused: a first
+window of 20 ns was refused at ss_cold, where the tanks settled at 24.4 ns. With ten cases
+(start-up, wrong-mode hold, gate oxide at four tune settings, pushing) it costs about 100 to 150
+CPU-s a corner, and the worst start-up moved from 16.41 to 15.86 ns at tt and from 20.78 to
+20.32 ns at ss_cold (`signoff sim signoff/qvco.toml startup --corner tt,ss_cold`).
+
+## 72. Wrong-mode hold needed a strong drive
+
+A 2 mA drive in the Q-leading relation could not hold the wrong mode at ff_hot: the core pulled
+back to the intended mode before the drive was released. The hold case drives 6 mA for 30 ns,
+2.5 % below the centre frequency, which lifts the ff_hot tank peaks to about 2.00 V against
+1.985 V free-running (before the oxide repair). Released with the start-up noise on, the QVCO
+returns to the intended sense at every corner, in 1.1 to 7.3 ns.
