@@ -45,7 +45,7 @@ VDD, VSS, RFIN, IP, IN, QP, QN, VTC, VTF, IREF, CLK, PD, READY.
 | RFIN | input | RF from a 50 ohm port, DC-blocked inside |
 | IP, IN, QP, QN | output | differential I and Q baseband, 0 V asleep |
 | VTC | input | coarse tune, 0 to 1.8 V, gates only |
-| VTF | input | fine tune, 0 to 1.8 V; 30.8 kohm to VSS while the QVCO is enabled, open asleep |
+| VTF | input | fine tune, 0 to 1.8 V; about 31 kohm to VSS while the QVCO is enabled, open asleep |
 | IREF | input | 20 uA reference current, sunk by the macro |
 | CLK | input | 32 MHz sequencer clock |
 | PD | input | power-down, high asleep |
