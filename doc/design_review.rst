@@ -204,8 +204,10 @@ profiled the CPU time of the benches.
        rows, and the LNA wire-load fault's six model runs had two of them.
      - Medium
      - Start-up noise only while the QVCO starts, a maximum step chosen for the integration's
-       frequency error, fewer tune steps and shorter settling, and faults placed on short
-       benches. No row, corner, sample or validity check is dropped.
+       frequency error, fewer tune steps and shorter settling, tune and held decks started
+       from the enabled operating point, both band edges in one held run, and both
+       configurations run at once with six times the cores, so that the model fault's six runs
+       run together. No row, corner, sample or validity check is dropped.
      - ``.ci/run`` wall time; the bench-time and accuracy records in ``doc/``.
    * - D2
      - The gates of varactor bank A sit at VDD and carry part of the tank swing through the
@@ -213,8 +215,10 @@ profiled the CPU time of the benches.
        at 0 V the gate reaches about 2.36 V against 0 V, beyond the 1.98 V that a 1.8 V device
        may see. No bench printed it.
      - High
-     - Bank A's gate bias lowered so that its peak less the lowest tune voltage stays within
-       1.98 V; the oxide voltage of every varactor and tank device printed as row gate_oxide.
+     - Bank A's gates on a divider at 0.76 VDD and its fine varactor on a gate node of its own
+       at 0.75 VDD, with its channel on 0.65 VTF to keep the fine range; the peak
+       gate-to-source and gate-to-drain voltage of every varactor and tank-connected device at
+       four tune settings printed as row gate_oxide.
      - startup bench, row gate_oxide at every corner; rows band_low and band_high.
    * - D3
      - The model treats each RF stage as flat across the band, while the transistor gain
