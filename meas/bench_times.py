@@ -121,27 +121,29 @@ def simulated_seconds(deck):
 
 # ---- log ----
 
-def elapsed_seconds(log):
-    """Elapsed analysis time of one ngspice run, the last that its log prints."""
-    found = ELAPSED_LINE.findall(Path(log).read_text(errors="replace"))
-    if not found:
-        raise Unreadable(f"{log} has no line 'Total analysis time (seconds) = ...'; the run "
-                         "did not finish or its deck does not call rusage")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise Unreadable(f"cannot read the analysis time {found[-1]!r} in {log}") from None
-
-
-def cpu_seconds(log):
-    """CPU time of the run's ngspice process, where its runner wrote it, else None."""
-    found = CPU_LINE.findall(Path(log).read_text(errors="replace"))
+def last_number(log, pattern, what):
+    """The last value that the log prints on a line of pattern, or None."""
+    found = pattern.findall(Path(log).read_text(errors="replace"))
     if not found:
         return None
     try:
         return float(found[-1])
     except ValueError:
-        raise Unreadable(f"cannot read the CPU time {found[-1]!r} in {log}") from None
+        raise Unreadable(f"cannot read the {what} {found[-1]!r} in {log}") from None
+
+
+def elapsed_seconds(log):
+    """Elapsed analysis time of one ngspice run."""
+    value = last_number(log, ELAPSED_LINE, "analysis time")
+    if value is None:
+        raise Unreadable(f"{log} has no line 'Total analysis time (seconds) = ...'; the run "
+                         "did not finish or its deck does not call rusage")
+    return value
+
+
+def cpu_seconds(log):
+    """CPU time of the run's ngspice process, where its runner wrote it, else None."""
+    return last_number(log, CPU_LINE, "CPU time")
 
 
 def time_points(log):
