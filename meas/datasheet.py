@@ -58,7 +58,7 @@ PINS = (
     ("IP, IN", "output", "differential I baseband, 0 V asleep"),
     ("QP, QN", "output", "differential Q baseband, 0 V asleep"),
     ("VTC", "input", "coarse tune, 0 to 1.8 V"),
-    ("VTF", "input", "fine tune, 0 to 1.8 V; about 31 kohm to VSS while the QVCO is enabled, open asleep"),
+    ("VTF", "input", "fine tune, 0 to 1.8 V"),
     ("IREF", "input", "20 uA reference current, sunk by the macro"),
     ("CLK", "input", "32 MHz sequencer clock"),
     ("PD", "input", "power-down, high asleep"),

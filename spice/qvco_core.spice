@@ -12,20 +12,12 @@
 *
 * Varactor gates are AC-coupled to the tank through MIM and biased from fixed
 * levels, so the C-V no longer follows the tank's common mode. Each tank side
-* has three gate nodes: coarse bank A on a divider at 0.76 VDD, bank B (coarse
-* and fine) at 0.45 VDD, and bank A's fine varactor on a node of its own at
-* 0.75 VDD. Every gate node has its own bias path, because a shared bias node
-* would have to carry the common-mode charge of all the gate nodes, which the
-* tank's common-mode step at enable puts there. The dividers share one enable
-* switch at the bottom and draw nothing asleep.
-*
-* Gate levels are set by oxide stress. The gate nodes carry 0.4 to 0.5 V of
-* the tank swing, and with the tune pins at 0 V a gate at VDD would see up to
-* 2.36 V at ff_hot. The levels above keep every gate-to-channel voltage below
-* 1.95 V. Bank A's fine varactor then sits below its C-V step at VTF = 0.9 V,
-* so its channel is fed from VTFH = 0.65 VTF, which puts the step back about
-* the middle of the pin. The VTFH divider has its own enable switch, so no
-* current flows from VTF asleep.
+* has two banks: A with its gates at VDD through a resistor, B on a divider
+* from VDD. Their C-V steps fall at different tune voltages, so Kvco stays
+* within a narrow range. The B dividers share one enable switch at the bottom
+* and draw nothing asleep. Every gate node has its own bias path because a
+* shared bias node would have to carry the common-mode charge of all the gate
+* nodes, which the tank's common-mode step at enable puts there.
 *
 * The tail mirror's gate IB is held by XCBI and XCBQ to EN. Without them the
 * tail drains' envelope, coupled through the mirror's gate-drain capacitance,
@@ -40,10 +32,7 @@
 
 * ---- bias ----
 XMBD    IB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=5   nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ one tail finger: same wf and l as XMTI, 20 uA
-XMVB    VBS   EN    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=25  nf=5   ad=4.35   as=4.35   pd=31.74  ps=31.74  $ gate dividers off asleep: about 30 mV at 1.1 mA
-XMVH    VHS   EN    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=5   nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ VTFH divider off asleep, its own switch: no path from VDD to VTF
-XRHT    VTF   VTFH  VSS        sky130_fd_pr__res_high_po w=0.35 l=9.86  $ 10.77 kohm at tt with its heads: VTFH = 0.65 VTF
-XRHB    VTFH  VHS   VSS        sky130_fd_pr__res_high_po w=0.35 l=19.15 $ 20.0 kohm at tt with its heads: 7.0 kohm with XRHT, tau about 13 ns on VTFH
+XMVB    VBS   EN    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10  nf=2   ad=2.9    as=2.9    pd=21.16  ps=21.16  $ B dividers off asleep: 20 mV at 0.45 mA
 
 * ---- I oscillator ----
 XMPIP   LIP   LIN   VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=400 nf=80  ad=59.45  as=59.45  pd=433.78 ps=433.78 $ wide: low |VGS| at ss_cold
@@ -63,37 +52,29 @@ XMTI    DTI   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=680 nf=136 ad=10
 XCTI    TAILI VSS              sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 XCBI    IB    EN               sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.49 pF: see the mirror gate note above
 
-* I tank: three AC-coupled gate nodes a side
+* I tank: two AC-coupled varactor banks
 XCVIPA1 LIP   VGIPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF: two per bank keep the tuning ratio
 XCVIPA2 LIP   VGIPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPA1
-XRTIPA  VDD   VGIPA VSS         sky130_fd_pr__res_high_po w=0.35 l=4.72  $ 5.66 kohm at tt with its heads: 0.76 VDD
-XRBIPA  VGIPA VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=17.06 $ 17.92 kohm at tt with its heads: 4.30 kohm with XRTIPA, tau about 20 ns
+XRTIPA  VDD   VGIPA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ 4.30 kohm at tt with its heads: gate at VDD, tau about 20 ns
 XVCIPA  VTC   VGIPA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse: 1.35 pF inverted, 0.22 pF depleted
+XVFIPA  VTF   VGIPA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine: half on each bank, -1.6 / +1.2 % at tt
 XCVIPB1 LIP   VGIPB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF: two per bank keep the tuning ratio
 XCVIPB2 LIP   VGIPB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ in parallel with XCVIPB1
-XRTIPB  VDD   VGIPB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97  $ 8.89 kohm at tt with its heads: 0.45 VDD
-XRBIPB  VGIPB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34  $ 7.27 kohm at tt with its heads
-XVCIPB  VTC   VGIPB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=150 nf=30  ad=23.2   as=23.2   pd=169.28 ps=169.28 $ coarse: sets f_min at ss_cold_lo against f_max at ff_hot
-XVFIPB  VTF   VGIPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=1    w=30  nf=6   ad=5.8    as=5.8    pd=42.32  ps=42.32  $ fine, low side: l = 1 for less overlap capacitance
-XCVIPF  LIP   VGIPF           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF: fine node of its own, not in series with bank A's coarse varactor
-XRTIPF  VDD   VGIPF VSS         sky130_fd_pr__res_high_po w=0.35 l=4.79  $ 5.73 kohm at tt with its heads: 0.75 VDD, lower than bank A for its larger swing
-XRBIPF  VGIPF VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=16.33 $ 17.2 kohm at tt with its heads: 4.30 kohm with XRTIPF
-XVFIPA  VTFH  VGIPF VTFH  VSS  sky130_fd_pr__nfet_01v8 l=1    w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine, high side: l = 1 for less overlap capacitance
+XRTIPB  VDD   VGIPB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ 8.89 kohm at tt with its heads: 0.45 VDD
+XRBIPB  VGIPB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ 7.27 kohm at tt with its heads
+XVCIPB  VTC   VGIPB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ coarse: 1.35 pF inverted, 0.22 pF depleted
+XVFIPB  VTF   VGIPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ fine: half on each bank, -1.6 / +1.2 % at tt
 XCVINA1 LIN   VGINA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCVIPA1
 XCVINA2 LIN   VGINA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
-XRTINA  VDD   VGINA VSS         sky130_fd_pr__res_high_po w=0.35 l=4.72  $ matched to XRTIPA
-XRBINA  VGINA VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=17.06 $ matched to XRBIPA
+XRTINA  VDD   VGINA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ matched to XRTIPA
 XVCINA  VTC   VGINA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ matched to XVCIPA
+XVFINA  VTF   VGINA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ matched to XVFIPA
 XCVINB1 LIN   VGINB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCVIPB1
 XCVINB2 LIN   VGINB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
-XRTINB  VDD   VGINB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97  $ matched to XRTIPB
-XRBINB  VGINB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34  $ matched to XRBIPB
-XVCINB  VTC   VGINB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=150 nf=30  ad=23.2   as=23.2   pd=169.28 ps=169.28 $ matched to XVCIPB
-XVFINB  VTF   VGINB VTF   VSS  sky130_fd_pr__nfet_01v8 l=1    w=30  nf=6   ad=5.8    as=5.8    pd=42.32  ps=42.32  $ matched to XVFIPB
-XCVINF  LIN   VGINF           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCVIPF
-XRTINF  VDD   VGINF VSS         sky130_fd_pr__res_high_po w=0.35 l=4.79  $ matched to XRTIPF
-XRBINF  VGINF VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=16.33 $ matched to XRBIPF
-XVFINA  VTFH  VGINF VTFH  VSS  sky130_fd_pr__nfet_01v8 l=1    w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ matched to XVFIPA
+XRTINB  VDD   VGINB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ matched to XRTIPB
+XRBINB  VGINB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ matched to XRBIPB
+XVCINB  VTC   VGINB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ matched to XVCIPB
+XVFINB  VTF   VGINB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ matched to XVFIPB
 
 * ---- Q oscillator ----
 XMPQP   LQP   LQN   VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=400 nf=80  ad=59.45  as=59.45  pd=433.78 ps=433.78 $ as XMPIP
@@ -113,36 +94,28 @@ XMTQ    DTQ   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=680 nf=136 ad=10
 XCTQ    TAILQ VSS              sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as XCTI
 XCBQ    IB    EN               sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ as XCBI
 
-* Q tank: three AC-coupled gate nodes a side
+* Q tank: two AC-coupled varactor banks
 XCVQPA1 LQP   VGQPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
 XCVQPA2 LQP   VGQPA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
-XRTQPA  VDD   VGQPA VSS         sky130_fd_pr__res_high_po w=0.35 l=4.72  $ as XRTIPA
-XRBQPA  VGQPA VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=17.06 $ as XRBIPA
+XRTQPA  VDD   VGQPA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ as XRTIPA
 XVCQPA  VTC   VGQPA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPA
+XVFQPA  VTF   VGQPA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPA
 XCVQPB1 LQP   VGQPB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
 XCVQPB2 LQP   VGQPB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
-XRTQPB  VDD   VGQPB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97  $ as XRTIPB
-XRBQPB  VGQPB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34  $ as XRBIPB
-XVCQPB  VTC   VGQPB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=150 nf=30  ad=23.2   as=23.2   pd=169.28 ps=169.28 $ as XVCIPB
-XVFQPB  VTF   VGQPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=1    w=30  nf=6   ad=5.8    as=5.8    pd=42.32  ps=42.32  $ as XVFIPB
-XCVQPF  LQP   VGQPF           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPF
-XRTQPF  VDD   VGQPF VSS         sky130_fd_pr__res_high_po w=0.35 l=4.79  $ as XRTIPF
-XRBQPF  VGQPF VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=16.33 $ as XRBIPF
-XVFQPA  VTFH  VGQPF VTFH  VSS  sky130_fd_pr__nfet_01v8 l=1    w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPA
+XRTQPB  VDD   VGQPB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ as XRTIPB
+XRBQPB  VGQPB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ as XRBIPB
+XVCQPB  VTC   VGQPB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPB
+XVFQPB  VTF   VGQPB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPB
 XCVQNA1 LQN   VGQNA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
 XCVQNA2 LQN   VGQNA           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPA1
-XRTQNA  VDD   VGQNA VSS         sky130_fd_pr__res_high_po w=0.35 l=4.72  $ as XRTIPA
-XRBQNA  VGQNA VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=17.06 $ as XRBIPA
+XRTQNA  VDD   VGQNA VSS         sky130_fd_pr__res_high_po w=0.35 l=3.35 $ as XRTIPA
 XVCQNA  VTC   VGQNA VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPA
+XVFQNA  VTF   VGQNA VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPA
 XCVQNB1 LQN   VGQNB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
 XCVQNB2 LQN   VGQNB           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPB1
-XRTQNB  VDD   VGQNB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97  $ as XRTIPB
-XRBQNB  VGQNB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34  $ as XRBIPB
-XVCQNB  VTC   VGQNB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=150 nf=30  ad=23.2   as=23.2   pd=169.28 ps=169.28 $ as XVCIPB
-XVFQNB  VTF   VGQNB VTF   VSS  sky130_fd_pr__nfet_01v8 l=1    w=30  nf=6   ad=5.8    as=5.8    pd=42.32  ps=42.32  $ as XVFIPB
-XCVQNF  LQN   VGQNF           sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCVIPF
-XRTQNF  VDD   VGQNF VSS         sky130_fd_pr__res_high_po w=0.35 l=4.79  $ as XRTIPF
-XRBQNF  VGQNF VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=16.33 $ as XRBIPF
-XVFQNA  VTFH  VGQNF VTFH  VSS  sky130_fd_pr__nfet_01v8 l=1    w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPA
+XRTQNB  VDD   VGQNB VSS         sky130_fd_pr__res_high_po w=0.35 l=7.97 $ as XRTIPB
+XRBQNB  VGQNB VBS   VSS         sky130_fd_pr__res_high_po w=0.35 l=6.34 $ as XRBIPB
+XVCQNB  VTC   VGQNB VTC   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=240 nf=48  ad=36.25  as=36.25  pd=264.5  ps=264.5  $ as XVCIPB
+XVFQNB  VTF   VGQNB VTF   VSS  sky130_fd_pr__nfet_01v8 l=0.5  w=50  nf=10  ad=8.7    as=8.7    pd=63.48  ps=63.48  $ as XVFIPB
 
 .ends qvco_core

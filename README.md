@@ -18,8 +18,8 @@ RFIN --||--Lg--M1/M2 cascode--||--M1   M2 (gate AC ground)--+==||== degenerated 
                                                                             ^ LO_Q (lags LO_I by 90 deg)
      VTC, VTF --> QVCO core (drawn): two complementary cross-coupled VCOs, coupling pairs with a
                   30 to 40 deg lag (Q drives I directly, I drives Q crossed), two banks of nfet
-                  varactors on each tank node, AC-coupled through MIM and biased from dividers
-                  below VDD; tail and tail capacitor. One 2.75 nH coil per tank outside the core
+                  varactors on each tank node, AC-coupled through MIM and biased from fixed
+                  levels; tail and tail capacitor. One 2.75 nH coil per tank outside the core
 IREF --> bias: mirrors --> a bias line into each block
 PD, CLK --> seq (d_cosim) --> two kit inverters each --> EN_BIAS, EN_VCO, EN_MIX to the blocks, READY
 ```
@@ -44,8 +44,7 @@ VDD, VSS, RFIN, IP, IN, QP, QN, VTC, VTF, IREF, CLK, PD, READY.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | RFIN | input | RF from a 50 ohm port, DC-blocked inside |
 | IP, IN, QP, QN | output | differential I and Q baseband, 0 V asleep |
-| VTC | input | coarse tune, 0 to 1.8 V, gates only |
-| VTF | input | fine tune, 0 to 1.8 V; about 31 kohm to VSS while the QVCO is enabled, open asleep |
+| VTC, VTF | input | coarse and fine tune, 0 to 1.8 V |
 | IREF | input | 20 uA reference current, sunk by the macro |
 | CLK | input | 32 MHz sequencer clock |
 | PD | input | power-down, high asleep |
