@@ -121,12 +121,13 @@ not built is listed in `signoff/pending`.
 `make iip3` runs the long two-tone test on the model fitted at tt and records it in `doc/iip3.md`.
 `make mismatch` runs the edges bench over 30 mismatch samples at tt and at ss_cold and records
 the phase error's mean, standard deviation, worst sample and estimated yield in `doc/mismatch.md`.
-`make bench-times` prints the CPU and simulated time of every ngspice run in a sign-off run folder
-(`BENCH_TIMES_RUN`, by default `build/signoff/rx`), and refuses a log that does not give them.
+`make bench-times` prints the CPU, elapsed and simulated time of every ngspice run in a sign-off run
+folder (`BENCH_TIMES_RUN`, by default `build/signoff/rx`), and refuses a log that gives no elapsed time.
 `make flow` takes the sequencer through the stock OpenROAD flow and prints its routed slack at the
 slow and fast corners and its route violations. `make layout` draws the QVCO core (`build/layout/qvco_core.gds`) and extracts it
 (`build/layout/qvco_core.pex.spice`). `make test` runs the measurement tests and then
-`signoff run` on every configuration in `signoff/`. On first use the Makefile builds a local
+`signoff run` on every configuration in `signoff/`, all at once and each with six times the cores,
+because signoff divides its cores among a configuration's faults (`doc/bench-speed.md`). On first use the Makefile builds a local
 Python environment (`.venv`) with the packages in `requirements.txt`, the sequencer's `d_cosim`
 library and benches in `build/seq`, and the kit includes in `build/kit` from `$PDK_ROOT`. The
 layout script runs under `$PYTHON_EXE`, which must import klayout.
@@ -136,17 +137,17 @@ The commands and their run times on 8 cores are listed below.
 | Command | What it runs | Time on 8 cores |
 |---|---|---|
 | `make layout` | the core drawn, then Magic's capacitance extraction | 10 s |
-| `make typical` | tune search, then the receiver waking from PD at tt | about 13 min |
-| `make wake` | the same from sleep with the clock stopped, six corners | about 14 min |
-| `make model` | model bench at the six corners, then the table of model against transistor gain (`doc/model.md`) | about 15 min (estimate: the bench took 13 to 14 min a corner, five corners in parallel) |
-| `make iip3` | model bench at tt, then a two-tone sweep of the model over 22.5 dB (`doc/iip3.md`) | about 15 min |
-| `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 31 min |
-| `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | about 25 min |
+| `make typical` | tune search, then the receiver waking from PD at tt | about 5 min (285 CPU-s in the `.ci/run` of commit af32953) |
+| `make wake` | the same from sleep with the clock stopped, six corners | about 6 min (estimate: 285 CPU-s a corner, six at once) |
+| `make model` | model bench at the six corners, then the table of model against transistor gain (`doc/model.md`) | about 7 min (estimate: 350 CPU-s a corner, six at once) |
+| `make iip3` | model bench at tt, then a two-tone sweep of the model over 22.5 dB (`doc/iip3.md`) | about 8 min (estimate: the model bench's 350 CPU-s and the sweep of the model, not run with the present benches) |
+| `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 31 min with the earlier benches; not run with the present ones |
+| `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | about 25 min with the earlier start-up bench; not run with the present one |
 | `make mismatch` | edges bench over 30 mismatch samples at tt and ss_cold (`doc/mismatch.md`) | about 2.5 h (estimate: each of two samples at tt took 19 CPU-minutes in `make mismatch MISMATCH_CORNERS=tt MISMATCH_SAMPLES=2` on commit e249074) |
-| `make bench-times` | the table of CPU and simulated time of each ngspice run in a run folder | 1 s |
+| `make bench-times` | the table of CPU, elapsed and simulated time of each ngspice run in a run folder | 1 s |
 | `make flow` | the sequencer through the stock OpenROAD flow, slack at slow and fast (`doc/flow.md`) | 52 s |
 | `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |
-| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml` | about 108 min |
+| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml`, both at once | 28 min (the `.ci/run` of commit af32953, `doc/bench-speed.md`) |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` (runs `make signoff` first when there is none) | 2 s |
 
 Example: `make wake`, then `signoff run signoff/rx.toml`.
@@ -190,9 +191,13 @@ The decks that run the sequencer (`typical.sp`, `wake.sp` and `sleep.sp`) place 
 instance sits inside `pudu_rx`, but each deck defines its model `seq_model`, because `meas/rx.py`
 fills in the library's path (`$ROOT/build/seq/seq_cosim.so`) in deck lines and not in includes. The
 XSPICE bridges work against the deck's ground, so VSS must be node 0, and the macro's parameter
-`vdd` must equal the supply. The tune, hold and compression decks drive the receiver's enables
-from sources through `rx_bench.inc`. Its element order must not change, because a mismatch seed
-must draw the same devices in a tune search as in the run that uses its result.
+`vdd` must equal the supply. The tune, held and compression decks hold the receiver's enables and
+IREF at their DC values through `rx_bench.inc`, so they start from the enabled operating point.
+Its element order must not change, because a mismatch seed must draw the same devices in a tune
+search as in the run that uses its result. No deck includes the QVCO's start-up noise: the
+benches' runners (`meas/rx.py`, `meas/startup.py`) write it into each deck from
+`meas/tank_noise.py`, seeded by the run and on only from before EN_VCO's edge until the tanks
+have settled, and refuse a run in which it stops too early.
 
 ## 7. Tools
 

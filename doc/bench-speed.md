@@ -75,8 +75,41 @@ read about that much lower than the earlier ones, whose median step was 2 ps.
 
 ## 3. Bench times
 
-BENCH_TIME_TABLE
+The table below gives each bench's time for one run at tt (ff_hot for sleep). The earlier times
+are the wall times of the `.ci/run` of commit 183335c, with up to eight runs sharing the 8 cores
+(from `doc/review.md` as it was then). The present CPU times are from the `.ci/run` of commit
+af32953 (`make bench-times` on its `build/signoff/rx`, the CPU time that each ngspice process
+used), in which every run shared the cores with all the others, and they were within 3 % of one
+another over the corners and samples of each bench.
+
+| Bench | Earlier: simulated | Earlier: time | Present: simulated | Present: CPU time |
+|---|---|---|---|---|
+| typical | 1962 ns (two tune decks, then 762 ns of the macro) | 792 s | 1345 ns (350 + 230 ns of tune, 765 ns of the macro) | 285 s |
+| wake | 2035 ns | 820 s | 1365 ns | 290 s |
+| edges | 2570 ns (search, refine, two held runs) | 1018 s | 1780 ns (500 ns search, 430 ns refine, 850 ns held run) | 353 s |
+| model | 1725 ns of receiver, 1910 ns of block sweeps | 805 s | 1005 ns of receiver, 1910 ns of block sweeps | 352 s |
+| startup | 720 ns at 2 ps (four cases) | 293 s | 1082 ns (ten cases) | 123 s |
+| sleep | 300 ns | 84 s | 300 ns | 1.7 s (elapsed; a deck bench, whose CPU time is not logged) |
+
+Over the rows of `signoff/rx.toml` the receiver benches ran 27 times and used about 9,100
+CPU-s, against some 25,000 s before.
 
 ## 4. CI wall time
 
-CI_TIME_TABLE
+The `.ci/run` of commit af32953 in a fresh clone with an empty HOME took 28 min 5 s on the
+8 cores (`time bash .ci/run`). Its parts are listed below; the two configurations run at once,
+each with six times the cores (`make signoff`), so their times overlap.
+
+| Part | Wall time |
+|---|---|
+| setup (Python environment, sequencer library, kit includes, layout) and pytest (351 tests) | about 1 min |
+| `signoff/qvco.toml`: DRC, LVS and extraction | 71 s |
+| `signoff/qvco.toml`: start-up rows at five corners | 613 s |
+| `signoff/qvco.toml`: layout fault | 58 s |
+| `signoff/rx.toml`: rows | 1332 s |
+| `signoff/rx.toml`: three faults | 315 s |
+| whole `.ci/run` | 1685 s |
+
+That run simulated the redrawn QVCO core of design note 69, which left phase_low_mismatch at
+3.09 deg, so its rx verdict was FAIL; the core went back to the signed-off one, whose cost per
+run is the same. CI_SECOND
