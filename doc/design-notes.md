@@ -780,12 +780,14 @@ the fine-range change of note 57 drawn. At that level the fine varactor is deple
 VTF = 0.9 V: a scratch copy with its channel on VTF gave +0.58 % at ss_cold_lo and +1.34 % at tt
 above the centre. Its channel moved to VTFH = 0.65 VTF, a divider with its own enable switch so
 that nothing flows from VTF asleep, which gave -3.70 / +2.10 % at ss_cold_lo and -2.37 / +2.39 %
-at ff_hot. The gate_oxide row now reads 1.937 V at ff_hot and at most 1.81 V elsewhere
-(`signoff sim signoff/rx.toml startup --corner X`). The cost is bank A's C-V step at lower VTC:
-the Kvco ratio along VTC rose to 21 to 2480 (`signoff sim benches/crossings.toml qvco_tune`),
-and VTF now sees 30.8 kohm while the core is enabled.
+at ff_hot. Drawn (commit b888798), the gate_oxide row read 1.937 V at ff_hot and at most 1.81 V
+elsewhere (`signoff sim signoff/rx.toml startup --corner X`), and the band held with at least
+1 % margin at every locked corner and crossing with the fine range at least -2.11 / +2.08 %. The
+costs were bank A's C-V step at lower VTC, which raised the Kvco ratio along VTC to 21 to 2480
+(`signoff sim benches/crossings.toml qvco_tune`), and 30.8 kohm on VTF while the core is
+enabled. The change was not kept (note 73).
 
-## 70. Gate trunks of the redrawn core on the band
+## 70. Gate trunks of the redrawn core on the band (attempt of note 69)
 
 The first redraw ran every varactor gate trunk to the top edge with the P and N twins side by
 side. It gave f_max 2475.6 MHz at ff_hot and 2488.9 MHz at ff_hot_lv (QVCO tune bench), because
@@ -814,3 +816,16 @@ back to the intended mode before the drive was released. The hold case drives 6 
 2.5 % below the centre frequency, which lifts the ff_hot tank peaks to about 2.00 V against
 1.985 V free-running (before the oxide repair). Released with the start-up noise on, the QVCO
 returns to the intended sense at every corner, in 1.1 to 7.3 ns.
+
+## 73. Oxide repair doubled the I/Q phase spread over mismatch
+
+The `.ci/run` of commit af32953, with the core of note 69, failed phase_low_mismatch: 3.09 deg at
+tt sample 6 against 3 deg, with five of the eight samples above 2 deg at both band edges, where
+the signed-off core gives at most 1.86 deg on the same benches (`signoff run signoff/rx.toml`,
+edges bench). With bank A's gates at VDD the resistor's value does not enter their DC level;
+on a divider the level follows the ratio of two res_high_po of 0.35 um width, whose mismatch now
+moves each tank's varactor capacitance on its own, and bank A's fine node adds a third divider a
+side. This is the likely cause, not yet shown by a run with wider dividers. The core went back to
+the signed-off one and row gate_oxide stays open in `signoff/pending` with the attempt. Next step:
+divider resistors at 2.85 um width (sixteen times the area for the same value) or one divider a
+bank level shared by each I/Q pair of nodes, checked with `make mismatch` before the redraw.
