@@ -112,4 +112,10 @@ each with six times the cores (`make signoff`), so their times overlap.
 
 That run simulated the redrawn QVCO core of design note 69, which left phase_low_mismatch at
 3.09 deg, so its rx verdict was FAIL; the core went back to the signed-off one, whose cost per
-run is the same. CI_SECOND
+run is the same. The `.ci/run` of commit 0aa1f98, with the signed-off core,
+took 26 min 41 s (1601 s from pytest to the last verdict): `signoff/qvco.toml` ended SIGNOFF PASS
+(start-up rows 557 s, layout fault 62 s) and `signoff/rx.toml` SIGNOFF OPEN (rows 1264 s, faults
+297 s), with gate_oxide the one open row. Both runs had the machine to themselves. The
+simulations of a whole `.ci/run` take about 210 CPU-minutes (rows and faults of both
+configurations, from the CPU times above), so a machine with 4 cores would need about 55 min and
+one with 2 cores about 105 min, within the 120 min in which a run must end.
