@@ -54,7 +54,7 @@ VDD, VSS, RFIN, IP, IN, QP, QN, VTC, VTF, IREF, CLK, PD, READY.
 
 The table below gives every row of the specification at its worst corner, from
 `signoff run signoff/rx.toml` and `signoff run signoff/qvco.toml` as `.ci/run` ran them in a fresh
-clone of commit 183335c on 2026-12-23 (corners tt, ss_cold, ss_hot, ff_hot, ff_hot_lv and the
+clone of commit 0aa1f98 on 2026-12-24 (corners tt, ss_cold, ss_hot, ff_hot, ff_hot_lv and the
 project's ss_cold_lo; eight fixed-seed mismatch samples at tt for the mismatch rows). The source
 column says what each figure was simulated from: "extracted" means the receiver with the QVCO
 core from its extracted layout and every other block from its schematic with estimated wire
@@ -65,45 +65,65 @@ model fitted from block sweeps in the same run (`doc/model.md`). The input P1dB 
 | Row | Limit | Result | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
 | Conversion gain, typical | >= 25 dB | 38.9 dB | tt | typical | extracted |
-| I/Q phase error, typical | <= 3 deg | 0.06 deg | tt | typical | extracted |
+| I/Q phase error, typical | <= 3 deg | 0.05 deg | tt | typical | extracted |
 | Active power, typical | <= 36 mW | 27.5 mW | tt | typical | extracted |
 | Conversion gain after wake-up | >= 25 dB | 31.5 dB | ff_hot_lv | wake | extracted |
-| I/Q phase error after wake-up | <= 3 deg | 0.18 deg | ss_cold | wake | extracted |
+| I/Q phase error after wake-up | <= 3 deg | 0.19 deg | ss_cold | wake | extracted |
 | Wake-up time | <= 500 ns | 375.8 ns | ss_cold | wake | extracted |
-| Lowest LO frequency | <= 2400 MHz | 2281.4 MHz | ss_cold_lo | edges | extracted |
-| Highest LO frequency | >= 2483.5 MHz | 2574.6 MHz | ff_hot | edges | extracted |
-| I/Q phase error at 2.400 GHz | <= 3 deg | 0.06 deg | ss_cold | edges | extracted |
-| I/Q phase error at 2.4835 GHz | <= 3 deg | 0.53 deg | ss_cold | edges | extracted |
-| Phase error at 2.400 GHz, mismatch | <= 3 deg | 1.83 deg | tt, sample 7 | edges | extracted |
-| Phase error at 2.4835 GHz, mismatch | <= 3 deg | 1.93 deg | tt, sample 7 | edges | extracted |
-| Gain at 2.400 GHz (own row) | >= 25 dB | 32.2 dB | ss_hot | edges | extracted |
+| Lowest LO frequency | <= 2400 MHz | 2280.3 MHz | ss_cold_lo | edges | extracted |
+| Highest LO frequency | >= 2483.5 MHz | 2572.9 MHz | ff_hot | edges | extracted |
+| I/Q phase error at 2.400 GHz | <= 3 deg | 0.03 deg | ss_cold | edges | extracted |
+| I/Q phase error at 2.4835 GHz | <= 3 deg | 0.48 deg | ss_cold | edges | extracted |
+| Phase error at 2.400 GHz, mismatch | <= 3 deg | 1.86 deg | tt, sample 7 | edges | extracted |
+| Phase error at 2.4835 GHz, mismatch | <= 3 deg | 1.95 deg | tt, sample 7 | edges | extracted |
+| Gain at 2.400 GHz (own row) | >= 25 dB | 32.3 dB | ss_hot | edges | extracted |
 | Gain at 2.4835 GHz (own row) | >= 25 dB | 29.7 dB | ff_hot_lv | edges | extracted |
 | Input P1dB (make compression, not a CI row) | >= -40 dBm (plan) | -36.6 dBm | tt | compression | extracted |
+| Gate-to-channel voltage, varactors and tank devices (own row, not met) | <= 1.98 V | 2.45 V | ff_hot | startup | extracted |
 | Noise figure, LNA and pre-amp | <= 5 dB | 3.48 dB | ff_hot_lv | noise | schematic |
 | Sleep current | <= 5 uA | 0.37 uA | ff_hot | sleep | extracted |
-| QVCO start-up, receiver configuration | <= 200 ns | 20.8 ns | ss_cold | startup | extracted |
-| QVCO start-up, drawn core alone | <= 200 ns | 20.8 ns | ss_cold | startup | extracted |
+| QVCO start-up, receiver configuration | <= 200 ns | 20.3 ns | ss_cold | startup | extracted |
+| QVCO start-up, drawn core alone | <= 200 ns | 20.3 ns | ss_cold | startup | extracted |
 | DRC (KLayout and Magic decks), LVS | 0 errors, match | 0, match | - | qvco.toml | layout |
 | S11 across the band (stretch) | <= -10 dB | -13.5 dB | ss_cold_lo | s11 | schematic |
 | Sequencer bench failures | 0 | 0 of 487,358 checks | - | seq | logic |
 | Unknown outputs after reset | 0 | 0 | - | seq | logic |
-| Model gain against transistors | <= 1 dB | 0.37 dB | ss_cold | model | model and extracted |
+| Model gain against transistors | <= 1 dB | 0.32 dB | ss_cold | model | model and extracted |
 | IIP3 on the model (stretch, not met) | >= -20 dBm | -26.7 dBm | tt | model | model |
 | Sequencer setup slack, routed, 5 % derate | >= 0 ns | 22.27 ns | slow | flow | layout |
 | Sequencer hold slack, routed, 5 % derate | >= 0 ns | 0.101 ns | fast | flow | layout |
 | Sequencer route violations | 0 | 0 | - | flow | layout |
 
 The sequencer's slack and route figures come from the flow bench of the same run and are
-described in `doc/flow.md`. The model's gain lies within 0.05 to 0.37 dB of the transistors' at
+described in `doc/flow.md`. The model's gain lies within 0.01 to 0.32 dB of the transistors' at
 the six corners, and its two-tone intercept over 22.5 dB of input is recorded in `doc/iip3.md`
 (`make iip3`, -26.6 dBm). The stretch row `iip3` asks for -20 dBm and is printed as missed; it
 gates nothing. The four planted faults (mixer header polarity, LNA wire load, READY clear, a
 coupling finger in the layout) were each caught by their rows in the same run.
 
-The phase error over the eight mismatch samples has a mean of 0.85 deg and a standard deviation
-of 0.62 deg at 2.400 GHz, and 0.86 and 0.67 deg at 2.4835 GHz, so the worst sample leaves 1.1 deg
+The phase error over the eight mismatch samples has a mean of 0.86 deg and a standard deviation
+of 0.63 deg at 2.400 GHz, and 0.88 and 0.67 deg at 2.4835 GHz, so the worst sample leaves 1.05 deg
 of margin to the 3 deg limit. With no mismatch, at tt, the receiver with the extracted core gives
-0.01 deg at 2.400 GHz and 0.13 deg at 2.4835 GHz.
+0.01 deg at 2.400 GHz and 0.08 deg at 2.4835 GHz. The longer record over 30 samples at tt and at
+ss_cold is `doc/mismatch.md` (`make mismatch`).
+
+The varactor gates of bank A sit at VDD and carry part of the tank swing, so with a tune pin at
+0 V their gate-to-channel voltage reaches 2.45 V at ff_hot against the 1.98 V of the 1.8 V
+devices (row gate_oxide, printed by the start-up bench at four tune settings). A repair on
+dividers below VDD met the row, the band and the fine range but doubled the I/Q phase spread
+over mismatch, so it is not in the design; the row stays open in `signoff/pending` (design notes
+69 and 73).
+
+The LO's supply pushing, from the start-up bench with both supplies stepped down by 50 mV at
+VTC = VTF = 0.9 V, is given below. At every corner the QVCO held in the wrong quadrature mode at
+full amplitude and then released returns to the intended sense, in 1.1 to 7.3 ns.
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | ff_hot_lv | ss_cold_lo |
+|---|---|---|---|---|---|---|
+| Pushing (MHz/V) | -282 | -384 | -287 | -154 | -354 | -339 |
+
+`.ci/run` took 26 min 41 s on 8 cores in that run; `doc/bench-speed.md` gives each bench's time
+before and after the benches were made faster, and how their figures compare.
 
 Every receiver bench that runs the QVCO simulated the extracted core: each run folder's cell list
 names it as extracted by the project. The sleep current is 0.10 uA simulated plus 0.26 uA of
