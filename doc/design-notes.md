@@ -829,3 +829,19 @@ side. This is the likely cause, not yet shown by a run with wider dividers. The 
 the signed-off one and row gate_oxide stays open in `signoff/pending` with the attempt. Next step:
 divider resistors at 2.85 um width (sixteen times the area for the same value) or one divider a
 bank level shared by each I/Q pair of nodes, checked with `make mismatch` before the redraw.
+
+## 74. The last benches in signoff's queue ran on a few cores
+
+With `-j 24` the rows of `signoff/rx.toml` took 2042 s (trial run on commit 347bd41), although
+their runs used about 170 CPU-minutes: the first 24 runs started together, and the model bench's
+six runs, late in the queue, started only as others ended and ran at the end on six cores. With
+`-j` at six times the cores every run of the rows starts at once and the cores stay shared to
+the end: the rows took 1264 s and the three faults 297 s in the `.ci/run` of commit 0aa1f98,
+since signoff divides `-j` among the faults and the model fault's six runs also run together.
+
+## 75. ngspice's analysis time is elapsed time
+
+`rusage time` prints "Total analysis time", which is the elapsed time of the analysis: twelve
+copies of a small RC deck at once each printed 11 to 12 s against 2.3 s of user time
+(`/usr/bin/time`). The receiver benches' runner now takes the CPU time of each ngspice process
+from the operating system and appends it to the run's log, and `make bench-times` prints both.
