@@ -105,7 +105,10 @@ The phase error over the eight mismatch samples has a mean of 0.86 deg and a sta
 of 0.63 deg at 2.400 GHz, and 0.88 and 0.67 deg at 2.4835 GHz, so the worst sample leaves 1.05 deg
 of margin to the 3 deg limit. With no mismatch, at tt, the receiver with the extracted core gives
 0.01 deg at 2.400 GHz and 0.08 deg at 2.4835 GHz. The longer record over 30 samples at tt and at
-ss_cold is `doc/mismatch.md` (`make mismatch`).
+ss_cold is `doc/mismatch.md` (`make mismatch`): at tt the worst of 30 samples is 2.41 deg, but at
+ss_cold 9 of 26 valid samples exceed 3 deg at 2.4835 GHz (worst 4.79 deg) and 4 samples squeg at
+the bottom of the band, so the quadrature holds over mismatch at tt only; both are open in
+`signoff/pending`.
 
 The varactor gates of bank A sit at VDD and carry part of the tank swing, so with a tune pin at
 0 V their gate-to-channel voltage reaches 2.45 V at ff_hot against the 1.98 V of the 1.8 V
@@ -163,7 +166,7 @@ The commands and their run times on 8 cores are listed below.
 | `make iip3` | model bench at tt, then a two-tone sweep of the model over 22.5 dB (`doc/iip3.md`) | about 8 min (estimate: the model bench's 350 CPU-s and the sweep of the model, not run with the present benches) |
 | `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 31 min with the earlier benches; not run with the present ones |
 | `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | about 25 min with the earlier start-up bench; not run with the present one |
-| `make mismatch` | edges bench over 30 mismatch samples at tt and ss_cold (`doc/mismatch.md`) | about 2.5 h (estimate: each of two samples at tt took 19 CPU-minutes in `make mismatch MISMATCH_CORNERS=tt MISMATCH_SAMPLES=2` on commit e249074) |
+| `make mismatch` | edges bench over 30 mismatch samples at tt and ss_cold (`doc/mismatch.md`) | 40 min (`make mismatch JOBS=30` on commit fca0d55) |
 | `make bench-times` | the table of CPU, elapsed and simulated time of each ngspice run in a run folder | 1 s |
 | `make flow` | the sequencer through the stock OpenROAD flow, slack at slow and fast (`doc/flow.md`) | 52 s |
 | `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |

@@ -845,3 +845,16 @@ since signoff divides `-j` among the faults and the model fault's six runs also 
 copies of a small RC deck at once each printed 11 to 12 s against 2.3 s of user time
 (`/usr/bin/time`). The receiver benches' runner now takes the CPU time of each ngspice process
 from the operating system and appends it to the run's log, and `make bench-times` prints both.
+
+## 76. Quadrature and squegging at ss_cold over mismatch
+
+`make mismatch` (30 samples at tt and at ss_cold, the core and benches of commit 0aa1f98) met
+3 deg in every tt sample (worst 2.41 deg) but not at ss_cold: the 26 valid samples there have a
+mean of 1.66 and 2.09 deg and a worst of 4.41 and 4.79 deg at 2.400 and 2.4835 GHz, 3 and 9 of
+them over 3 deg (`doc/mismatch.md`). The corner already has the largest error without mismatch
+(0.48 deg at 2.4835 GHz). Four further samples (8, 9, 14, 21) were refused by the edges bench as
+not settled when the start-up noise stopped. Their envelopes at VTC = VTF = 0 show the QVCO
+squegging, the amplitude falling by 11 to 16 dB every 32 ns (sample 8, edges_search.raw), as in
+note 52 at sf_cold before XCBI and XCBQ were added; the refusal names the noise window, but the
+cause is the relaxation. Neither has a fix yet. The locked mismatch rows run at tt, where both
+hold, so CI does not see them.

@@ -42,7 +42,7 @@ The table below lists each finding with its evidence and result.
 | D2 | startup bench, row gate_oxide | Not met: 2.451 V at ff_hot (VTC 1.8 V, VTF 0 V), 2.055 to 2.296 V elsewhere. Attempt 1 (bank A on dividers, design note 69) met the row (1.937 V), the band and the fine range, but left phase_low_mismatch at 3.09 deg in the `.ci/run` of commit af32953 (note 73), so it was not kept. Open in `signoff/pending`. |
 | D3 | none yet | Open, for the next piece of work (`signoff/pending`, model_band). |
 | D4 | none yet | Open, for the next piece of work (`signoff/pending`, mixer_headroom). |
-| D5 | `make mismatch`, `doc/mismatch.md` | MISMATCH_RESULT |
+| D5 | `make mismatch`, `doc/mismatch.md` | Not met at ss_cold. At tt the 30 samples give mean 0.91 and 0.96 deg, standard deviation 0.56 and 0.61 deg, worst 2.37 and 2.41 deg (2.400 and 2.4835 GHz), estimated yield to 3 deg 99.5 and 99.2 %. At ss_cold 26 samples give mean 1.66 and 2.09 deg, worst 4.41 and 4.79 deg, 3 and 9 samples over 3 deg, estimated yield 85 and 76 %; 4 samples were refused because the QVCO squegs at VTC = VTF = 0 (design note 76). Open in `signoff/pending`. |
 | D6 | startup bench, wrong-mode hold case | The Q-leading mode, held at full amplitude by a 6 mA drive for 30 ns and released with the start-up noise on, returns to the intended sense at every corner in 1.1 to 7.3 ns. |
 | D7 | startup bench, pushing_mhz_per_v | -154 (ff_hot) to -384 MHz/V (ss_cold), -282 MHz/V at tt; in the datasheet and the README. |
 
