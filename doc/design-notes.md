@@ -858,3 +858,12 @@ squegging, the amplitude falling by 11 to 16 dB every 32 ns (sample 8, edges_sea
 note 52 at sf_cold before XCBI and XCBQ were added; the refusal names the noise window, but the
 cause is the relaxation. Neither has a fix yet. The locked mismatch rows run at tt, where both
 hold, so CI does not see them.
+
+## 77. Two bench races met on the way
+
+At a 6 ps maximum step the typical and wake decks stopped with "Timestep too small" at 62.5 and
+66.9 ns, at a clock edge through the sequencer's bridges; the first maximum step is now 5.9 ps,
+and the runner's retries at other steps stay. The typical deck also let PD fall across a clock
+edge (both crossing VDD/2 at 63.0 ns), so which clock the sequencer counted depended on event
+order: EN_VCO rose at 163.1 ns, one clock before the window placed for it, and the run was
+refused. PD now falls 2 ns after the edge, as in the wake deck.
