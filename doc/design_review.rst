@@ -215,10 +215,10 @@ profiled the CPU time of the benches.
        at 0 V the gate reaches about 2.36 V against 0 V, beyond the 1.98 V that a 1.8 V device
        may see. No bench printed it.
      - High
-     - Bank A's gates on a divider at 0.76 VDD and its fine varactor on a gate node of its own
-       at 0.75 VDD, with its channel on 0.65 VTF to keep the fine range; the peak
-       gate-to-source and gate-to-drain voltage of every varactor and tank-connected device at
-       four tune settings printed as row gate_oxide.
+     - The peak gate-to-source and gate-to-drain voltage of every varactor and tank-connected
+       device at four tune settings printed as row gate_oxide. Open: a first repair (bank A on
+       a divider at 0.76 VDD, its fine varactor on a node of its own) met the row but doubled
+       the I/Q phase spread over mismatch and was not kept.
      - startup bench, row gate_oxide at every corner; rows band_low and band_high.
    * - D3
      - The model treats each RF stage as flat across the band, while the transistor gain
