@@ -25,10 +25,8 @@ point with every enable high (pushing case) and, oscillating, from the mean
 drain voltage of the centre case's settled window.
 """
 
-import os
 import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
