@@ -12,42 +12,51 @@ import klayout.db as db
 # res_high_po: type, width, length, ends
 # cap_mim_m3_1: type, width, length, top plate, bottom plate
 DEVICES = {
-    "XMBD":    ("nfet", 5.0,  1,    0.15, "IB",    "IB",    "VSS",   "VSS"),
-    "XMVB":    ("nfet", 5.0,  2,    0.15, "VBS",   "EN",    "VSS",   "VSS"),
+    "XMBD":    ("nfet", 5.0,  8,    0.3,  "IB",    "IB",    "VSS",   "VSS"),
+    "XMVB":    ("nfet", 5.0,  10,   0.15, "VBS",   "EN",    "VSS",   "VSS"),
+    "XRAT":    ("res",  2.85, 1.31, "VDD",   "VGA"),
+    "XRAB":    ("res",  2.85, 6.34, "VGA",   "VBS"),
+    "XRBT":    ("res",  2.85, 8.5,  "VDD",   "VGB"),
+    "XRBB":    ("res",  2.85, 6.55, "VGB",   "VBS"),
+    "XMVH":    ("nfet", 5.0,  1,    0.15, "VHS",   "EN",    "VSS",   "VSS"),
+    "XRHT":    ("res",  0.35, 9.86, "VTF",   "VTFH"),
+    "XRHB":    ("res",  0.35, 19.15, "VTFH", "VHS"),
     "XMPIP":   ("pfet", 5.0,  80,   0.15, "LIP",   "LIN",   "VDD",   "VDD"),
     "XMPIN":   ("pfet", 5.0,  80,   0.15, "LIN",   "LIP",   "VDD",   "VDD"),
     "XMNIP":   ("nfet", 5.0,  40,   0.15, "LIP",   "LIN",   "TAILI", "VSS"),
     "XMNIN":   ("nfet", 5.0,  40,   0.15, "LIN",   "LIP",   "TAILI", "VSS"),
     "XMCIP":   ("nfet", 5.0,  20,   0.15, "LIP",   "GIP",   "TAILI", "VSS"),
     "XMCIN":   ("nfet", 5.0,  20,   0.15, "LIN",   "GIN",   "TAILI", "VSS"),
-    "XRCIP":   ("res",  2.85, 2.1,  "LQP",   "GIP"),
-    "XRCIN":   ("res",  2.85, 2.1,  "LQN",   "GIN"),
+    "XRCIP":   ("res",  5.73, 5.47, "LQP",   "GIP"),
+    "XRCIN":   ("res",  5.73, 5.47, "LQN",   "GIN"),
     "XMEI":    ("nfet", 5.0,  30,   0.15, "TAILI", "EN",    "DTI",   "VSS"),
-    "XMTI":    ("nfet", 5.0,  136,  0.15, "DTI",   "IB",    "VSS",   "VSS"),
+    "XMTI":    ("nfet", 5.0,  272,  0.3,  "DTI",   "IB",    "VSS",   "VSS"),
     "XCTI":    ("mim",  22.0, 22.0, "TAILI", "VSS"),
-    "XCBI":    ("mim",  15.5, 15.5, "IB",    "EN"),
+    "XCBI":    ("mim",  41.5, 20.0, "IB",    "EN"),
     "XCVIPA1": ("mim",  30.0, 30.0, "LIP",   "VGIPA"),
     "XCVIPA2": ("mim",  30.0, 30.0, "LIP",   "VGIPA"),
     "XCVIPB1": ("mim",  30.0, 30.0, "LIP",   "VGIPB"),
     "XCVIPB2": ("mim",  30.0, 30.0, "LIP",   "VGIPB"),
+    "XCVIPF":  ("mim",  30.0, 30.0, "LIP",   "VGIPF"),
     "XCVINA1": ("mim",  30.0, 30.0, "LIN",   "VGINA"),
     "XCVINA2": ("mim",  30.0, 30.0, "LIN",   "VGINA"),
     "XCVINB1": ("mim",  30.0, 30.0, "LIN",   "VGINB"),
     "XCVINB2": ("mim",  30.0, 30.0, "LIN",   "VGINB"),
-    "XRTIPA":  ("res",  0.35, 3.35, "VDD",   "VGIPA"),
-    "XRTINA":  ("res",  0.35, 3.35, "VDD",   "VGINA"),
-    "XRTIPB":  ("res",  0.35, 7.97, "VDD",   "VGIPB"),
-    "XRTINB":  ("res",  0.35, 7.97, "VDD",   "VGINB"),
-    "XRBIPB":  ("res",  0.35, 6.34, "VGIPB", "VBS"),
-    "XRBINB":  ("res",  0.35, 6.34, "VGINB", "VBS"),
+    "XCVINF":  ("mim",  30.0, 30.0, "LIN",   "VGINF"),
+    "XRTIPA":  ("res",  0.35, 1.645, "VGA",   "VGIPA"),
+    "XRTINA":  ("res",  0.35, 1.645, "VGA",   "VGINA"),
+    "XRTIPB":  ("res",  0.35, 1.645, "VGB",   "VGIPB"),
+    "XRTINB":  ("res",  0.35, 1.645, "VGB",   "VGINB"),
+    "XRTIPF":  ("res",  0.35, 1.645, "VGA",   "VGIPF"),
+    "XRTINF":  ("res",  0.35, 1.645, "VGA",   "VGINF"),
     "XVCIPA":  ("nfet", 5.0,  48,   0.5,  "VTC",   "VGIPA", "VTC",   "VSS"),
     "XVCINA":  ("nfet", 5.0,  48,   0.5,  "VTC",   "VGINA", "VTC",   "VSS"),
-    "XVCIPB":  ("nfet", 5.0,  48,   0.5,  "VTC",   "VGIPB", "VTC",   "VSS"),
-    "XVCINB":  ("nfet", 5.0,  48,   0.5,  "VTC",   "VGINB", "VTC",   "VSS"),
-    "XVFIPA":  ("nfet", 5.0,  10,   0.5,  "VTF",   "VGIPA", "VTF",   "VSS"),
-    "XVFINA":  ("nfet", 5.0,  10,   0.5,  "VTF",   "VGINA", "VTF",   "VSS"),
-    "XVFIPB":  ("nfet", 5.0,  10,   0.5,  "VTF",   "VGIPB", "VTF",   "VSS"),
-    "XVFINB":  ("nfet", 5.0,  10,   0.5,  "VTF",   "VGINB", "VTF",   "VSS"),
+    "XVCIPB":  ("nfet", 5.0,  30,   0.5,  "VTC",   "VGIPB", "VTC",   "VSS"),
+    "XVCINB":  ("nfet", 5.0,  30,   0.5,  "VTC",   "VGINB", "VTC",   "VSS"),
+    "XVFIPA":  ("nfet", 5.0,  10,   1.0,  "VTFH",  "VGIPF", "VTFH",  "VSS"),
+    "XVFINA":  ("nfet", 5.0,  10,   1.0,  "VTFH",  "VGINF", "VTFH",  "VSS"),
+    "XVFIPB":  ("nfet", 5.0,  6,    1.0,  "VTF",   "VGIPB", "VTF",   "VSS"),
+    "XVFINB":  ("nfet", 5.0,  6,    1.0,  "VTF",   "VGINB", "VTF",   "VSS"),
 }
 
 # Q half: the I half mirrored about the axis, every net renamed by this map.
@@ -55,7 +64,8 @@ DEVICES = {
 # and I drives Q crossed.
 Q_NETS = {"LIP": "LQP", "LQP": "LIN", "LIN": "LQN", "LQN": "LIP",
           "TAILI": "TAILQ", "DTI": "DTQ", "GIP": "GQP", "GIN": "GQN",
-          "VGIPA": "VGQPA", "VGIPB": "VGQPB", "VGINA": "VGQNA", "VGINB": "VGQNB"}
+          "VGIPA": "VGQPA", "VGIPB": "VGQPB", "VGINA": "VGQNA", "VGINB": "VGQNB",
+          "VGIPF": "VGQPF", "VGINF": "VGQNF"}
 
 PORTS = ["VDD", "VSS", "LIP", "LIN", "LQP", "LQN", "VTC", "VTF", "IB", "EN"]
 TANKS = ["LIP", "LIN", "LQP", "LQN"]
@@ -82,26 +92,30 @@ ROWS = [
     ("nfet", ["XCVINB1", "XCVIPB1"]),
     ("nfet", ["XCVIPB2", "XCVINB2"]),
     ("nfet", ["XCVINA2", "XCVIPA2"]),
-    ("nfet", blocks("ABCDDCBA", 8, **VARACTORS)),
-    ("nfet", blocks("DCBAABCD", 8, **VARACTORS)),
-    ("nfet", blocks("ABCDDCBA", 8, **VARACTORS)),
-    ("nfet", ["XRTIPA", "XRTINA"] + blocks("ABCDDCBA", 5, **FINE)),
-    ("nfet", ["XRBIPB", "XRTIPB", "XRTINB", "XRBINB"]),
+    ("nfet", ["XCVIPF", "XCVINF"]),
+    ("nfet", blocks("AB", 8, **VARACTORS) + blocks("CDDC", 5, **VARACTORS) + blocks("BA", 8, **VARACTORS)),
+    ("nfet", blocks("BA", 8, **VARACTORS) + blocks("DCCD", 5, **VARACTORS) + blocks("AB", 8, **VARACTORS)),
+    ("nfet", blocks("AB", 8, **VARACTORS) + blocks("CDDC", 5, **VARACTORS) + blocks("BA", 8, **VARACTORS)),
+    ("nfet", blocks("AB", 5, **FINE) + blocks("CDDC", 3, **FINE) + blocks("BA", 5, **FINE)),
+    ("nfet", ["XRTIPB", "XRTINB", "XRTIPA", "XRTINA", "XRTIPF", "XRTINF"]),
     ("nfet", blocks("AAA", 10, A="XMEI") + blocks("AAAA", 17, A="XMTI")),
+    ("nfet", blocks("AAAAAAAA", 17, A="XMTI")),
     ("nfet", blocks("AAAA", 17, A="XMTI") + ["XCTI", "XCBI"]),
 ]
 
 # shared bias below both halves, centred on the axis
-CENTRE_ROW = ("nfet", [("XMVB", 2), ("XMBD", 1)])
+CENTRE_ROW = ("nfet", ["XRBB", "XRBT", "XRAB", "XRAT", "XRHB", "XRHT", ("XMVH", 1), ("XMVB", 10), ("XMBD", 8)])
 
 # Trunks in the channel at the axis, from the axis outwards: width, gap
 # beyond. Tank trunks are metal 4, the rest metal 3. The tanks take the outer
-# places, so their many wide tracks cross no other trunk.
+# places, so their many wide tracks cross no other trunk. VTC separates the
+# P and N gate trunks, which would otherwise couple two nodes in antiphase.
 TRUNKS = [("VSS",   3.0, 0.6), ("VDD",   3.0, 0.6), ("IB",    0.8, 0.6), ("EN",    0.8, 0.6),
-          ("VBS",   0.8, 0.6), ("VTF",   0.8, 0.6), ("VTC",   0.8, 0.6), ("DTI",   1.2, 0.6),
-          ("TAILI", 1.2, 0.6), ("VGINB", 0.8, 0.6), ("VGIPB", 0.8, 0.6), ("VGINA", 0.8, 0.6),
-          ("VGIPA", 0.8, 1.5), ("LQN",   1.0, 1.5), ("LQP",   1.0, 1.5), ("LIN",   2.0, 1.5),
-          ("LIP",   2.0, 0.6)]
+          ("VBS",   0.8, 0.6), ("VHS",   0.8, 0.6), ("VGA",   0.8, 0.6), ("VGB",   0.8, 0.6),
+          ("VTF",   0.8, 0.6), ("VTFH",  0.8, 0.6), ("DTI",   1.2, 0.6), ("TAILI", 1.2, 0.6),
+          ("VGINB", 0.8, 0.6), ("VGINA", 0.8, 0.6), ("VGINF", 0.8, 0.6), ("VTC",   0.8, 0.6),
+          ("VGIPF", 0.8, 0.6), ("VGIPA", 0.8, 0.6), ("VGIPB", 0.8, 1.5), ("LQN",   1.0, 1.5),
+          ("LQP",   1.0, 1.5), ("LIN",   2.0, 1.5), ("LIP",   2.0, 0.6)]
 
 # ------------------------------------------------------------
 # Layers and rules
@@ -431,15 +445,19 @@ def build():
     y_centre = bottom - height - 2 * ROW_GAP
     _, diode_tracks = draw_row(core, kind, elements, width / 2, y_centre, trunk_x)
 
-    # trunks: from the lowest track of each net up to the bridges
-    low = {}
-    for net, y1, _ in [t for tracks in rows for t in tracks] + diode_tracks:
+    # trunks: from the lowest track of each net up to the bridges. An inner
+    # net of one half stops at its highest track, because the rest of the
+    # trunk would only add capacitance to the varactor gate nodes.
+    low, high = {}, {}
+    for net, y1, y2 in [t for tracks in rows for t in tracks] + diode_tracks:
         if net in trunk_x:
             low[net] = min(low.get(net, 0.0), y1)
+            high[net] = max(high.get(net, y2), y2)
     bridge_y = 2.0
     top_edge = bridge_y + 1.5 * (len(TRUNKS) + 1) + 2.0
     for net, (x1, x2) in trunk_x.items():
-        rect(half, "met4" if net in TANKS else "met3", x1, low[net] - 0.1, x2, top_edge)
+        end = high[net] + 0.1 if net in Q_NETS and net not in TANKS else top_edge
+        rect(half, "met4" if net in TANKS else "met3", x1, low[net] - 0.1, x2, end)
 
     # Q half by mirror
     mirror = db.Trans(db.Trans.M90, 0, 0)
@@ -489,6 +507,10 @@ def build():
             named.add(net)
             for name, x in ((net, -x_label), (Q_NETS.get(net, net), x_label)):
                 top.shapes(label_index["met2"]).insert(db.DText(name, db.DTrans(x, (y1 + y2) / 2)))
+    for net, y1, y2 in diode_tracks:
+        if net not in named:
+            named.add(net)
+            top.shapes(label_index["met2"]).insert(db.DText(net, db.DTrans(0.0, (y1 + y2) / 2)))
 
 
 def plot(gds, png):

@@ -65,9 +65,12 @@ RX_TANKS = "xrx."
 MACRO_TANKS = "xmacro.xrx."
 
 # start-up noise, from a little before EN_VCO's edge until both tanks have
-# settled; it is off through every counted or measured window
+# settled; it is off through every counted or measured window. After the
+# sequencer's EN_VCO the tail current overshoots (EN's edge kicks the mirror
+# gate, which the bias line already holds), and at ss_cold the tanks come
+# within 1 dB about 60 ns after the edge (design note 80)
 NOISE_LEAD = 2e-9
-NOISE_SPAN = 50e-9
+NOISE_SPAN = 80e-9
 
 # tune.sp, hold.sp and edges_hold.sp start from the operating point with
 # every block enabled and biased; the QVCO grows from the noise at once

@@ -8,9 +8,9 @@
 
 * RF gate bias and tail diode
 * IB sits 0.27 V above the diode, so the tails keep their VDS at 1.62 V
-XRRF   IB   TB    VSS sky130_fd_pr__res_high_po w=0.69 l=10.6     $ 5.5 k at tt with its heads
-XMD    TB   TB    VSS VSS sky130_fd_pr__nfet_01v8 l=0.3 w=5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ tail diode, one finger of the tails
-XCRF   IB   VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10             $ RF bias decoupling, 0.2 pF
+XRRF   IB   TB    VSS sky130_fd_pr__res_high_po w=2.85 l=10.85    $ 1.38 k at tt with its heads: 0.27 V at the 200 uA line
+XMD    TB   TB    VSS VSS sky130_fd_pr__nfet_01v8 l=0.3 w=20 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ tail diode, four fingers of the tails: one finger's 2.7 mV of mismatch moved the I and Q tails apart and set most of the baseband phase spread
+XCRF   IB   VSS   sky130_fd_pr__cap_mim_m3_1 w=20 l=20             $ RF bias decoupling, 0.8 pF: the corner with XRRF as before
 
 * LO gate bias from a replica of the load
 * One diode finger sinks about a tenth of a load's current through ten times

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from meas import tank_noise
-from meas.rx import check_vco_edge, noise_at, vco_edge
+from meas.rx import NOISE_SPAN, check_vco_edge, noise_at, vco_edge
 from meas.valid import InvalidRun, check_started
 
 F0 = 2.44e9
@@ -70,7 +70,8 @@ def test_vco_edge_inside_the_window_passes():
     assert check_vco_edge(_enable(194e-9), "v(en)", noise) == pytest.approx(194e-9, abs=0.2e-9)
 
 
-@pytest.mark.parametrize("edge", [150e-9, 225e-9])
+# the window runs from NOISE_LEAD before the expected edge to NOISE_SPAN after it
+@pytest.mark.parametrize("edge", [150e-9, 188e-9 + NOISE_SPAN + 12e-9])
 def test_vco_edge_outside_the_window_is_refused(edge):
     noise = noise_at(188e-9, "x.")
     with pytest.raises(InvalidRun, match="outside the start-up noise"):
