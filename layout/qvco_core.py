@@ -14,8 +14,8 @@ import klayout.db as db
 DEVICES = {
     "XMBD":    ("nfet", 5.0,  8,    0.3,  "IB",    "IB",    "VSS",   "VSS"),
     "XMVB":    ("nfet", 5.0,  10,   0.15, "VBS",   "EN",    "VSS",   "VSS"),
-    "XRAT":    ("res",  2.85, 1.31, "VDD",   "VGA"),
-    "XRAB":    ("res",  2.85, 6.34, "VGA",   "VBS"),
+    "XRAT":    ("res",  2.85, 1.43, "VDD",   "VGA"),
+    "XRAB":    ("res",  2.85, 5.54, "VGA",   "VBS"),
     "XRBT":    ("res",  2.85, 8.5,  "VDD",   "VGB"),
     "XRBB":    ("res",  2.85, 6.55, "VGB",   "VBS"),
     "XMVH":    ("nfet", 5.0,  1,    0.15, "VHS",   "EN",    "VSS",   "VSS"),

@@ -14,7 +14,7 @@
 * levels, so the C-V no longer follows the tank's common mode. Each tank side
 * has three gate nodes: coarse bank A, bank B (coarse and fine), and bank A's
 * fine varactor on a node of its own. Every gate node has its own resistor to
-* a level shared by all four tank sides: VGA at 0.75 VDD for bank A and the
+* a level shared by all four tank sides: VGA at 0.72 VDD for bank A and the
 * fine node, VGB at 0.45 VDD for bank B. No DC current flows in a gate
 * resistor, so its mismatch does not move the gate level, and the two wide
 * dividers that make the levels are common to I and Q, where a divider on each
@@ -48,8 +48,8 @@
 * ---- bias ----
 XMBD    IB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.3  w=40  nf=8   ad=7.25   as=7.25   pd=52.9   ps=52.9   $ eight tail fingers: same wf and l as XMTI, 80 uA, so that the tail gates settle as fast as at l = 0.15
 XMVB    VBS   EN    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=50  nf=10  ad=7.25   as=7.25   pd=52.9   ps=52.9   $ level dividers off asleep: about 20 mV at 2.4 mA
-XRAT    VDD   VGA   VSS        sky130_fd_pr__res_high_po w=2.85 l=1.31 $ 292 ohm at tt with its heads: VGA = 0.75 VDD, 220 ohm with XRAB, so that eight gate nodes settle through 2.6 k + 8 x 220 ohm in about 20 ns
-XRAB    VGA   VBS   VSS        sky130_fd_pr__res_high_po w=2.85 l=6.34 $ 865 ohm at tt with its heads, the switch's drop taken off; wide: the level's own spread is small
+XRAT    VDD   VGA   VSS        sky130_fd_pr__res_high_po w=2.85 l=1.43  $ 306 ohm at tt with its heads: VGA = 0.72 VDD, 220 ohm with XRAB, so that eight gate nodes settle through 2.6 k + 8 x 220 ohm in about 20 ns
+XRAB    VGA   VBS   VSS        sky130_fd_pr__res_high_po w=2.85 l=5.54 $ 774 ohm at tt with its heads, the switch's drop taken off; wide: the level's own spread is small
 XRBT    VDD   VGB   VSS        sky130_fd_pr__res_high_po w=2.85 l=8.5  $ 1110 ohm at tt with its heads: VGB = 0.45 VDD, 500 ohm with XRBB, four gate nodes through 2.6 k + 4 x 500 ohm
 XRBB    VGB   VBS   VSS        sky130_fd_pr__res_high_po w=2.85 l=6.55 $ 890 ohm at tt with its heads, the switch's drop taken off
 XMVH    VHS   EN    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=5   nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ VTFH divider off asleep, its own switch: no path from VDD to VTF
