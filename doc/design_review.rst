@@ -215,11 +215,16 @@ profiled the CPU time of the benches.
        at 0 V the gate reaches about 2.36 V against 0 V, beyond the 1.98 V that a 1.8 V device
        may see. No bench printed it.
      - High
-     - The peak gate-to-source and gate-to-drain voltage of every varactor and tank-connected
-       device at four tune settings printed as row gate_oxide. Open: a first repair (bank A on
-       a divider at 0.76 VDD, its fine varactor on a node of its own) met the row but doubled
-       the I/Q phase spread over mismatch and was not kept.
-     - startup bench, row gate_oxide at every corner; rows band_low and band_high.
+     - Every gate node on its own resistor from a level shared by the four tank sides: bank A
+       and its fine node (now a node of its own) at 0.75 VDD, bank B at 0.45 VDD, bank A's fine
+       varactor with its channel on 0.65 VTF. The peak gate-to-source and gate-to-drain voltage
+       of every varactor and tank-connected device at four tune settings is printed as row
+       gate_oxide. A first repair with a divider on every gate node was not kept (design notes
+       69, 73); the second showed that the phase spread over mismatch came from the lag
+       resistors, the tail mirrors and the mixers' tail diodes, which were enlarged (notes 78,
+       79).
+     - startup bench, row gate_oxide at every corner; rows band_low and band_high; ``make
+       crossings``.
    * - D3
      - The model treats each RF stage as flat across the band, while the transistor gain
        tilts with the fixed LNA and pre-amp tanks by up to 2 dB between the band edges. Row
@@ -239,8 +244,12 @@ profiled the CPU time of the benches.
        had no mismatch run.
      - Medium
      - ``make mismatch`` runs 30 samples at tt and at ss_cold outside CI and records mean,
-       standard deviation, worst sample, failed samples and the estimated yield to 3 deg.
-     - ``make mismatch``, ``doc/mismatch.md``.
+       standard deviation, worst sample, failed samples and the estimated yield to 3 deg. The
+       spread's sources were found device class by device class (design note 78): the lag
+       resistors, the QVCO's tail mirrors and each mixer's one-finger tail diode, now four
+       times their area.
+     - ``make mismatch``, ``doc/mismatch.md``; rows phase_low_mismatch and
+       phase_high_mismatch.
    * - D6
      - The wrong quadrature mode was shown to lose only during start-up. Nothing showed that
        it decays once established at full amplitude, for example after a disturbance at

@@ -18,8 +18,9 @@ RFIN --||--Lg--M1/M2 cascode--||--M1   M2 (gate AC ground)--+==||== degenerated 
                                                                             ^ LO_Q (lags LO_I by 90 deg)
      VTC, VTF --> QVCO core (drawn): two complementary cross-coupled VCOs, coupling pairs with a
                   30 to 40 deg lag (Q drives I directly, I drives Q crossed), two banks of nfet
-                  varactors on each tank node, AC-coupled through MIM and biased from fixed
-                  levels; tail and tail capacitor. One 2.75 nH coil per tank outside the core
+                  varactors and a fine node on each tank node, AC-coupled through MIM and biased
+                  from two levels shared by the four tank sides; tail and tail capacitor. One
+                  2.75 nH coil per tank outside the core
 IREF --> bias: mirrors --> a bias line into each block
 PD, CLK --> seq (d_cosim) --> two kit inverters each --> EN_BIAS, EN_VCO, EN_MIX to the blocks, READY
 ```

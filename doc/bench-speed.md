@@ -14,7 +14,7 @@ The benches now work as follows.
 
 | Item | Earlier benches (commit 183335c) | Present benches |
 |---|---|---|
-| start-up noise | `trrandom`, 10 ps samples, whole run | seeded PWL, 25 ps samples, from 2 ns before EN_VCO's edge to 50 ns after it (40 ns in decks started enabled), zero after |
+| start-up noise | `trrandom`, 10 ps samples, whole run | seeded PWL, 25 ps samples, from 2 ns before EN_VCO's edge to 80 ns after it (50 ns until design note 80; 40 ns in decks started enabled), zero after |
 | noise seed | ngspice's generator, seeded by signoff | the run's own `.option seed`, in every bench that runs the QVCO |
 | maximum step | 5 ps (receiver), 2 ps (start-up) | 5.9 ps (receiver), 10 ps (start-up, which has no frequency figure) |
 | LO frequency error of the step at 2.44 GHz | 0.04 % | 0.06 % (0.07 % at 2.6 GHz) |

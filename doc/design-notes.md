@@ -867,3 +867,83 @@ and the runner's retries at other steps stay. The typical deck also let PD fall 
 edge (both crossing VDD/2 at 63.0 ns), so which clock the sequencer counted depended on event
 order: EN_VCO rose at 163.1 ns, one clock before the window placed for it, and the run was
 refused. PD now falls 2 ns after the edge, as in the wake deck.
+
+## 78. The I/Q phase spread over mismatch came from three small devices
+
+The second attempt at the gate oxide (design review D2) kept the levels of note 69 but took them
+from two dividers of 2.85 um res_high_po shared by all four tank sides, VGA at 0.75 VDD for bank
+A and its fine node and VGB at 0.45 VDD for bank B, each gate node on a 4.30 kohm resistor of its
+own that carries no DC current. It met gate_oxide (1.93 V at ff_hot) and gave 3.91 deg at tt
+sample 6 of the edges bench (`signoff sim signoff/rx.toml edges --corner tt --samples 8`), so the
+dividers of note 73 were not the cause. A scratch deck of the receiver (not in the repository:
+extracted core, every block enabled from the operating point, VTC = 0.595 V and VTF = 0.9 V
+held, the benches' seeded start-up noise, 160 ns at a 5.9 ps step) measured the LO's quadrature
+from the tank waveforms over seeds 1 to 30; with a tone 10 MHz above the LO and 480 ns, it
+measured the baseband's too. For each class of device, every other device ran on a copy of the
+kit's subcircuit with its mismatch term multiplied by zero, which still draws its random number,
+so the class keeps the values that the seed gives it in the full run. Two results:
+
+- The shared-level core and the signed-off core have the same LO spread, 0.84 and 0.87 deg RMS
+  over 30 seeds. A sample of the edges bench draws every device of the receiver in the order of
+  the instances, so any change of a netlist draws a new receiver for each seed: the 3.09 deg of
+  af32953 and the 3.91 deg here are draws, not an effect of the levels.
+- The LO's 0.84 deg RMS came from the coupling lag resistors (0.54 deg: 1.3 % mismatch at
+  2.85 x 2.1 um, most of it in the contact heads), the tail mirrors XMTI and XMTQ (0.57 deg at
+  l = 0.15), the coupling pair (0.22), the gate resistors and dividers (0.26) and the
+  cross-coupled pairs (0.12 each); varactors, MIMs, bias and mixers each under 0.05. The baseband
+  adds the mixers' part, 0.98 deg RMS over 20 seeds, 0.94 of it from the mixer's one-finger tail
+  diode XMD (2.7 mV of threshold mismatch sets one mixer's tails against the other's); every
+  other mixer device is under 0.2 deg and the bias block 0.22.
+
+The lag resistors are now 5.73 x 5.47 um (0.5 %), the tail mirrors l = 0.3 at the same W/L
+(four times the area) with the changes of note 79, and XMD four fingers at 200 uA with XRRF
+1.38 kohm and XCRF 0.8 pF for the same gate bias and corner; the bias block's mixer lines, its
+QVCO line and its diode branch grew with them. On the scratch deck the LO spread fell to 0.47 deg
+RMS over 30 seeds, and the baseband error at seeds 1 to 8 to at most 1.67 deg (at most 3.91 deg
+before).
+
+## 79. Start-up with four times the tail gate area
+
+With the tail mirrors at l = 0.3 and twice the width, the start-up bench found the tanks not
+oscillating 54 ns after EN at every corner (`signoff sim signoff/rx.toml startup`): about 8 pF of
+tail gates hung on the 20 uA reference. XCBI and XCBQ scaled to 1.66 pF charged the gates from
+EN's edge but then overshot, and the amplitude fell 0.6 to 0.7 dB through the settled window
+while the 20 uA reference pulled IB back. The QVCO line now carries 80 uA into an eight-finger
+XMBD, with the same tail current (34 tail fingers a diode finger), so the mirror gate settles
+four times faster. A 28.5 um square MIM broke capm.11 (1.15 um to the metal 3 of a track above
+it); XCBI and XCBQ are 41.5 x 20 um. Start-up: 7.7 ns at tt, 26.9 ns at ss_cold and 9.5 ns at
+ff_hot (`signoff sim signoff/qvco.toml startup --corner tt,ss_cold,ff_hot`), against 15.9, 20.3
+and 16.5 ns before.
+
+## 80. Gate nodes on a shared level settled in 35 to 40 ns
+
+With 4.30 kohm from each gate node to a level shared by eight nodes (VGA, 300 ohm) or four (VGB,
+500 ohm), the nodes' common charge settles through the resistor plus the level's resistance
+counted once for each node on it, 6.7 kohm for bank A, about 35 ns at tt and 40 ns at ss_cold
+against 20 ns for one node on 4.3 kohm. The wake bench at ss_cold then held the LO 1.26 MHz off
+its target (2441.26 against 2440 MHz, `signoff sim signoff/rx.toml wake --corner ss_cold`):
+the tune decks, 150 ns after their start and 50 to 80 ns after each tune step, read a frequency
+still moving. Each gate node now has 2.60 kohm and VGA 220 ohm (292 and 865 ohm dividers), so
+bank A settles through 4.4 kohm and bank B through 4.6 kohm; the dividers draw 2.4 mA awake. On a
+scratch deck with a step of VTC from 0.5 to 0.8 V the LO came within 0.2 MHz of its final value
+70 ns after the step at tt and ss_cold (time constant 18 and 21 ns). The lower resistors load
+each tank side with about 1.6 kohm in parallel instead of 2.7 kohm.
+
+The same wake run at ss_cold and ss_cold_lo had been refused because the tanks were 1.07 to
+1.48 dB above their settled amplitude when the start-up noise stopped, 50 ns after EN_VCO's edge:
+EN's edge kicks the tail mirror's gate through XCBI and XCBQ, which the bias line already holds
+in the sequence, and the tail current overshoots and relaxes (the signed-off core did the same,
+0.3 dB above at 50 ns). The noise now runs for 80 ns after EN_VCO's edge in the typical and wake
+decks.
+
+## 81. Fine varactor oxide at the ss_cold_hv crossing
+
+With VGA at 0.75 VDD the gate_oxide row held at the six corners of `signoff/rx.toml` (1.904 V at
+ff_hot), but `make crossings` gave 2.007 V at ss_cold_hv (1.98 V, -20 C, slow devices), on bank
+A's fine varactor with VTC at 1.8 V and VTF at 0 V: the fine node carries the largest share of the
+swing (one MIM into a small varactor), and the slow cold corner at the high supply has the
+largest amplitude. VGA is now 0.72 VDD (306 and 774 ohm, still 220 ohm), which gave 1.947 V at
+ss_cold_hv, 1.916 V at ff_cold_hi and 1.871 V at sf_hot (`signoff sim benches/crossings.toml
+startup --corner ss_cold_hv,ff_cold_hi,sf_hot`) and 1.846 V at ff_hot. A length of 1.425 um on
+the 2.85 um resistor put its contacts off the 0.01 um grid of the drawing script, which broke
+via and metal 1 rules; it is 1.43 um.

@@ -15,11 +15,14 @@ metal 2 tracks that run over the diffusion, one for each net. Gates, resistors a
 tracks above the row through metal 1 stubs. Every track runs to its net's trunk in the channel at
 the axis. The tank trunks (LIP, LIN, LQP, LQN) are 2 um of metal 4 in the outer places of the
 channel and run to the top edge, where the coils and mixers connect and the ports are labelled.
-Nets that both halves use are bridged across the axis above the rows. The tank bridges go in
-oscillator pairs (LIP and LIN, then LQP and LQN) with a grounded metal 2 shield between the
-pairs, because a coupling between an I and a Q tank net that the mirror does not repeat with the
-rotated nets skews the quadrature. The bias diode and the
-divider switch are shared and sit on the axis below the rows.
+Nets that both halves use are bridged across the axis above the rows. The trunk of a net that
+belongs to one half (a varactor gate node, a tail node) stops at its highest track, and VTC runs
+between the P and N gate trunks, because a gate trunk beside its antiphase twin adds twice its
+coupling to both nodes (design note 70). The tank bridges go in oscillator pairs (LIP and LIN,
+then LQP and LQN) with a grounded metal 2 shield between the pairs, because a coupling between an
+I and a Q tank net that the mirror does not repeat with the rotated nets skews the quadrature. The
+shared parts sit on the axis below the rows: the bias diode, the two gate-level dividers (VGA and
+VGB, 2.85 um res_high_po), the VTFH divider and the two divider switches.
 
 The rows of each half, from the top edge down, are listed below.
 
@@ -27,12 +30,13 @@ The rows of each half, from the top edge down, are listed below.
 |-----|----------|
 | 1, 2 | PMOS cross-coupled pair, 8 blocks of 10 fingers a row |
 | 3 | NMOS cross-coupled pair, 8 blocks of 10 fingers |
-| 4 | coupling resistors, coupling pair (4 blocks of 10) |
-| 5 to 8 | coupling MIMs of both varactor banks, two 30 x 30 um a row |
-| 9 to 11 | coarse varactors, four devices, 8 blocks of 8 fingers a row |
-| 12 | bank A gate resistors, fine varactors (8 blocks of 5 fingers) |
-| 13 | bank B divider resistors |
-| 14, 15 | enable switch (3 x 10), tail (8 x 17), tail MIM |
+| 4 | coupling (lag) resistors, 5.73 x 5.47 um, coupling pair (4 blocks of 10) |
+| 5 to 8 | coupling MIMs of varactor banks A and B, two 30 x 30 um a row |
+| 9 | coupling MIMs of the two fine nodes |
+| 10 to 12 | coarse varactors, four devices, 8 blocks a row (bank A 8 fingers, bank B 5 fingers a block) |
+| 13 | fine varactors, 8 blocks (bank A's 5 fingers, bank B's 3 fingers a block) |
+| 14 | the six gate resistors, one for each gate node, 0.35 x 1.645 um |
+| 15 to 17 | enable switch (3 x 10), tail (16 blocks of 17 fingers at l = 0.3), tail MIM, mirror-gate MIM |
 
 ## 2. Matching
 
@@ -44,10 +48,10 @@ the axis outwards).
 | PMOS pair | ABBAABBA over BAABBAAB in two rows, common centroid |
 | NMOS pair | ABBAABBA in one row, common centroid |
 | Coupling pair | ABBA, common centroid |
-| Coarse varactors (four devices A, B, C, D) | ABCDDCBA, DCBAABCD, ABCDDCBA in three rows |
-| Fine varactors | ABCDDCBA in one row |
-| Coupling MIMs | each bank's two units on different rows, P and N sides alternating |
-| Lag and gate resistors | side by side, same orientation |
+| Coarse varactors (bank A's P and N as A and B, bank B's as C and D) | AB CDDC BA, BA DCCD AB, AB CDDC BA in three rows |
+| Fine varactors (bank A's P and N as A and B, bank B's as C and D) | AB CDDC BA in one row |
+| Coupling MIMs | each bank's two units on different rows, P and N sides alternating; the fine nodes' units share one row |
+| Lag and gate resistors | side by side, same orientation, P and N beside each other |
 | I against Q | mirror image about the axis |
 
 ## 3. Results
@@ -93,20 +97,24 @@ against the extracted netlist. Putting each coupling MIM's top plate on the tank
 
 ## 4. Tank capacitance of the current core
 
-The wiring capacitance on each tank net of the current core (commit 066231c) is listed below, from
-`build/layout/qvco_core.pex.spice` (5358 fF of wiring in all, 70 devices with the mirror-gate
-capacitors XCBI and XCBQ).
+The current core (design notes 78 to 80) biases every varactor gate node through its own
+2.60 kohm resistor from a level shared by the four tank sides: VGA at 0.75 VDD for bank A and bank
+A's fine node, VGB at 0.45 VDD for bank B. Bank A's fine varactor has its channel on VTFH,
+0.65 VTF. The lag resistors are 5.73 x 5.47 um and the tail mirrors l = 0.3 um. It holds 81
+devices and measures 321.65 x 375.11 um (120653 um^2); DRC and LVS pass in 17 and 12 s
+(`signoff run signoff/qvco.toml --only drc,lvs`), and the extraction holds 6943 fF of wiring.
+
+The wiring capacitance on each tank net is listed below, from `build/layout/qvco_core.pex.spice`
+(`make layout`). The varactor gate part includes Magic's metal 3 to metal 4 overlap inside the
+five coupling MIMs (about 83 fF a unit).
 
 | Net | Total (fF) | Own varactor gates | Other side of the tank | Other tank | Rest (VSS, VDD, tail) |
 |-----|-----------|-------------------|------------------------|-----------|-----------------------|
-| LIP | 663.4 | 330.1 | 83.0 | 2.5 | 247.8 |
-| LQP | 665.6 | 330.1 | 83.0 | 5.6 | 247.0 |
-| LIN | 668.4 | 330.8 | 83.0 | 7.8 | 246.7 |
-| LQN | 666.1 | 330.9 | 83.0 | 4.8 | 247.5 |
+| LIP | 766.6 | 412.2 | 89.3 | 3.2 | 262.0 |
+| LQP | 769.5 | 412.2 | 89.2 | 6.6 | 261.4 |
+| LIN | 771.1 | 413.1 | 89.3 | 10.0 | 258.7 |
+| LQN | 768.0 | 413.1 | 89.2 | 6.5 | 259.1 |
 
-Single nets agree within 5 fF, and what matters for the quadrature is the coupling between the
-tanks. Its four capacitances sum equally across the two diagonals: C(LIP, LQP) + C(LIN, LQN) is
-5.19 fF and C(LIP, LQN) + C(LIN, LQP) is 5.20 fF, since the tank bridges go in oscillator pairs
-with a grounded shield between them (design note 43). Before the shield the two sums were 5.1 and
-7.5 fF, and the LO's quadrature error with no mismatch was 0.30 deg against 0.000 deg now. The
-core measures 72546 um^2, and DRC, LVS and extraction pass in 11, 6 and 7 s.
+Single nets agree within 5 fF, and the four capacitances between the tanks sum equally across the
+two diagonals: C(LIP, LQP) + C(LIN, LQN) and C(LIP, LQN) + C(LIN, LQP) are both 6.58 fF
+(design note 43).
