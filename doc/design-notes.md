@@ -947,3 +947,14 @@ ss_cold_hv, 1.916 V at ff_cold_hi and 1.871 V at sf_hot (`signoff sim benches/cr
 startup --corner ss_cold_hv,ff_cold_hi,sf_hot`) and 1.846 V at ff_hot. A length of 1.425 um on
 the 2.85 um resistor put its contacts off the 0.01 um grid of the drawing script, which broke
 via and metal 1 rules; it is 1.43 um.
+
+## 82. Mismatch record of the redrawn core
+
+`make mismatch` on commit 824aa1c (30 samples at tt and at ss_cold, `doc/mismatch.md`) met
+3 deg in every tt sample, worst 1.49 and 1.61 deg at 2.400 and 2.4835 GHz and RMS 0.67 and
+0.70 deg, against 2.37 and 2.41 deg and RMS 1.06 and 1.13 deg on the signed-off core. At ss_cold
+all 30 samples now start and hold (the four of note 76 squegged), but 3 and 4 of them exceed
+3 deg, worst 4.69 and 5.61 deg (sample 16), RMS 1.82 and 2.13 deg. The spread at ss_cold is three
+times the tt spread; the class-by-class study of note 78 ran at tt only, so its source at ss_cold
+is not known. The mixers' RF pairs sit in triode at the 1.62 V corners (design review D4), which
+the next piece of work budgets, and the item stays in `signoff/pending`.
