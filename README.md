@@ -55,7 +55,7 @@ VDD, VSS, RFIN, IP, IN, QP, QN, VTC, VTF, IREF, CLK, PD, READY.
 
 The table below gives every row of the specification at its worst corner, from
 `signoff run signoff/rx.toml` and `signoff run signoff/qvco.toml` as `.ci/run` ran them in a fresh
-clone of commit 0aa1f98 on 2026-12-24 (corners tt, ss_cold, ss_hot, ff_hot, ff_hot_lv and the
+clone of commit bf4f251 on 2026-12-24 (corners tt, ss_cold, ss_hot, ff_hot, ff_hot_lv and the
 project's ss_cold_lo; eight fixed-seed mismatch samples at tt for the mismatch rows). The source
 column says what each figure was simulated from: "extracted" means the receiver with the QVCO
 core from its extracted layout and every other block from its schematic with estimated wire
@@ -66,30 +66,30 @@ model fitted from block sweeps in the same run (`doc/model.md`). The input P1dB 
 | Row | Limit | Result | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
 | Conversion gain, typical | >= 25 dB | 38.9 dB | tt | typical | extracted |
-| I/Q phase error, typical | <= 3 deg | 0.05 deg | tt | typical | extracted |
-| Active power, typical | <= 36 mW | 27.5 mW | tt | typical | extracted |
-| Conversion gain after wake-up | >= 25 dB | 31.5 dB | ff_hot_lv | wake | extracted |
-| I/Q phase error after wake-up | <= 3 deg | 0.19 deg | ss_cold | wake | extracted |
+| I/Q phase error, typical | <= 3 deg | 0.13 deg | tt | typical | extracted |
+| Active power, typical | <= 36 mW | 32.7 mW | tt | typical | extracted |
+| Conversion gain after wake-up | >= 25 dB | 31.6 dB | ff_hot_lv | wake | extracted |
+| I/Q phase error after wake-up | <= 3 deg | 0.78 deg | ss_cold | wake | extracted |
 | Wake-up time | <= 500 ns | 375.8 ns | ss_cold | wake | extracted |
-| Lowest LO frequency | <= 2400 MHz | 2280.3 MHz | ss_cold_lo | edges | extracted |
-| Highest LO frequency | >= 2483.5 MHz | 2572.9 MHz | ff_hot | edges | extracted |
-| I/Q phase error at 2.400 GHz | <= 3 deg | 0.03 deg | ss_cold | edges | extracted |
-| I/Q phase error at 2.4835 GHz | <= 3 deg | 0.48 deg | ss_cold | edges | extracted |
-| Phase error at 2.400 GHz, mismatch | <= 3 deg | 1.86 deg | tt, sample 7 | edges | extracted |
-| Phase error at 2.4835 GHz, mismatch | <= 3 deg | 1.95 deg | tt, sample 7 | edges | extracted |
+| Lowest LO frequency | <= 2400 MHz | 2264.2 MHz | ss_cold_lo | edges | extracted |
+| Highest LO frequency | >= 2483.5 MHz | 2581.9 MHz | ff_hot_lv | edges | extracted |
+| I/Q phase error at 2.400 GHz | <= 3 deg | 0.49 deg | ss_cold | edges | extracted |
+| I/Q phase error at 2.4835 GHz | <= 3 deg | 0.78 deg | ss_cold | edges | extracted |
+| Phase error at 2.400 GHz, mismatch | <= 3 deg | 1.14 deg | tt, sample 1 | edges | extracted |
+| Phase error at 2.4835 GHz, mismatch | <= 3 deg | 1.16 deg | tt, sample 1 | edges | extracted |
 | Gain at 2.400 GHz (own row) | >= 25 dB | 32.3 dB | ss_hot | edges | extracted |
-| Gain at 2.4835 GHz (own row) | >= 25 dB | 29.7 dB | ff_hot_lv | edges | extracted |
+| Gain at 2.4835 GHz (own row) | >= 25 dB | 29.8 dB | ff_hot_lv | edges | extracted |
 | Input P1dB (make compression, not a CI row) | >= -40 dBm (plan) | -36.6 dBm | tt | compression | extracted |
-| Gate-to-channel voltage, varactors and tank devices (own row, not met) | <= 1.98 V | 2.45 V | ff_hot | startup | extracted |
+| Gate-to-channel voltage, varactors and tank devices (own row) | <= 1.98 V | 1.85 V | ff_hot | startup | extracted |
 | Noise figure, LNA and pre-amp | <= 5 dB | 3.48 dB | ff_hot_lv | noise | schematic |
 | Sleep current | <= 5 uA | 0.37 uA | ff_hot | sleep | extracted |
-| QVCO start-up, receiver configuration | <= 200 ns | 20.3 ns | ss_cold | startup | extracted |
-| QVCO start-up, drawn core alone | <= 200 ns | 20.3 ns | ss_cold | startup | extracted |
+| QVCO start-up, receiver configuration | <= 200 ns | 26.5 ns | ss_cold | startup | extracted |
+| QVCO start-up, drawn core alone | <= 200 ns | 26.5 ns | ss_cold | startup | extracted |
 | DRC (KLayout and Magic decks), LVS | 0 errors, match | 0, match | - | qvco.toml | layout |
 | S11 across the band (stretch) | <= -10 dB | -13.5 dB | ss_cold_lo | s11 | schematic |
 | Sequencer bench failures | 0 | 0 of 487,358 checks | - | seq | logic |
 | Unknown outputs after reset | 0 | 0 | - | seq | logic |
-| Model gain against transistors | <= 1 dB | 0.32 dB | ss_cold | model | model and extracted |
+| Model gain against transistors | <= 1 dB | 0.27 dB | ss_cold | model | model and extracted |
 | IIP3 on the model (stretch, not met) | >= -20 dBm | -26.7 dBm | tt | model | model |
 | Sequencer setup slack, routed, 5 % derate | >= 0 ns | 22.27 ns | slow | flow | layout |
 | Sequencer hold slack, routed, 5 % derate | >= 0 ns | 0.101 ns | fast | flow | layout |
@@ -102,32 +102,36 @@ the six corners, and its two-tone intercept over 22.5 dB of input is recorded in
 gates nothing. The four planted faults (mixer header polarity, LNA wire load, READY clear, a
 coupling finger in the layout) were each caught by their rows in the same run.
 
-The phase error over the eight mismatch samples has a mean of 0.86 deg and a standard deviation
-of 0.63 deg at 2.400 GHz, and 0.88 and 0.67 deg at 2.4835 GHz, so the worst sample leaves 1.05 deg
-of margin to the 3 deg limit. With no mismatch, at tt, the receiver with the extracted core gives
-0.01 deg at 2.400 GHz and 0.08 deg at 2.4835 GHz. The longer record over 30 samples at tt and at
-ss_cold is `doc/mismatch.md` (`make mismatch`): at tt the worst of 30 samples is 2.41 deg, but at
-ss_cold 9 of 26 valid samples exceed 3 deg at 2.4835 GHz (worst 4.79 deg) and 4 samples squeg at
-the bottom of the band, so the quadrature holds over mismatch at tt only; both are open in
-`signoff/pending`.
+The phase error over the eight mismatch samples is at most 1.16 deg (tt, sample 1), against 1.95
+deg on the signed-off core. With no mismatch, at tt, the receiver with the extracted core gives
+0.11 deg at both band edges (edges bench, same run). The longer record over 30 samples at
+tt and at ss_cold is `doc/mismatch.md` (`make mismatch` on commit 824aa1c): at tt the worst of 30
+samples is 1.61 deg, but at ss_cold 3 and 4 of 30 samples exceed 3 deg at 2.400 and 2.4835 GHz
+(worst 5.61 deg), so the quadrature holds over mismatch at tt only; this is open in
+`signoff/pending`. Every ss_cold sample now starts and holds. The spread at tt came from the
+coupling lag resistors, the QVCO's tail mirrors and each mixer's one-finger tail diode, which
+were enlarged (design note 78).
 
-The varactor gates of bank A sit at VDD and carry part of the tank swing, so with a tune pin at
-0 V their gate-to-channel voltage reaches 2.45 V at ff_hot against the 1.98 V of the 1.8 V
-devices (row gate_oxide, printed by the start-up bench at four tune settings). A repair on
-dividers below VDD met the row, the band and the fine range but doubled the I/Q phase spread
-over mismatch, so it is not in the design; the row stays open in `signoff/pending` (design notes
-69 and 73).
+The varactor gates sit on two levels shared by the four tank sides, VGA at 0.72 VDD for bank A
+and bank A's fine node and VGB at 0.45 VDD for bank B, each gate node on its own 2.6 kohm
+resistor, and bank A's fine varactor has its channel on 0.65 VTF. The peak gate-to-channel
+voltage of any varactor or tank-connected device is 1.85 V at ff_hot (row gate_oxide, printed by
+the start-up bench at four tune settings) and 1.947 V at the ss_cold_hv crossing (`make
+crossings`, `doc/crossings.md`), within the 1.98 V of the 1.8 V devices (design notes 69 and 78
+to 81).
 
 The LO's supply pushing, from the start-up bench with both supplies stepped down by 50 mV at
 VTC = VTF = 0.9 V, is given below. At every corner the QVCO held in the wrong quadrature mode at
-full amplitude and then released returns to the intended sense, in 1.1 to 7.3 ns.
+full amplitude and then released returns to the intended sense, in 0.6 to 6.1 ns (same run).
 
 | Corner | tt | ss_cold | ss_hot | ff_hot | ff_hot_lv | ss_cold_lo |
 |---|---|---|---|---|---|---|
-| Pushing (MHz/V) | -282 | -384 | -287 | -154 | -354 | -339 |
+| Pushing (MHz/V) | -223 | -194 | -175 | -216 | -202 | -160 |
 
-`.ci/run` took 26 min 41 s on 8 cores in that run; `doc/bench-speed.md` gives each bench's time
-before and after the benches were made faster, and how their figures compare.
+`.ci/run` took 36 min 10 s on 8 cores in that run (2170 s from pytest to the last verdict: rx rows
+1716 s, rx faults 401 s), over the 30 min aim: the same benches took 23 % more CPU time than on
+the signed-off core (26 min 41 s at commit 0aa1f98) with the same number of time points, so the
+redrawn receiver costs more for each point; `doc/bench-speed.md` gives each bench's time.
 
 Every receiver bench that runs the QVCO simulated the extracted core: each run folder's cell list
 names it as extracted by the project. The sleep current is 0.10 uA simulated plus 0.26 uA of
@@ -166,12 +170,12 @@ The commands and their run times on 8 cores are listed below.
 | `make model` | model bench at the six corners, then the table of model against transistor gain (`doc/model.md`) | about 7 min (estimate: 350 CPU-s a corner, six at once) |
 | `make iip3` | model bench at tt, then a two-tone sweep of the model over 22.5 dB (`doc/iip3.md`) | about 8 min (estimate: the model bench's 350 CPU-s and the sweep of the model, not run with the present benches) |
 | `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 31 min with the earlier benches; not run with the present ones |
-| `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | about 25 min with the earlier start-up bench; not run with the present one |
-| `make mismatch` | edges bench over 30 mismatch samples at tt and ss_cold (`doc/mismatch.md`) | 40 min (`make mismatch JOBS=30` on commit fca0d55) |
+| `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | noise, s11 and startup in about 12 min on commit 98b47a9 beside `make mismatch`; its qvco_tune runs hit signoff's 30 min time-out there and were run again alone (`signoff sim benches/crossings.toml qvco_tune`, about 17 min with 11 jobs) |
+| `make mismatch` | edges bench over 30 mismatch samples at tt and ss_cold (`doc/mismatch.md`) | 63 min (`make mismatch JOBS=30` on commit 824aa1c, beside `make crossings`) |
 | `make bench-times` | the table of CPU, elapsed and simulated time of each ngspice run in a run folder | 1 s |
 | `make flow` | the sequencer through the stock OpenROAD flow, slack at slow and fast (`doc/flow.md`) | 52 s |
 | `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |
-| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml`, both at once | 28 min (the `.ci/run` of commit af32953, `doc/bench-speed.md`) |
+| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml`, both at once | 36 min (the `.ci/run` of commit bf4f251, `doc/bench-speed.md`) |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` (runs `make signoff` first when there is none) | 2 s |
 
 Example: `make wake`, then `signoff run signoff/rx.toml`.

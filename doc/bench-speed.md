@@ -119,3 +119,14 @@ took 26 min 41 s (1601 s from pytest to the last verdict): `signoff/qvco.toml` e
 simulations of a whole `.ci/run` take about 210 CPU-minutes (rows and faults of both
 configurations, from the CPU times above), so a machine with 4 cores would need about 55 min and
 one with 2 cores about 105 min, within the 120 min in which a run must end.
+
+The `.ci/run` of commit bf4f251 (the redrawn core of design notes 78 to 81, `git clone . ../ci-final`
+beside `../shared`, an empty HOME, nothing else running) ended SIGNOFF PASS for both
+configurations but took 36 min 10 s (2170 s from pytest to the last verdict): `signoff/qvco.toml`
+start-up rows 771 s and layout fault 79 s, `signoff/rx.toml` rows 1716 s and faults 401 s. It is
+over the 30 min aim. Each bench ran the same number of time points as before (148536 in the tt
+edges hold run on both cores; the typical and wake runs 2 % more, from the 80 ns start-up noise of
+design note 80), but each ngspice process used about 23 % more CPU time: 29,100
+against 23,700 CPU-s over the rx rows and faults (`make bench-times` on both run folders; edges
+12,491 against 10,022, wake 4,298 against 3,541, model 5,251 against 4,369 CPU-s). The cost for
+each point of the redrawn receiver is not yet explained, and CI time is open again.

@@ -26,32 +26,36 @@ The crossings are listed below. Supply is in volts and temperature in degrees C.
 
 ## 2. Block benches with the extracted core
 
-The table below comes from `make crossings` (noise, s11 and startup benches) on commit ca560ee
-of 2026-12-23, with the QVCO core extracted and the other blocks on their schematics. NF is the
-noise figure of LNA and pre-amp at 2.44 GHz, the pre-amp ratio is |OUTP/OUTN|, S11 is the worst
-across the band, and the start-up figures are the startup bench's (worst of its four cases, the
-tail's VDS less Vdsat at the operating point with EN high, the QVCO's supply current).
+The table below comes from `make crossings` (noise, s11 and startup benches) on commit 98b47a9
+of 2026-12-24, with the redrawn QVCO core of design notes 78 to 81 extracted and the other blocks
+on their schematics. NF is the noise figure of LNA and pre-amp at 2.44 GHz, the pre-amp ratio is
+|OUTP/OUTN|, S11 is the worst across the band, and the start-up figures are the startup bench's
+(worst of its start-up cases, the tail's VDS less Vdsat at the operating point with EN high, the
+QVCO's supply current with its gate-level dividers, and the gate_oxide figure: the peak
+gate-to-channel voltage of any varactor or tank-connected device at four tune settings).
 
-| crossing | NF (dB) | LNA gain (dB) | pre-amp gain (dB) | pre-amp ratio | worst S11 (dB) | start-up (ns) | op headroom (mV) | QVCO current (mA) |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold_lo | 2.29 | 23.4 | 11.5 | 0.985 | -13.5 | 18.8 | -33.1 | 4.65 |
-| ss_cold_hv | 2.28 | 25.2 | 11.6 | 1.010 | -19.0 | 19.4 | 183.3 | 5.77 |
-| ff_hot_lv | 3.48 | 24.0 | 8.8 | 1.000 | -15.1 | 16.3 | 290.8 | 4.89 |
-| ff_hot_lv_lo | 3.28 | 23.2 | 10.1 | 0.976 | -14.2 | 12.7 | 290.8 | 5.04 |
-| ss_hot_hi | 3.43 | 25.0 | 9.0 | 1.014 | -19.9 | 15.5 | 71.2 | 5.08 |
-| ff_cold_hi | 1.91 | 24.9 | 13.5 | 1.000 | -15.7 | 15.4 | 414.4 | 6.20 |
-| ff_cold_lo | 1.78 | 24.5 | 13.9 | 0.982 | -12.3 | 13.9 | 414.4 | 6.43 |
-| sf_cold | 2.37 | 25.0 | 10.7 | 0.999 | -18.9 | 22.3 | 9.0 | 3.88 |
-| fs_cold | 2.37 | 24.8 | 10.4 | 1.014 | -19.1 | 16.7 | 41.1 | 4.57 |
-| sf_hot | 2.97 | 23.5 | 10.5 | 0.975 | -14.3 | 18.1 | 432.9 | 6.22 |
-| fs_hot | 2.97 | 23.6 | 10.8 | 0.985 | -14.3 | 16.6 | 464.5 | 6.70 |
+| crossing | NF (dB) | LNA gain (dB) | pre-amp gain (dB) | pre-amp ratio | worst S11 (dB) | start-up (ns) | op headroom (mV) | QVCO current (mA) | oxide (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_lo | 2.29 | 23.4 | 11.5 | 0.985 | -13.5 | 24.8 | -29.7 | 7.29 | 1.613 |
+| ss_cold_hv | 2.28 | 25.2 | 11.6 | 1.010 | -19.0 | 24.4 | 168.4 | 7.66 | 1.947 |
+| ff_hot_lv | 3.48 | 24.0 | 8.8 | 1.000 | -15.1 | 8.4 | 239.1 | 6.91 | 1.596 |
+| ff_hot_lv_lo | 3.28 | 23.2 | 10.1 | 0.976 | -14.2 | 19.3 | 239.1 | 7.48 | 1.566 |
+| ss_hot_hi | 3.43 | 25.0 | 9.0 | 1.014 | -19.9 | 7.5 | 57.9 | 6.78 | 1.633 |
+| ff_cold_hi | 1.91 | 24.9 | 13.5 | 1.000 | -15.7 | 9.8 | 379.4 | 7.82 | 1.916 |
+| ff_cold_lo | 1.78 | 24.5 | 13.9 | 0.982 | -12.3 | 21.4 | 379.4 | 8.62 | 1.874 |
+| sf_cold | 2.37 | 25.0 | 10.6 | 0.999 | -18.9 | 27.5 | -19.7 | 6.54 | 1.641 |
+| fs_cold | 2.37 | 24.8 | 10.4 | 1.014 | -19.1 | 26.0 | 7.8 | 6.70 | 1.640 |
+| sf_hot | 2.97 | 23.5 | 10.5 | 0.975 | -14.3 | 9.9 | 416.1 | 8.55 | 1.871 |
+| fs_hot | 2.97 | 23.6 | 10.8 | 0.985 | -14.3 | 9.0 | 465.4 | 8.62 | 1.858 |
 
-Every crossing meets the noise figure (at most 5 dB), S11 (at most -10 dB) and start-up (at most
-200 ns), and every start-up case ends in the intended sense. The startup bench first refused sf_cold,
-where the extracted core's amplitude squegged with both tune pins at 0 V (design note 34). The
-tail drains' envelope moved the tail mirror's gate, which two MIM capacitors from IB to EN (XCBI,
-XCBQ) now hold (design note 52). The tail's operating-point headroom is negative at ss_cold_lo,
-as at the locked corner ss_cold, and the start-up time stands for it (design note 17).
+Every crossing meets the noise figure (at most 5 dB), S11 (at most -10 dB), start-up (at most
+200 ns) and the 1.98 V oxide limit (worst 1.947 V at ss_cold_hv, design note 81), and every
+start-up case ends in the intended sense. The startup bench once refused sf_cold, where the
+extracted core's amplitude squegged with both tune pins at 0 V (design note 34); the tail
+drains' envelope moved the tail mirror's gate, which two MIM capacitors from IB to EN (XCBI,
+XCBQ) hold (design notes 52 and 79). The tail's operating-point headroom is negative at
+ss_cold_lo and sf_cold, as at the locked corner ss_cold, and the start-up time stands for it
+(design note 17). The earlier core's table is in this file at commit 1e98f07.
 
 ## 3. QVCO tuning with the extracted core
 

@@ -57,23 +57,23 @@ The table below gives every row of `signoff/rx.toml` (with its locked limits) an
 
 | Row | Description | Limit | Typical | Worst | Worst at | Source | Status |
 |---|---|---|---|---|---|---|---|
-| rx:typical_gain | Conversion gain at typical, LO 2.44 GHz, tone at LO + 10 MHz, -50 dBm | >= 25 dB | 38.94 | 38.94 | tt | extracted | met |
-| rx:typical_phase | I/Q phase error at typical, LO 2.44 GHz | <= 3 deg | 0.04635 | 0.04635 | tt | extracted | met |
-| rx:active_power | Active power, all blocks on, at typical | <= 36 mW | 27.52 | 27.52 | tt | extracted | met |
-| rx:gain | Conversion gain, LO 2.44 GHz, differential baseband over RF port amplitude | >= 25 dB | 38.94 | 31.51 | ff_hot_lv | extracted | met |
-| rx:wake_phase | I/Q phase error after wake-up, LO 2.44 GHz | <= 3 deg | 0.04625 | 0.1929 | ss_cold | extracted | met |
+| rx:typical_gain | Conversion gain at typical, LO 2.44 GHz, tone at LO + 10 MHz, -50 dBm | >= 25 dB | 38.95 | 38.95 | tt | extracted | met |
+| rx:typical_phase | I/Q phase error at typical, LO 2.44 GHz | <= 3 deg | 0.1314 | 0.1314 | tt | extracted | met |
+| rx:active_power | Active power, all blocks on, at typical | <= 36 mW | 32.65 | 32.65 | tt | extracted | met |
+| rx:gain | Conversion gain, LO 2.44 GHz, differential baseband over RF port amplitude | >= 25 dB | 38.95 | 31.6 | ff_hot_lv | extracted | met |
+| rx:wake_phase | I/Q phase error after wake-up, LO 2.44 GHz | <= 3 deg | 0.1307 | 0.7811 | ss_cold | extracted | met |
 | rx:wake | Wake-up: PD falling to I and Q within 1 dB of settled amplitude with READY high | <= 500 ns | 375.7 | 375.8 | ss_cold | extracted | met |
-| rx:band_low | Lowest LO frequency with both tune pins within 0 to 1.8 V | <= 2400 MHz | 2226 | 2280 | ss_cold_lo | extracted | met |
-| rx:band_high | Highest LO frequency with both tune pins within 0 to 1.8 V | >= 2483.5 MHz | 2612 | 2573 | ff_hot | extracted | met |
-| rx:phase_low | I/Q phase error, LO at 2.400 GHz | <= 3 deg | 0.008988 | 0.02921 | ss_cold | extracted | met |
-| rx:phase_high | I/Q phase error, LO at 2.4835 GHz | <= 3 deg | 0.08307 | 0.4839 | ss_cold | extracted | met |
-| rx:phase_low_mismatch | I/Q phase error, LO at 2.400 GHz, every mismatch sample | <= 3 deg | 0.8583 | 1.865 | tt, sample 7 | extracted | met |
-| rx:phase_high_mismatch | I/Q phase error, LO at 2.4835 GHz, every mismatch sample | <= 3 deg | 0.8823 | 1.946 | tt, sample 7 | extracted | met |
+| rx:band_low | Lowest LO frequency with both tune pins within 0 to 1.8 V | <= 2400 MHz | 2218 | 2264 | ss_cold_lo | extracted | met |
+| rx:band_high | Highest LO frequency with both tune pins within 0 to 1.8 V | >= 2483.5 MHz | 2618 | 2582 | ff_hot_lv | extracted | met |
+| rx:phase_low | I/Q phase error, LO at 2.400 GHz | <= 3 deg | 0.1094 | 0.4917 | ss_cold | extracted | met |
+| rx:phase_high | I/Q phase error, LO at 2.4835 GHz | <= 3 deg | 0.1109 | 0.7802 | ss_cold | extracted | met |
+| rx:phase_low_mismatch | I/Q phase error, LO at 2.400 GHz, every mismatch sample | <= 3 deg | 0.5143 | 1.144 | tt, sample 1 | extracted | met |
+| rx:phase_high_mismatch | I/Q phase error, LO at 2.4835 GHz, every mismatch sample | <= 3 deg | 0.5378 | 1.158 | tt, sample 1 | extracted | met |
 | rx:noise_figure | Noise figure of LNA and pre-amplifier at 2.44 GHz, source at 290 K | <= 5 dB | 2.54 | 3.482 | ff_hot_lv | schematic | met |
-| rx:sleep_current | Supply current asleep: PD high, clock stopped, reference gated off | <= 5 uA | - | 0.367 | ff_hot | extracted | met |
-| rx:qvco_startup | QVCO start-up: enable to both tanks within 1 dB of settled amplitude, device-noise stimulus only | <= 200 ns | 15.86 | 20.32 | ss_cold | extracted | met |
-| rx:model_gain | Model conversion gain against the transistors, LO 2.44 GHz, magnitude of the difference | <= 1 dB | 0.008693 | 0.322 | ss_cold | model and extracted | met |
-| rx:iip3 | IIP3 from a two-tone test on the model, cubic terms fitted from single-tone sweeps of each block | >= -20 dBm | -26.75 | -26.75 | tt | model | not met (stretch) |
+| rx:sleep_current | Supply current asleep: PD high, clock stopped, reference gated off | <= 5 uA | - | 0.3726 | ff_hot | extracted | met |
+| rx:qvco_startup | QVCO start-up: enable to both tanks within 1 dB of settled amplitude, device-noise stimulus only | <= 200 ns | 7.893 | 26.49 | ss_cold | extracted | met |
+| rx:model_gain | Model conversion gain against the transistors, LO 2.44 GHz, magnitude of the difference | <= 1 dB | 0.01398 | 0.2657 | ss_cold | model and extracted | met |
+| rx:iip3 | IIP3 from a two-tone test on the model, cubic terms fitted from single-tone sweeps of each block | >= -20 dBm | -26.74 | -26.74 | tt | model | not met (stretch) |
 | rx:s11 | Worst S11 across 2.400 to 2.4835 GHz | <= -10 dB | -22.82 | -13.48 | ss_cold_lo | schematic | met (stretch) |
 | rx:seq_bench | Failed checks of the self-checking bench around the sequencer | <= 0 count | 0 | 0 | tt | RTL | met |
 | rx:seq_reset | Outputs unknown after reset in the Icarus reset test | <= 0 count | 0 | 0 | tt | RTL | met |
@@ -82,20 +82,20 @@ The table below gives every row of `signoff/rx.toml` (with its locked limits) an
 | rx:flow_setup_fast | Worst setup slack at the fast Liberty corner, 5% derate, routed | >= 0 ns | 23.93 | 23.93 | tt | routed layout | met |
 | rx:flow_hold_fast | Worst hold slack at the fast Liberty corner, 5% derate, routed | >= 0 ns | 0.1008 | 0.1008 | tt | routed layout | met |
 | rx:flow_route | Violations left after detailed routing of the sequencer | <= 0 count | 0 | 0 | tt | routed layout | met |
-| rx:band_gain_low | Conversion gain with LO at 2.400 GHz, tone at LO + 10 MHz | >= 25 dB | 38.64 | 32.32 | ss_hot | extracted | met |
-| rx:band_gain_high | Conversion gain with LO at 2.4835 GHz, tone at LO + 10 MHz | >= 25 dB | 38.48 | 29.72 | ff_hot_lv | extracted | met |
-| rx:gate_oxide | Peak gate-to-source and gate-to-drain voltage of every varactor and tank-connected device (cross-coupled and coupling pairs, mixer LO quads), tune pins at 0/0, 1.8/1.8, 0/1.8 and 1.8/0 V, settled oscillation, extracted core | <= 1.98 V | 2.296 | 2.451 | ff_hot | extracted | not met |
-| qvco:qvco_startup | QVCO start-up from EN to both tanks within 1 dB of settled amplitude in the intended sense, extracted core with its two coils and both mixers as LO load | <= 200 ns | 15.86 | 20.32 | ss_cold | extracted | met |
+| rx:band_gain_low | Conversion gain with LO at 2.400 GHz, tone at LO + 10 MHz | >= 25 dB | 38.64 | 32.26 | ss_hot | extracted | met |
+| rx:band_gain_high | Conversion gain with LO at 2.4835 GHz, tone at LO + 10 MHz | >= 25 dB | 38.49 | 29.8 | ff_hot_lv | extracted | met |
+| rx:gate_oxide | Peak gate-to-source and gate-to-drain voltage of every varactor and tank-connected device (cross-coupled and coupling pairs, mixer LO quads), tune pins at 0/0, 1.8/1.8, 0/1.8 and 1.8/0 V, settled oscillation, extracted core | <= 1.98 V | 1.76 | 1.846 | ff_hot | extracted | met |
+| qvco:qvco_startup | QVCO start-up from EN to both tanks within 1 dB of settled amplitude in the intended sense, extracted core with its two coils and both mixers as LO load | <= 200 ns | 7.893 | 26.49 | ss_cold | extracted | met |
 
 The layout checks of the drawn QVCO core in `signoff/qvco.toml` are given below.
 
 | Check | Result | Status |
 |---|---|---|
 | DRC, KLayout and Magic decks | no violation | met |
-| LVS against the schematic | 70 devices and 10 ports match; as the configuration's ports | met |
-| capacitance extraction | 5358 fF and 0 resistors of wiring in build/signoff/qvco/netlists/qvco_core.spice | met |
+| LVS against the schematic | 81 devices and 10 ports match; as the configuration's ports | met |
+| capacitance extraction | 6943 fF and 0 resistors of wiring in build/signoff/qvco/netlists/qvco_core.spice | met |
 
-The receiver's verdict is OPEN and the drawn core's is PASS. OPEN means that every row not met or not run is on `signoff/pending`.
+The receiver's verdict is PASS and the drawn core's is PASS.
 
 ## 5. Mismatch
 
@@ -103,12 +103,12 @@ The edges bench ran 8 fixed-seed mismatch samples at tt on the extracted core. T
 
 | Figure | tt, no mismatch | Mean | Standard deviation | Worst | Worst sample |
 |---|---|---|---|---|---|
-| I/Q phase error at 2.400 GHz (deg) | 0.008988 | 0.8583 | 0.634 | 1.865 | 7 |
-| I/Q phase error at 2.4835 GHz (deg) | 0.08307 | 0.8823 | 0.672 | 1.946 | 7 |
-| conversion gain at 2.400 GHz (dB) | 38.64 | 38.52 | 0.221 | 38.19 | 5 |
-| conversion gain at 2.4835 GHz (dB) | 38.48 | 38.36 | 0.212 | 38.06 | 5 |
-| lowest LO frequency (MHz) | 2226 | 2226 | 2.42 | 2230 | 8 |
-| highest LO frequency (MHz) | 2612 | 2612 | 6.27 | 2605 | 7 |
+| I/Q phase error at 2.400 GHz (deg) | 0.1094 | 0.5143 | 0.384 | 1.144 | 1 |
+| I/Q phase error at 2.4835 GHz (deg) | 0.1109 | 0.5378 | 0.385 | 1.158 | 1 |
+| conversion gain at 2.400 GHz (dB) | 38.64 | 38.57 | 0.19 | 38.22 | 5 |
+| conversion gain at 2.4835 GHz (dB) | 38.49 | 38.43 | 0.185 | 38.09 | 5 |
+| lowest LO frequency (MHz) | 2218 | 2218 | 0.757 | 2219 | 2 |
+| highest LO frequency (MHz) | 2618 | 2618 | 1.27 | 2616 | 7 |
 
 ## 6. Conversion gain across the band
 
@@ -116,14 +116,14 @@ Conversion gain is the lesser of I and Q, differential baseband amplitude over t
 
 | Corner | 2.400 GHz (dB) | 2.44 GHz (dB) | 2.4835 GHz (dB) |
 |---|---|---|---|
-| tt | 38.64 | 38.94 | 38.48 |
-| ss_cold | 37.7 | 36.32 | 34.59 |
-| ss_hot | 32.32 | 34.26 | 36.12 |
-| ff_hot | 32.63 | 34.42 | 36.03 |
-| ff_hot_lv | 32.95 | 31.51 | 29.72 |
-| ss_cold_lo | 33.87 | 35.73 | 37.48 |
+| tt | 38.64 | 38.95 | 38.49 |
+| ss_cold | 37.75 | 36.38 | 34.64 |
+| ss_hot | 32.26 | 34.21 | 36.06 |
+| ff_hot | 32.56 | 34.36 | 35.98 |
+| ff_hot_lv | 33.04 | 31.6 | 29.8 |
+| ss_cold_lo | 33.82 | 35.69 | 37.45 |
 
-The typical bench, which starts the receiver enabled rather than from sleep, gives 38.94 dB at tt and 2.44 GHz.
+The typical bench, which starts the receiver enabled rather than from sleep, gives 38.95 dB at tt and 2.44 GHz.
 
 ![Conversion gain across the band](plots/gain_band.png)
 
@@ -133,12 +133,12 @@ The LO frequency is counted on each held step of the edges bench's tune search (
 
 | Corner | VTC = VTF = 0 (MHz) | VTC = 0, VTF = 0.9 (MHz) | VTC = 1.8, VTF = 0.9 (MHz) | VTC = VTF = 1.8 (MHz) |
 |---|---|---|---|---|
-| tt | 2226.5 | 2253.5 | 2572.4 | 2612.1 |
-| ss_cold | 2240.1 | 2275.3 | 2605.9 | 2634.3 |
-| ss_hot | 2249.1 | 2278.8 | 2582.1 | 2612.0 |
-| ff_hot | 2213.8 | 2236.1 | 2530.7 | 2572.9 |
-| ff_hot_lv | 2198.9 | 2229.4 | 2548.0 | 2580.4 |
-| ss_cold_lo | 2280.3 | 2313.7 | 2630.2 | 2657.7 |
+| tt | 2217.8 | 2266.6 | 2553.6 | 2618.4 |
+| ss_cold | 2230.1 | 2294.0 | 2584.2 | 2636.2 |
+| ss_hot | 2237.6 | 2291.8 | 2564.1 | 2619.3 |
+| ff_hot | 2212.8 | 2250.1 | 2529.6 | 2596.4 |
+| ff_hot_lv | 2191.4 | 2242.8 | 2524.2 | 2581.9 |
+| ss_cold_lo | 2264.2 | 2327.8 | 2609.2 | 2660.4 |
 
 No qvco_tune record of `make crossings` was found.
 
@@ -148,16 +148,16 @@ The start-up bench (QVCO core extracted, both mixers as its load, VTC = VTF = 0.
 
 | Corner | Supply pushing (MHz/V) | Wrong mode recovers | Recovery (ns) |
 |---|---|---|---|
-| tt | -282 | yes | 2.4 |
-| ss_cold | -384 | yes | 1.4 |
-| ss_hot | -287 | yes | 4.7 |
-| ff_hot | -154 | yes | 4.0 |
-| ff_hot_lv | -354 | yes | 7.3 |
-| ss_cold_lo | -339 | yes | 1.1 |
+| tt | -223 | yes | 1.0 |
+| ss_cold | -194 | yes | 0.6 |
+| ss_hot | -175 | yes | 3.8 |
+| ff_hot | -216 | yes | 6.1 |
+| ff_hot_lv | -202 | yes | 5.9 |
+| ss_cold_lo | -160 | yes | 0.7 |
 
 ## 8. Wake-up
 
-The wake-up below is the one at ss_cold, the corner with the longest wake (375.8 ns, extracted). The receiver sleeps with the clock stopped, the clock starts two cycles before PD falls, the sequencer enables bias, QVCO and mixers in turn, and READY rises 375.8 ns after PD falls. I and Q are within 1 dB of their settled amplitude 316.6 ns after PD falls, 59.2 ns before READY. The wake time is the later of the two.
+The wake-up below is the one at ss_cold, the corner with the longest wake (375.8 ns, extracted). The receiver sleeps with the clock stopped, the clock starts two cycles before PD falls, the sequencer enables bias, QVCO and mixers in turn, and READY rises 375.8 ns after PD falls. I and Q are within 1 dB of their settled amplitude 332.4 ns after PD falls, 43.4 ns before READY. The wake time is the later of the two.
 
 ![Wake-up at ss_cold](plots/wake.png)
 
@@ -190,4 +190,4 @@ The QVCO core is drawn by `layout/qvco_core.py` and extracted with Magic (capaci
 
 ## 12. Run
 
-Every figure above comes from the `signoff run` of commit 0aa1f98 that finished at 2026-12-24 00:03 UTC, read from a build folder outside this clone. The run records no commit of its own. Commit 0aa1f98 was checked out in the run's own clone, and the 17 tracked inputs whose hashes the run records match that commit.
+Every figure above comes from the `signoff run` of commit bf4f251 that finished at 2026-12-24 06:12 UTC, read from a build folder outside this clone. The run records no commit of its own. Commit bf4f251 was checked out in the run's own clone, and the 17 tracked inputs whose hashes the run records match that commit.

@@ -6,7 +6,9 @@ made in a fresh clone of commit 0aa1f98 on 2026-12-24: `signoff run signoff/qvco
 core alone) and `signoff run signoff/rx.toml` (the receiver with the extracted QVCO core and the
 other blocks on their schematics with estimated wire loads) at tt, ss_cold, ss_hot, ff_hot,
 ff_hot_lv and ss_cold_lo, with eight fixed-seed mismatch samples at tt for the mismatch rows,
-and the pytest run of the same `.ci/run`.
+and the pytest run of the same `.ci/run`. That run simulated the signed-off core. Rows D1, D2,
+D5, D6, D7 and L9 give the `.ci/run` of commit bf4f251 (both configurations SIGNOFF PASS), which
+simulated the redrawn core of design notes 78 to 81; the other rows were not re-read from it.
 
 ## 1. Findings
 
@@ -34,17 +36,17 @@ The table below lists each finding with its evidence and result.
 | L6 | noise bench, pre_ratio and pre_phase_deg | Ratio 0.975 to 1.015 and phase 178.4 to 179.6 deg at 2.44 GHz over the locked corners and crossings, and 0.970 to 1.022 and 178.3 to 179.8 deg across the band. |
 | L7 | noise bench, mirror outputs at the crossings | Replicas and comments fixed, the startup bench fed by the bias block. With self-cascoded mirrors (commit eea6243) the outputs are 0.1 to 2.3 % low at the six corners of `signoff/rx.toml` (`signoff sim signoff/rx.toml noise --corner X`), against up to 11.2 % (ss_cold) before. At the crossings (`signoff sim benches/crossings.toml noise --corner X`) the worst is sf_cold, 2.3 to 3.4 % low, with the pre-amplifier's line the lowest. |
 | L8 | startup and receiver benches | The seeded noise is zero at t = 0 and, since D1, on from 2 ns before each EN_VCO edge until the tanks have settled; a run whose tanks are not within 1 dB when it stops is refused, and every QVCO bench started and measured at every corner. |
-| L9 | extracted tank capacitance; phase rows | The I-Q coupling capacitances sum equally across the two diagonals (5.19 and 5.20 fF, `doc/qvco-layout.md`) since the tank bridges go in oscillator pairs with a grounded shield between them. With no mismatch the phase error is at most 0.03 deg at 2.400 GHz and 0.48 deg at 2.4835 GHz (ss_cold). Over eight mismatch samples at tt the worst is 1.86 and 1.95 deg (sample 7), mean 0.86 and 0.88 deg, standard deviation 0.63 and 0.67 deg; both mismatch rows are met. |
+| L9 | extracted tank capacitance; phase rows | The I-Q coupling capacitances sum equally across the two diagonals (6.58 and 6.58 fF on the redrawn core, `doc/qvco-layout.md`) since the tank bridges go in oscillator pairs with a grounded shield between them. With no mismatch the phase error is at most 0.49 deg at 2.400 GHz and 0.78 deg at 2.4835 GHz (ss_cold). Over eight mismatch samples at tt the worst is 1.14 and 1.16 deg (sample 1); both mismatch rows are met (`.ci/run` of commit bf4f251). |
 | L10 | `tests/test_rx.py` | A tone settling with tau 100 ns is refused, a settled one is measured; every receiver window in the run passed the halves check. |
 | L11 | `tests/test_rx.py` | A half-IF ripple is refused in a one-period and in a two-period window; the held runs fit two IF periods. |
 | L12 | edges run folders | Each run keeps its own raw file (`edges_search.raw`, `edges_refine.raw`, `edges_hold.raw`, which holds both band edges). |
-| D1 | `.ci/run` wall time; `doc/bench-speed.md` | Met: 26 min 41 s on 8 cores, every row, corner, sample and validity check kept. The present benches agree with the earlier ones at tt and ss_cold within the tolerances (gain within 0.09 dB, phase within 0.045 deg, wake and start-up within 0.6 ns, band edges within 0.074 %); the step's own LO error is 0.06 %. |
-| D2 | startup bench, row gate_oxide | Not met: 2.451 V at ff_hot (VTC 1.8 V, VTF 0 V), 2.055 to 2.296 V elsewhere. Attempt 1 (bank A on dividers, design note 69) met the row (1.937 V), the band and the fine range, but left phase_low_mismatch at 3.09 deg in the `.ci/run` of commit af32953 (note 73), so it was not kept. Open in `signoff/pending`. |
+| D1 | `.ci/run` wall time; `doc/bench-speed.md` | Met on the signed-off core (26 min 41 s on 8 cores at commit 0aa1f98, every row, corner, sample and validity check kept; the present benches agree with the earlier ones at tt and ss_cold within the tolerances: gain within 0.09 dB, phase within 0.045 deg, wake and start-up within 0.6 ns, band edges within 0.074 %; the step's own LO error is 0.06 %). Not met on the redrawn core: 36 min 10 s in the `.ci/run` of commit bf4f251, the same time points at about 23 % more CPU time a point; open in `signoff/pending` (ci_time). |
+| D2 | startup bench, row gate_oxide; `make crossings` | Met: 1.846 V at ff_hot and 1.596 to 1.846 V at the six corners in the `.ci/run` of commit bf4f251, and at most 1.947 V (ss_cold_hv) at the eleven crossings (`make crossings` on commit 98b47a9). Every gate node sits on its own 2.6 kohm resistor from a level shared by the four tank sides (VGA 0.72 VDD, VGB 0.45 VDD; design notes 78 to 81). The first repair (note 69, a divider on every gate node) was not kept. |
 | D3 | none yet | Open, for the next piece of work (`signoff/pending`, model_band). |
 | D4 | none yet | Open, for the next piece of work (`signoff/pending`, mixer_headroom). |
-| D5 | `make mismatch`, `doc/mismatch.md` | Not met at ss_cold. At tt the 30 samples give mean 0.91 and 0.96 deg, standard deviation 0.56 and 0.61 deg, worst 2.37 and 2.41 deg (2.400 and 2.4835 GHz), estimated yield to 3 deg 99.5 and 99.2 %. At ss_cold 26 samples give mean 1.66 and 2.09 deg, worst 4.41 and 4.79 deg, 3 and 9 samples over 3 deg, estimated yield 85 and 76 %; 4 samples were refused because the QVCO squegs at VTC = VTF = 0 (design note 76). Open in `signoff/pending`. |
-| D6 | startup bench, wrong-mode hold case | The Q-leading mode, held at full amplitude by a 6 mA drive for 30 ns and released with the start-up noise on, returns to the intended sense at every corner in 1.1 to 7.3 ns. |
-| D7 | startup bench, pushing_mhz_per_v | -154 (ff_hot) to -384 MHz/V (ss_cold), -282 MHz/V at tt; in the datasheet and the README. |
+| D5 | `make mismatch`, `doc/mismatch.md` | Not met at ss_cold. On the redrawn core (commit 824aa1c) the 30 tt samples give mean 0.56 and 0.59 deg, standard deviation 0.38 and 0.39 deg, worst 1.49 and 1.61 deg (2.400 and 2.4835 GHz), estimated yield to 3 deg 99.999 and 99.998 %. At ss_cold all 30 samples start and hold (four squegged on the signed-off core), mean 1.46 and 1.75 deg, worst 4.69 and 5.61 deg, 3 and 4 samples over 3 deg, estimated yield 90 and 84 % (design note 82). The tt spread's sources were found device class by device class (note 78). Open in `signoff/pending`. |
+| D6 | startup bench, wrong-mode hold case | The Q-leading mode, held at full amplitude by a 6 mA drive for 30 ns and released with the start-up noise on, returns to the intended sense at every corner in 0.6 to 6.1 ns. |
+| D7 | startup bench, pushing_mhz_per_v | -160 (ss_cold_lo) to -223 MHz/V (tt); in the datasheet and the README. |
 
 ## 2. Run times
 
