@@ -59,61 +59,37 @@ ss_cold_lo and sf_cold, as at the locked corner ss_cold, and the start-up time s
 
 ## 3. QVCO tuning with the extracted core
 
-The table below is from `make crossings` and `signoff sim benches/crossings.toml qvco_tune
---corner tt,ss_cold,ss_hot,ff_hot` with the extracted core (commit ca560ee, 2026-12-23). Each
-tune step is held 80 ns. Frequencies are in MHz: f_min and f_max at VTC = 0 and 1.8 V with
-VTF = 0.9 V, the fine range in % about VTC = VTF = 0.9 V, and Kvco in MHz/V over 0.3 V steps of
-VTC with VTF = 0.9 V. With 60 ns steps the bench had refused ss_cold and sf_cold for their last
-step, which still moved just over 1 MHz within its window while VTC settled (design note 35).
+The table below is from `signoff sim benches/crossings.toml qvco_tune --corner` with the eleven
+crossings, run alone on commit 4ca898b (the core of commit a6c964d) after the qvco_tune runs of
+`make crossings` had hit signoff's 30 min time-out beside `make mismatch`. Each tune step is held
+80 ns. Frequencies are in MHz: f_min and f_max at VTC = 0 and 1.8 V with VTF = 0.9 V, the fine
+range in % about VTC = VTF = 0.9 V, and Kvco in MHz/V over 0.3 V steps of VTC with VTF = 0.9 V.
 
 | corner | f_min | f_max | both 0 V | both 1.8 V | fine | Kvco min / max | ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 2266.5 | 2591.7 | 2240.3 | 2632.1 | -1.68 / 1.15 | 52 / 253 | 4.9 |
-| ss_cold | 2285.9 | 2626.4 | 2255.9 | 2655.4 | -2.11 / 0.88 | 6 / 273 | 49.0 |
-| ss_hot | 2292.5 | 2601.7 | 2263.0 | 2632.2 | -1.89 / 0.86 | 18 / 247 | 13.7 |
-| ff_hot | 2249.1 | 2548.9 | 2226.5 | 2591.8 | -1.42 / 1.17 | 126 / 225 | 1.8 |
-| ss_cold_lo | 2327.1 | 2651.1 | 2295.3 | 2679.2 | -2.07 / 0.77 | 5 / 265 | 55.6 |
-| ss_cold_hv | 2250.1 | 2588.2 | 2226.6 | 2634.5 | -1.56 / 1.34 | 126 / 239 | 1.9 |
-| ff_hot_lv | 2243.2 | 2567.2 | 2212.8 | 2600.0 | -1.89 / 1.04 | 20 / 269 | 13.5 |
-| ff_hot_lv_lo | 2282.0 | 2591.5 | 2253.0 | 2623.4 | -1.86 / 0.91 | 18 / 260 | 14.8 |
-| ss_hot_hi | 2253.9 | 2577.0 | 2223.6 | 2608.4 | -1.93 / 0.97 | 21 / 255 | 12.4 |
-| ff_cold_hi | 2232.3 | 2562.0 | 2208.9 | 2608.4 | -1.51 / 1.34 | 138 / 241 | 1.8 |
-| ff_cold_lo | 2278.1 | 2597.2 | 2254.9 | 2643.5 | -1.50 / 1.21 | 126 / 240 | 1.9 |
-| sf_cold | 2279.1 | 2639.4 | 2247.0 | 2672.6 | -2.14 / 1.02 | 6 / 315 | 51.2 |
-| fs_cold | 2280.6 | 2608.0 | 2249.6 | 2635.1 | -2.07 / 0.83 | 4 / 270 | 61.7 |
-| sf_hot | 2265.2 | 2573.6 | 2242.3 | 2618.1 | -1.44 / 1.20 | 125 / 231 | 1.9 |
-| fs_hot | 2249.4 | 2546.1 | 2226.6 | 2587.6 | -1.43 / 1.15 | 122 / 217 | 1.8 |
+| ss_cold_lo | refused: step 0, the LO moves 1.12 MHz within its window |
+| ss_cold_hv | 2268.6 | 2577.4 | 2222.8 | 2648.5 | -2.79 / 2.58 | 2 / 317 | 196.2 |
+| ff_hot_lv | 2261.3 | 2542.8 | 2204.4 | 2601.5 | -3.15 / 2.20 | 1 / 338 | 285.6 |
+| ff_hot_lv_lo | 2293.6 | 2568.1 | 2239.2 | 2626.2 | -3.05 / 2.17 | 1 / 332 | 323.2 |
+| ss_hot_hi | 2274.2 | 2559.4 | 2217.3 | 2616.3 | -3.23 / 2.11 | 1 / 344 | 274.8 |
+| ff_cold_hi | 2256.3 | 2558.2 | 2211.8 | 2630.4 | -2.63 / 2.63 | 2 / 320 | 177.0 |
+| ff_cold_lo | 2295.7 | 2591.3 | 2251.8 | 2664.1 | -2.57 / 2.62 | 1 / 322 | 225.1 |
+| sf_cold | 2296.9 | 2602.3 | 2238.0 | 2660.9 | -3.56 / 2.12 | 0 / 394 | 2037.6 |
+| fs_cold | 2298.7 | 2585.4 | 2236.6 | 2635.1 | -3.60 / 1.84 | 0 / 377 | 5154.5 |
+| sf_hot | 2275.2 | 2563.8 | 2235.9 | 2632.7 | -2.27 / 2.48 | 8 / 307 | 37.0 |
+| fs_hot | 2264.2 | 2542.0 | 2222.4 | 2608.3 | -2.39 / 2.44 | 5 / 298 | 63.5 |
 
-The band holds with at least 1 % margin everywhere: the highest f_min is 2327.1 MHz
-(ss_cold_lo, 2.1 % below 2376 MHz) and the lowest f_max 2546.1 MHz (fs_hot, 1.5 % above
-2508.3 MHz). The fine range is -1.42 to -2.14 % and +0.77 to +1.34 %, short of the plan's
-+-2 %, and listed in `signoff/pending`: wider fine varactors would add capacitance that the band's
-margins cannot carry. The Kvco ratio along VTC is 12 to 62 at the 1.62 V corners against an aim
-of less than ten, because no bank with its gate at or below VDD inverts at the top of VTC
-(design note 37). Two other networks were tried in three attempts (design note 53). A bank
-turned round, with its gate on VTC and its channel side AC-coupled and biased low, gains
-capacitance as VTC rises and tunes the wrong way. A depletion bank, with its gate AC-coupled
-and biased from VTC and its source and drain at VDD, tunes the right way at the top, but only
-about 5 % of its capacitance changes over the top 0.3 V. At 100 um by 4 um on each tank side it
-took the band 11 % down (scratch deck at ss_cold). Drawn at 40 um by 4 um, with banks A and B
-cut to 190 and 120 um, it left the top step at ss_cold_lo at 8 MHz/V (ratio 30.7), put f_max at
-fs_hot at 2439.2 MHz and slowed every tune step past the bench's settling check. A top step of
-30 MHz/V would take about 0.36 pF more on each tank side, which the 2 % margins at the band
-edges cannot carry. The ratio stays in `signoff/pending`.
-
-Start-up on the extracted core at the locked corners, from
-`signoff sim signoff/qvco.toml startup --corner CORNER` on commit cf6bc04, is given below. EN's
-edge now also charges the mirror gate through XCBI and XCBQ, which shortened start-up at every
-corner but ff_hot, where it went from 6.7 to 16.5 ns. Every case ends in the intended sense.
-
-| corner | t_start (ns) | amplitude (V) | idd (mA) | op headroom (mV) | oscillating headroom (mV) | lag (deg) |
-|---|---|---|---|---|---|---|
-| tt | 18.1 | 1.11 | 5.24 | 225.9 | 549.4 | 34.1 |
-| ss_cold | 24.3 | 1.06 | 4.22 | -30.1 | 334.5 | 36.0 |
-| ss_hot | 14.4 | 1.06 | 4.99 | 79.0 | 384.6 | 31.0 |
-| ff_hot | 16.5 | 1.12 | 6.94 | 556.9 | 740.4 | 30.6 |
-| ff_hot_lv | 18.2 | 0.99 | 4.77 | 295.4 | 474.1 | 37.2 |
-
+At the ten crossings measured, the band holds with at least 1 % margin: the highest f_min is
+2298.7 MHz (fs_cold, against 2376 MHz) and the lowest f_max 2542.0 MHz (fs_hot, against
+2508.3 MHz). The bench refused ss_cold_lo, whose first step still moved 1.12 MHz within its
+window after 150 ns; ss_cold_lo is a locked corner, where the edges bench of the `.ci/run` of
+commit bf4f251 gave f_min 2264.2 MHz and at least 2581.9 MHz for f_max over the six corners. The
+fine range, now drawn with bank A's fine varactor on its own node (design notes 57, 69), spans
+-2.27 to -3.60 % and +1.84 to +2.63 %: it meets the plan's +-2 % at every measured crossing but
+fs_cold (+1.84 %). Kvco along VTC falls to 0 to 8 MHz/V over the top 0.3 V step at every
+crossing, because bank A's gate now sits at 0.72 VDD and its C-V step lies lower on VTC, so the
+ratio reaches 37 to 5155 (aim under ten); both stay in `signoff/pending`. The earlier core's
+tables, with start-up at the locked corners, are in this file at commit 1e98f07.
 
 ## 4. QVCO tuning on the schematic
 
