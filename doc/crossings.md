@@ -60,7 +60,7 @@ ss_cold_lo and sf_cold, as at the locked corner ss_cold, and the start-up time s
 ## 3. QVCO tuning with the extracted core
 
 The table below is from `signoff sim benches/crossings.toml qvco_tune --corner` with the eleven
-crossings, run alone on commit 4ca898b (the core of commit a6c964d) after the qvco_tune runs of
+crossings, run alone on commit bf4f251 (the core of commit a6c964d) after the qvco_tune runs of
 `make crossings` had hit signoff's 30 min time-out beside `make mismatch`. Each tune step is held
 80 ns. Frequencies are in MHz: f_min and f_max at VTC = 0 and 1.8 V with VTF = 0.9 V, the fine
 range in % about VTC = VTF = 0.9 V, and Kvco in MHz/V over 0.3 V steps of VTC with VTF = 0.9 V.
