@@ -216,7 +216,7 @@ profiled the CPU time of the benches.
        may see. No bench printed it.
      - High
      - Every gate node on its own resistor from a level shared by the four tank sides: bank A
-       and its fine node (now a node of its own) at 0.75 VDD, bank B at 0.45 VDD, bank A's fine
+       and its fine node (now a node of its own) at 0.72 VDD, bank B at 0.45 VDD, bank A's fine
        varactor with its channel on 0.65 VTF. The peak gate-to-source and gate-to-drain voltage
        of every varactor and tank-connected device at four tune settings is printed as row
        gate_oxide. A first repair with a divider on every gate node was not kept (design notes

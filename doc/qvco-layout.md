@@ -97,15 +97,15 @@ against the extracted netlist. Putting each coupling MIM's top plate on the tank
 
 ## 4. Tank capacitance of the current core
 
-The current core (design notes 78 to 80) biases every varactor gate node through its own
-2.60 kohm resistor from a level shared by the four tank sides: VGA at 0.75 VDD for bank A and bank
+The current core (design notes 78 to 81) biases every varactor gate node through its own
+2.60 kohm resistor from a level shared by the four tank sides: VGA at 0.72 VDD for bank A and bank
 A's fine node, VGB at 0.45 VDD for bank B. Bank A's fine varactor has its channel on VTFH,
 0.65 VTF. The lag resistors are 5.73 x 5.47 um and the tail mirrors l = 0.3 um. It holds 81
-devices and measures 321.65 x 375.11 um (120653 um^2); DRC and LVS pass in 17 and 12 s
-(`signoff run signoff/qvco.toml --only drc,lvs`), and the extraction holds 6943 fF of wiring.
+devices and measures 321.65 x 375.11 um (120653 um^2); DRC and LVS pass (62 and 10 s in the
+`.ci/run` of commit bf4f251, `signoff run signoff/qvco.toml`), and the extraction holds 6943 fF of wiring.
 
 The wiring capacitance on each tank net is listed below, from `build/layout/qvco_core.pex.spice`
-(`make layout`). The varactor gate part includes Magic's metal 3 to metal 4 overlap inside the
+(`make layout` on commit a6c964d). The varactor gate part includes Magic's metal 3 to metal 4 overlap inside the
 five coupling MIMs (about 83 fF a unit).
 
 | Net | Total (fF) | Own varactor gates | Other side of the tank | Other tank | Rest (VSS, VDD, tail) |
