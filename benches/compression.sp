@@ -40,6 +40,7 @@ VENV   env       0         PWL(0 {e0} {t_meas+1*t_level} {e0} {t_meas+1*t_level+
 BTONE  0         rfin      I = v(env)*sin(6.283185307179586*{frf}*time)/50
 
 .save v(ip) v(in) v(qp) v(qn) v(xrx.lip) v(xrx.lin) v(xrx.lqp) v(xrx.lqn) v(rfin) i(vdd)
+.option klu
 .tran 5p {t_stop} 0 {t_max}
 
 .control

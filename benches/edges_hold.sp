@@ -36,6 +36,7 @@ VVTF   vtf_src   0         {vtf}
 BTONE  0         rfin      I = {a_tone}*(time < {t_switch} ? sin(6.283185307179586*{f_low}*time) : sin(6.283185307179586*{f_high}*time))/50
 
 .save v(ip) v(in) v(qp) v(qn) v(xrx.lip) v(xrx.lin) v(xrx.lqp) v(xrx.lqn) v(rfin)
+.option klu
 .tran 5p {t_stop} 0 {t_max}
 
 .control

@@ -29,6 +29,7 @@ VVTC   vtc_src   0         {vtc}
 VVTF   vtf_src   0         {vtf}
 
 .save v(ip) v(in) v(qp) v(qn) v(xrx.lip) v(xrx.lin) v(xrx.lqp) v(xrx.lqn) v(rfin)
+.option klu
 .tran 5p {t_stop} 0 {t_max}
 
 .control

@@ -25,6 +25,7 @@ BRF    rfsrc     0         V = v(env) * sin(6.283185307179586 * {frf} * time)
 RRF    rfsrc     rfin      50
 
 .save v(rfin) v(lnaout)
+.option klu
 .tran 5p {t_start+8*t_step} 0 {t_max}
 
 .control

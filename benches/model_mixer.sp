@@ -26,6 +26,7 @@ RRFP   rfsp      rfp       50
 RRFN   rfsn      rfn       50
 
 .save v(rfp) v(rfn) v(ip) v(in) v(qp) v(qn)
+.option klu
 .tran 5p {t_start+8*t_step+t_pole} 0 {t_max}
 
 .control

@@ -23,6 +23,7 @@ BRF    rfsrc     0         V = v(env) * sin(6.283185307179586 * {frf} * time)
 RRF    rfsrc     lnaout    50
 
 .save v(lnaout) v(rfp) v(rfn)
+.option klu
 .tran 5p {t_start+8*t_step} 0 {t_max}
 
 .control

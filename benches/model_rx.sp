@@ -33,6 +33,7 @@ VRF2   mid       0         DC 0 SIN(0 {arf2} {frf2})
 RRF    rfsrc     rfin      50
 
 .save v(ip) v(in) v(qp) v(qn) v(rfin)
+.option klu
 .tran 5p {t_stop} 0 {t_max}
 
 .control

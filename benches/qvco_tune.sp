@@ -65,6 +65,7 @@ RVTF   vtf_src   vtf       1k
 .include startup_noise.inc
 
 .save v(lip) v(lin) v(lqp) v(lqn) v(vtc) v(vtf)
+.option klu
 .tran 5p {t_start+10*t_hold} 0 5p
 
 .control

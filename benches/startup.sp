@@ -75,6 +75,7 @@ BHQ    lqn       lqp       I = v(hold) * {drive} * cos(6.283185307 * {f_drive} *
 
 .save v(lip) v(lin) v(lqp) v(lqn) v(en) i(vddv) v(vddv) v(xvco.xcore.dti) v(xvco.xcore.gip)
 .save @m.xmrep.msky130_fd_pr__nfet_01v8[vdsat]
+.option klu
 .tran 5p {t_stop} 0 {t_max}
 
 .control

@@ -38,6 +38,7 @@ VVTF   vtf_src   0         PWL(0 {f0} {e0} {f0} {e0+0.5n} {f1} {e1} {f1} {e1+0.5
 +                              {e6} {f6} {e6+0.5n} {f7})
 
 .save v(xrx.lip) v(xrx.lin) v(xrx.lqp) v(xrx.lqn)
+.option klu
 .tran 5p {t_stop} 0 {t_max}
 
 .control

@@ -34,6 +34,7 @@ RPD    pd_src    pd        50
 .model seq_model d_cosim simulation="$ROOT/build/seq/seq_cosim.so"
 
 .save v(ip) v(in) v(qp) v(qn) v(xmacro.xrx.lip) v(xmacro.xrx.lin) v(xmacro.xrx.lqp) v(xmacro.xrx.lqn) v(rfin) v(pd) v(ready) v(xmacro.en_vco) i(vdd)
+.option klu
 .tran 5p {t_stop} 0 {t_max}
 
 .control

@@ -16,6 +16,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -283,11 +284,14 @@ def fitted_terms(run, lo, lo_lag):
     figures = {}
     terms = {"f_lo": F_LO, "lo_lag": lo_lag, "f_ref": F_RF, "r_in": R_PORT}
 
-    lna, lna_phase, _ = rf_sweep(run, lo, "model_lna", LNA_TOP, T_STEP_LNA,
-                                 lambda d: d["v(rfin)"], lambda d: d["v(lnaout)"])
-    pre, pre_phase, _ = rf_sweep(run, lo, "model_preamp", PREAMP_TOP, T_STEP_PREAMP,
-                                 lambda d: d["v(lnaout)"], lambda d: d["v(rfp)"] - d["v(rfn)"])
-    mixers = mixer_sweep(run, lo)
+    # independent runs, side by side
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        sweeps = [pool.submit(rf_sweep, run, lo, "model_lna", LNA_TOP, T_STEP_LNA,
+                              lambda d: d["v(rfin)"], lambda d: d["v(lnaout)"]),
+                  pool.submit(rf_sweep, run, lo, "model_preamp", PREAMP_TOP, T_STEP_PREAMP,
+                              lambda d: d["v(lnaout)"], lambda d: d["v(rfp)"] - d["v(rfn)"]),
+                  pool.submit(mixer_sweep, run, lo)]
+        (lna, lna_phase, _), (pre, pre_phase, _), mixers = [sweep.result() for sweep in sweeps]
 
     for name, (fit, phase) in (("lna", (lna, lna_phase)), ("pre", (pre, pre_phase)),
                                ("mxi", mixers["mxi"]), ("mxq", mixers["mxq"])):

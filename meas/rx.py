@@ -18,7 +18,6 @@ model line and the cells' includes are replaced by the header and netlist.
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -28,7 +27,7 @@ import numpy as np
 from meas import tank_noise
 from meas.iq import lo_sense, phase_error
 from meas.raw import read_raw
-from meas.signal import cycle_amplitude, fit_sine, frequency
+from meas.signal import cycle_amplitude, fit_sine, frequency, step_referred
 from meas.valid import InvalidRun, check_lo, check_sense, check_started, check_tanks
 from meas.wake import wake_time
 
@@ -95,10 +94,10 @@ T_SETTLED = 100e-9
 
 # hold.sp and edges_hold.sp: two IF periods, so that the settling check has
 # two whole halves, once the LO and the baseband's phase have settled after
-# start-up. edges_hold.sp steps to the high edge after the low edge's window
-# and waits as long again for the LO's step.
+# start-up. edges_hold.sp steps to the high edge after the low edge's window;
+# 120 ns after the step the LO is within 10 kHz of its end value at ss_cold.
 T_MEAS = 200e-9
-T_RESETTLE = 200e-9
+T_RESETTLE = 120e-9
 HOLD_PERIODS = 2
 
 # baseband settling: the two halves of a window within this
@@ -111,22 +110,29 @@ SETTLED_DB = 0.1
 # rounding error from a step; another maximum step passes.
 T_MAX = (5.9e-12, 6e-12, 5.8e-12, 6.1e-12)
 
+# The coarse tune searches only place the refine steps and read the tune
+# extremes, so they run at 15 ps, where the step costs 0.31 % at 2.27 GHz.
+# Each count is referred to the receiver runs' step from the run's own steps
+# in its window (meas.signal.step_referred), which leaves about 0.02 %.
+T_SEARCH = (15e-12, 15.2e-12, 14.8e-12, 15.4e-12)
+
 
 def ngspice(folder, deck, log):
     """ngspice -b on one deck; its CPU time goes at the end of its log.
 
     "rusage time" gives the analysis's elapsed time, which grows with the
-    load on the machine, so the CPU time is taken from the child's usage.
+    load on the machine, so the CPU time is the child's own, from wait4,
+    which also holds for runs that go side by side.
     """
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (spent.ru_utime - used.ru_utime) + (spent.ru_stime - used.ru_stime)
+    process = subprocess.Popen(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                               stderr=subprocess.DEVNULL)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     if log.exists():
         with log.open("a") as text:
-            text.write(f"CPU time of the run (seconds) = {cpu:.3f}\n")
-    return done
+            text.write(f"CPU time of the run (seconds) = {usage.ru_utime + usage.ru_stime:.3f}\n")
+    return process
 
 
 def run_seed(header):
@@ -191,9 +197,9 @@ class Run:
         path.write_text("\n".join(body) + "\n")
         return path
 
-    def simulate(self, bench, tag, params, raw, noise=None):
-        """Run one deck; return its raw file's vectors."""
-        for attempt, t_max in enumerate(T_MAX):
+    def simulate(self, bench, tag, params, raw, noise=None, steps=T_MAX):
+        """Run one deck at the first maximum step of steps; return its raw file's vectors."""
+        for attempt, t_max in enumerate(steps):
             name = tag if attempt == 0 else f"{tag}_retry{attempt}"
             deck = self.deck(bench, name, params | {"t_max": t_max}, noise)
             log = self.folder / f"{name}.log"
@@ -275,10 +281,11 @@ def step_windows(holds):
     return [(end - T_COUNT, end - 0.2e-9) for end in step_ends(holds)]
 
 
-def tune_steps(run, tag, coarse, fine, holds):
+def tune_steps(run, tag, coarse, fine, holds, search=False):
     """LO frequency and sense on each held (VTC, VTF) step, at most eight.
 
     holds[k] is how long step k is held; the first step lasts until T_START.
+    A search runs at T_SEARCH, and its counts are referred to T_MAX.
     """
     count = len(coarse)
     if not 1 <= count <= STEPS or len(fine) != count or len(holds) != count:
@@ -292,7 +299,7 @@ def tune_steps(run, tag, coarse, fine, holds):
     params |= {f"e{k}": value for k, value in enumerate(padded_ends)}
     params |= {"t_stop": ends[-1]}
     noise = noise_at(T_ENABLE, RX_TANKS, NOISE_SPAN_ENABLED)
-    data = run.simulate("tune", tag, params, "tune.raw", noise)
+    data = run.simulate("tune", tag, params, "tune.raw", noise, T_SEARCH if search else T_MAX)
     check_start(data, RX_TANKS, noise, T_START - T_COUNT)
     t = data["time"]
     lip, lin, lqp, lqn = tanks(data, RX_TANKS)
@@ -306,7 +313,8 @@ def tune_steps(run, tag, coarse, fine, holds):
                              f"(VTC {coarse[k]:.3f} V, VTF {fine[k]:.3f} V)")
         sense = lo_sense(t, lip, lin, lqp, lqn, t0, t1)
         check_sense(sense["sense"])
-        found.append(frequency(t, vi, t0, t1))
+        f = frequency(t, vi, t0, t1)
+        found.append(step_referred(f, t, t0, t1, T_MAX[0]) if search else f)
     return np.array(found)
 
 
@@ -396,7 +404,7 @@ def tune_for(run, targets):
     """VTC for each target LO frequency, with VTF at mid-range."""
     coarse = list(np.linspace(0.0, TUNE_MAX, COARSE_STEPS))
     freqs = tune_steps(run, "tune_coarse", coarse, [TUNE_MID] * COARSE_STEPS,
-                       coarse_holds(COARSE_STEPS))
+                       coarse_holds(COARSE_STEPS), search=True)
     estimates = [(solve_coarse(coarse, freqs, target, "tune_coarse"), target) for target in targets]
     return refine(run, "tune_fine", estimates)
 
@@ -534,7 +542,7 @@ def edges(run):
     coarse = [0.0] + list(np.linspace(0.0, TUNE_MAX, COARSE_STEPS)) + [TUNE_MAX]
     fine = [0.0] + [TUNE_MID] * COARSE_STEPS + [TUNE_MAX]
     holds = coarse_holds(COARSE_STEPS + 1) + [T_LAST]
-    freqs = tune_steps(run, "edges_search", coarse, fine, holds)
+    freqs = tune_steps(run, "edges_search", coarse, fine, holds, search=True)
     f_min, f_max = freqs[0], freqs[-1]
     figures = {"f_min_mhz": f_min / 1e6, "f_max_mhz": f_max / 1e6}
     show(figures)

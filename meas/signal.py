@@ -5,8 +5,8 @@
 
 import numpy as np
 
-__all__ = ["rising_crossings", "frequency", "cycle_amplitude", "fit_sine",
-           "settle_time"]
+__all__ = ["rising_crossings", "frequency", "step_referred", "cycle_amplitude",
+           "fit_sine", "settle_time"]
 
 
 def _arrays(t, v):
@@ -47,6 +47,22 @@ def frequency(t, v, t0, t1):
         raise ValueError(f"{tc.size} rising zero crossings in "
                          f"[{t0:.4g}, {t1:.4g}] s; at least 3 needed")
     return (tc.size - 1) / (tc[-1] - tc[0])
+
+
+def step_referred(f, t, t0, t1, h_ref):
+    """An LC oscillator's frequency f, counted over [t0, t1], referred to the step h_ref.
+
+    The trapezoidal rule runs the oscillator slow by (2 pi f h)^2 / 12 for a
+    step h. The run's own steps in the window give the mean h^2 (each step
+    weighted by its length), and f is moved by the difference from h_ref^2.
+    Raises ValueError with fewer than two time points in the window.
+    """
+    t = np.asarray(t, dtype=np.float64)
+    steps = np.diff(t[(t >= t0) & (t <= t1)])
+    if steps.size < 1 or steps.sum() <= 0:
+        raise ValueError(f"no time step in [{t0:.4g}, {t1:.4g}] s")
+    mean_square = float(np.sum(steps ** 3) / np.sum(steps))
+    return f * (1 + (2 * np.pi * f) ** 2 * (mean_square - h_ref ** 2) / 12)
 
 
 def _peak(t, v, lo, hi, sign):

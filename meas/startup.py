@@ -6,6 +6,7 @@
 Run by signoff as a command bench. Each case is a deck written from
 benches/startup.sp with the run's models and cells, its parameters, and
 seeded tank noise (meas/tank_noise.py) on only while the QVCO starts.
+"python -m meas.startup start" runs the four start-up cases alone.
 
 The start-up cases enable the bias at 1 ns and the QVCO at T_EN, as the
 bench always has, so that their figures compare with earlier runs. The tail
@@ -465,7 +466,15 @@ def push_case(data, case):
     return before
 
 
-def main():
+# the drawn core's own configuration judges start-up alone
+GROUPS = {"all": tuple(case.name for case in CASES),
+          "start": tuple(case.name for case in CASES if case.kind == "start")}
+
+
+def main(argv):
+    if len(argv) > 1 or (argv and argv[0] not in GROUPS):
+        raise SystemExit(f"usage: python -m meas.startup [{'|'.join(GROUPS)}]")
+    group = GROUPS[argv[0] if argv else "all"]
     run = Run()
     schematics = [TEMPLATE] + [ROOT / "spice" / name for name in SCHEMATICS]
     cards = oxide.read_cards("\n".join(path.read_text() for path in schematics))
@@ -474,6 +483,8 @@ def main():
 
     starts, stress, files = {}, {}, {}
     for index, case in enumerate(CASES):
+        if case.name not in group:
+            continue
         if case.kind == "hold":
             case.params["f_drive"] = starts["centre"]["f"] * (1 + HOLD_OFFSET)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -494,15 +505,17 @@ def main():
             push_case(data, case)
 
     start_cases(starts)
-    centre_figures(centre, starts["centre"], files["push"]["_op"], files["push"]["_lag"])
-    volts, setting, path, pair = oxide.worst(stress)
-    print(f"worst oxide stress: {volts:.3f} V at {setting}, {path} {pair}")
-    show("oxide_peak_v", volts)
+    if "push" in files:
+        centre_figures(centre, starts["centre"], files["push"]["_op"], files["push"]["_lag"])
+    if stress:
+        volts, setting, path, pair = oxide.worst(stress)
+        print(f"worst oxide stress: {volts:.3f} V at {setting}, {path} {pair}")
+        show("oxide_peak_v", volts)
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except InvalidRun as error:
         sys.exit(f"startup: invalid run: {error}")

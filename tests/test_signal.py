@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from meas.signal import (cycle_amplitude, fit_sine, frequency,
-                         rising_crossings, settle_time)
+                         rising_crossings, settle_time, step_referred)
 
 
 def _jittered_time(t_end, step, seed):
@@ -40,6 +40,52 @@ def test_frequency_needs_three_crossings():
     v = np.sin(2 * np.pi * 2.4e9 * t)
     with pytest.raises(ValueError, match="at least 3"):
         frequency(t, v, 0.0, 0.8e-9)
+
+
+def _trapezoidal_lc(f0, h, t_end):
+    """An ideal LC tank integrated by the trapezoidal rule at a fixed step."""
+    w = 2 * np.pi * f0
+    a = np.array([[0.0, 1.0], [-w * w, 0.0]])
+    step = np.linalg.solve(np.eye(2) - h * a / 2, np.eye(2) + h * a / 2)
+    count = int(t_end / h)
+    state = np.empty((count + 1, 2))
+    state[0] = (0.0, w)
+    for k in range(count):
+        state[k + 1] = step @ state[k]
+    return h * np.arange(count + 1), state[:, 0]
+
+
+# integration step
+def test_step_referred_recovers_the_tank_frequency():
+    f0 = 2.5e9
+    t, v = _trapezoidal_lc(f0, 15e-12, 40e-9)
+    f = frequency(t, v, 2e-9, 38e-9)
+    assert f == pytest.approx(f0 * (1 - (2 * np.pi * f0 * 15e-12) ** 2 / 12), rel=1e-4)
+    assert step_referred(f, t, 2e-9, 38e-9, 0.0) == pytest.approx(f0, rel=1e-4)
+    assert step_referred(f, t, 2e-9, 38e-9, 15e-12) == pytest.approx(f, rel=1e-12)
+
+
+def test_step_referred_between_two_steps():
+    f0 = 2.4e9
+    t_fine, v_fine = _trapezoidal_lc(f0, 6e-12, 40e-9)
+    t_coarse, v_coarse = _trapezoidal_lc(f0, 15e-12, 40e-9)
+    f_fine = frequency(t_fine, v_fine, 2e-9, 38e-9)
+    f_coarse = frequency(t_coarse, v_coarse, 2e-9, 38e-9)
+    assert f_coarse < f_fine * (1 - 2e-3)
+    assert step_referred(f_coarse, t_coarse, 2e-9, 38e-9, 6e-12) == pytest.approx(f_fine, rel=5e-5)
+
+
+def test_step_referred_weights_steps_by_length():
+    t = np.concatenate((np.arange(0, 10e-9, 10e-12), 10e-9 + np.arange(0, 30e-9 + 1e-15, 20e-12)))
+    mean_square = (10e-9 * 10e-12 ** 2 + 30e-9 * 20e-12 ** 2) / 40e-9
+    expected = 2.4e9 * (1 + (2 * np.pi * 2.4e9) ** 2 * mean_square / 12)
+    assert step_referred(2.4e9, t, 0.0, 40e-9, 0.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_step_referred_needs_steps_in_the_window():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError, match="no time step"):
+        step_referred(2.4e9, t, 3.2e-9, 3.8e-9, 0.0)
 
 
 # per-cycle amplitude
