@@ -18,7 +18,8 @@ import numpy as np
 
 from meas.noise import noise_figure_db
 from meas.raw import read_raw
-from meas.signal import frequency
+from meas.rx import T_MAX
+from meas.signal import frequency, step_referred
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMAND = "make datasheet"
@@ -28,9 +29,11 @@ BAND_LOW_GHZ = 2.400
 BAND_CENTRE_GHZ = 2.44
 BAND_HIGH_GHZ = 2.4835
 
-# tune steps are counted over their last 6 ns, as in meas.rx
+# tune steps are counted over their last 6 ns and referred to the receiver
+# runs' step, as in meas.rx
 T_COUNT = 6e-9
 T_EDGE = 0.2e-9
+RUN_STEP = T_MAX[0]
 
 # the edges bench's figures agree with a recount to this
 TUNE_AGREE_MHZ = 0.1
@@ -377,7 +380,8 @@ def edges_tuning(folder):
     # steps past the last one are padded beyond the run's end
     ends = [params[f"e{k}"] for k in range(8) if params[f"e{k}"] <= params["t_stop"] * (1 + 1e-9)]
     for k, end in enumerate(ends):
-        f = frequency(t, vi, end - T_COUNT, end - T_EDGE)
+        t0, t1 = end - T_COUNT, end - T_EDGE
+        f = step_referred(frequency(t, vi, t0, t1), t, t0, t1, RUN_STEP)
         steps.append((params[f"c{k}"], params[f"f{k}"], f / 1e6))
 
     # the first and last steps are the bench's own f_min and f_max
