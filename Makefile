@@ -107,10 +107,10 @@ DATASHEET_RECORDS ?= $(DATASHEET_RUN)
 datasheet: $(PYTHON)
 	@if [ ! -f $(DATASHEET_RUN)/rx/report.json ] || [ ! -f $(DATASHEET_RUN)/qvco/report.json ]; then \
 	    test "$(DATASHEET_RUN)" = build/signoff || { echo "make: no sign-off run in $(DATASHEET_RUN)" >&2; exit 1; }; \
-	    $(PYTHON) -m meas.datasheet --stamp --run $(DATASHEET_RUN); \
+	    $(PYTHON) -m doc.datasheet --stamp --run $(DATASHEET_RUN); \
 	    $(MAKE) signoff || echo "make: signoff is not PASS; the datasheet shows its rows as they stand"; \
 	fi
-	$(PYTHON) -m meas.datasheet --run $(DATASHEET_RUN) --records $(DATASHEET_RECORDS)
+	$(PYTHON) -m doc.datasheet --run $(DATASHEET_RUN) --records $(DATASHEET_RECORDS)
 
 # measurement tests, then every sign-off configuration
 test: pytest signoff

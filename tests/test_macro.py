@@ -3,7 +3,8 @@
 # ------------------------------------------------------------
 import re
 
-from meas.datasheet import PINS, ROOT, check_pins, macro_ports
+from doc.datasheet import ROOT
+from doc.datasheet.pins import PINS, check_pins, macro_ports
 
 # lines the two bench includes must share
 SHARED = ("VDD", "RLIP", "CLIP", "RLIN", "CLIN", "RLQP", "CLQP", "RLQN", "CLQN",
