@@ -208,10 +208,10 @@ netlist would draw one a finger.
 | `flow/` | the stock OpenROAD flow's settings and constraints for `seq`, its script and the slack query |
 | `layout/` | `qvco_core.py`, the QVCO core drawn on klayout.db, and its extraction step |
 | `model/` | `rx_model.va`, the receiver's Verilog-A model, built by OpenVAF in each model bench run |
-| `meas/` | measurements: raw-file reader, sine fits, phase error, wake time, noise figure, validity rules, the receiver benches' tune search, the model's fits, the flow's report and the datasheet |
+| `meas/` | measurements: raw-file reader, sine fits, phase error, wake time, noise figure, validity rules, the receiver benches' tune search, the model's fits and the flow's report |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest of the measurements; inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet and its plots, design review, review results, design notes and records |
+| `tests/` | pytest of the measurements and the datasheet generator; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet, its plots and its generator (`doc/datasheet/`), design review, review results, design notes and records |
 
 The decks that run the sequencer (`typical.sp`, `wake.sp` and `sleep.sp`) place the macro as
 `XMACRO` through `benches/macro_bench.inc`, with the same pin sources and loads as
