@@ -207,7 +207,9 @@ profiled the CPU time of the benches.
        frequency error, fewer tune steps and shorter settling, tune and held decks started
        from the enabled operating point, both band edges in one held run, and both
        configurations run at once with six times the cores, so that the model fault's six runs
-       run together. No row, corner, sample or validity check is dropped.
+       run together. On the redrawn core also KLU, coarse tune searches at 15 ps referred to
+       the run step, and block sweeps side by side. No row, corner, sample or validity check is
+       dropped.
      - ``.ci/run`` wall time; the bench-time and accuracy records in ``doc/``.
    * - D2
      - The gates of varactor bank A sit at VDD and carry part of the tank swing through the

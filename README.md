@@ -55,7 +55,7 @@ VDD, VSS, RFIN, IP, IN, QP, QN, VTC, VTF, IREF, CLK, PD, READY.
 
 The table below gives every row of the specification at its worst corner, from
 `signoff run signoff/rx.toml` and `signoff run signoff/qvco.toml` as `.ci/run` ran them in a fresh
-clone of commit bf4f251 on 2026-12-24 (corners tt, ss_cold, ss_hot, ff_hot, ff_hot_lv and the
+clone of commit 5e06dde on 2026-12-24 (corners tt, ss_cold, ss_hot, ff_hot, ff_hot_lv and the
 project's ss_cold_lo; eight fixed-seed mismatch samples at tt for the mismatch rows). The source
 column says what each figure was simulated from: "extracted" means the receiver with the QVCO
 core from its extracted layout and every other block from its schematic with estimated wire
@@ -72,9 +72,9 @@ model fitted from block sweeps in the same run (`doc/model.md`). The input P1dB 
 | I/Q phase error after wake-up | <= 3 deg | 0.78 deg | ss_cold | wake | extracted |
 | Wake-up time | <= 500 ns | 375.8 ns | ss_cold | wake | extracted |
 | Lowest LO frequency | <= 2400 MHz | 2264.2 MHz | ss_cold_lo | edges | extracted |
-| Highest LO frequency | >= 2483.5 MHz | 2581.9 MHz | ff_hot_lv | edges | extracted |
+| Highest LO frequency | >= 2483.5 MHz | 2582.3 MHz | ff_hot_lv | edges | extracted |
 | I/Q phase error at 2.400 GHz | <= 3 deg | 0.49 deg | ss_cold | edges | extracted |
-| I/Q phase error at 2.4835 GHz | <= 3 deg | 0.78 deg | ss_cold | edges | extracted |
+| I/Q phase error at 2.4835 GHz | <= 3 deg | 0.76 deg | ss_cold | edges | extracted |
 | Phase error at 2.400 GHz, mismatch | <= 3 deg | 1.14 deg | tt, sample 1 | edges | extracted |
 | Phase error at 2.4835 GHz, mismatch | <= 3 deg | 1.16 deg | tt, sample 1 | edges | extracted |
 | Gain at 2.400 GHz (own row) | >= 25 dB | 32.3 dB | ss_hot | edges | extracted |
@@ -128,10 +128,11 @@ full amplitude and then released returns to the intended sense, in 0.6 to 6.1 ns
 |---|---|---|---|---|---|---|
 | Pushing (MHz/V) | -223 | -194 | -175 | -216 | -202 | -160 |
 
-`.ci/run` took 36 min 10 s on 8 cores in that run (2170 s from pytest to the last verdict: rx rows
-1716 s, rx faults 401 s), over the 30 min aim: the same benches took 23 % more CPU time than on
-the signed-off core (26 min 41 s at commit 0aa1f98) with the same number of time points, so the
-redrawn receiver costs more for each point; `doc/bench-speed.md` gives each bench's time.
+`.ci/run` took 20 min 51 s on 8 cores in that run (1250 s in `make test`: rx rows
+987 s, rx faults 223 s, qvco rows 236 s). The coarse tune searches run at a 15 ps step with each
+count referred to the 5.9 ps step of the runs that use it, every transient deck uses KLU, and the
+model bench's block sweeps run side by side (design note 83); `doc/bench-speed.md` gives each
+bench's time and the figures of the faster benches against the earlier ones.
 
 Every receiver bench that runs the QVCO simulated the extracted core: each run folder's cell list
 names it as extracted by the project. The sleep current is 0.10 uA simulated plus 0.26 uA of
@@ -165,17 +166,17 @@ The commands and their run times on 8 cores are listed below.
 | Command | What it runs | Time on 8 cores |
 |---|---|---|
 | `make layout` | the core drawn, then Magic's capacitance extraction | 10 s |
-| `make typical` | tune search, then the receiver waking from PD at tt | about 5 min (285 CPU-s in the `.ci/run` of commit af32953) |
-| `make wake` | the same from sleep with the clock stopped, six corners | about 6 min (estimate: 285 CPU-s a corner, six at once) |
-| `make model` | model bench at the six corners, then the table of model against transistor gain (`doc/model.md`) | about 7 min (estimate: 350 CPU-s a corner, six at once) |
-| `make iip3` | model bench at tt, then a two-tone sweep of the model over 22.5 dB (`doc/iip3.md`) | about 8 min (estimate: the model bench's 350 CPU-s and the sweep of the model, not run with the present benches) |
+| `make typical` | tune search, then the receiver waking from PD at tt | about 4 min (209 CPU-s in the `.ci/run` of commit 5e06dde) |
+| `make wake` | the same from sleep with the clock stopped, six corners | about 5 min (estimate: 210 CPU-s a corner in the `.ci/run` of commit 5e06dde, six at once) |
+| `make model` | model bench at the six corners, then the table of model against transistor gain (`doc/model.md`) | about 6 min (estimate: 277 CPU-s a corner in the `.ci/run` of commit 5e06dde, six at once) |
+| `make iip3` | model bench at tt, then a two-tone sweep of the model over 22.5 dB (`doc/iip3.md`) | about 7 min (estimate: the model bench's 277 CPU-s and the sweep of the model, not run with the present benches) |
 | `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 31 min with the earlier benches; not run with the present ones |
 | `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | noise, s11 and startup in about 12 min on commit 98b47a9 beside `make mismatch`; its qvco_tune runs hit signoff's 30 min time-out there and were run again alone (`signoff sim benches/crossings.toml qvco_tune`, about 17 min with 11 jobs) |
 | `make mismatch` | edges bench over 30 mismatch samples at tt and ss_cold (`doc/mismatch.md`) | 63 min (`make mismatch JOBS=30` on commit 824aa1c, beside `make crossings`) |
 | `make bench-times` | the table of CPU, elapsed and simulated time of each ngspice run in a run folder | 1 s |
 | `make flow` | the sequencer through the stock OpenROAD flow, slack at slow and fast (`doc/flow.md`) | 52 s |
 | `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |
-| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml`, both at once | 36 min (the `.ci/run` of commit bf4f251, `doc/bench-speed.md`) |
+| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml`, both at once | 21 min (the `.ci/run` of commit 5e06dde, `doc/bench-speed.md`) |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` (runs `make signoff` first when there is none) | 2 s |
 
 Example: `make wake`, then `signoff run signoff/rx.toml`.

@@ -94,6 +94,23 @@ another over the corners and samples of each bench.
 Over the rows of `signoff/rx.toml` the receiver benches ran 27 times and used about 9,100
 CPU-s, against some 25,000 s before.
 
+The table below gives the same benches in the `.ci/run` of commit bf4f251, the redrawn core
+before the changes of design note 83, and in that of commit 5e06dde, each from `make
+bench-times` on the run's `build/signoff/rx` and `build/signoff/qvco` (CPU time of each ngspice
+process at tt, every run sharing the cores with the others).
+
+| Bench | bf4f251: simulated | bf4f251: CPU time | 5e06dde: simulated | 5e06dde: CPU time |
+|---|---|---|---|---|
+| typical | 1345 ns | 371 s | 1345 ns (the coarse search at 15 ps) | 209 s |
+| wake | 1365 ns | 363 s | 1365 ns (the coarse search at 15 ps) | 210 s |
+| edges | 1780 ns | 437 s | 1700 ns (the search at 15 ps, a held run of 770 ns) | 241 s |
+| model | 1005 ns of receiver, 1910 ns of block sweeps | 443 s | the same, sweeps side by side | 277 s |
+| startup, rx.toml | 1082 ns (ten cases) | 157 s | 1082 ns (ten cases) | 104 s |
+| startup, qvco.toml | 1082 ns (ten cases) | 157 s | 472 ns (four start-up cases) | 43 s |
+
+The whole run's simulations used 8,719 CPU-s (rx rows 7,126, rx faults 1,383, qvco rows 210),
+against 15,333 CPU-s in the run of bf4f251.
+
 ## 4. CI wall time
 
 The `.ci/run` of commit af32953 in a fresh clone with an empty HOME took 28 min 5 s on the
@@ -126,7 +143,22 @@ configurations but took 36 min 10 s (2170 s from pytest to the last verdict): `s
 start-up rows 771 s and layout fault 79 s, `signoff/rx.toml` rows 1716 s and faults 401 s. It is
 over the 30 min aim. Each bench ran the same number of time points as before (148536 in the tt
 edges hold run on both cores; the typical and wake runs 2 % more, from the 80 ns start-up noise of
-design note 80), but each ngspice process used about 23 % more CPU time: 29,100
-against 23,700 CPU-s over the rx rows and faults (`make bench-times` on both run folders; edges
-12,491 against 10,022, wake 4,298 against 3,541, model 5,251 against 4,369 CPU-s). The cost for
-each point of the redrawn receiver is not yet explained, and CI time is open again.
+design note 80), but each ngspice process used about 23 % more CPU time (design note 83 gives the causes: about 9 %
+more a point for the redrawn receiver alone, the rest from the load on the machine).
+
+The `.ci/run` of commit 5e06dde (`git clone . ../ci-12b` beside `../shared`, an empty HOME,
+nothing else running) ended SIGNOFF PASS for both configurations in 20 min 51 s (1250 s in
+`make test`). Its parts are listed below.
+
+| Part | Wall time |
+|---|---|
+| setup and pytest (355 tests) | about 1 min |
+| `signoff/qvco.toml`: DRC, LVS and extraction | 83 s |
+| `signoff/qvco.toml`: start-up rows at five corners | 236 s |
+| `signoff/qvco.toml`: layout fault | 75 s |
+| `signoff/rx.toml`: rows | 987 s |
+| `signoff/rx.toml`: three faults | 223 s |
+| whole `.ci/run` | 1251 s |
+
+Its simulations took 8,719 CPU-s, about 18 min of one core's time for each of the 8 cores, so a
+machine with 4 cores would need about 40 min and one with 2 cores about 75 min.

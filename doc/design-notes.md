@@ -958,3 +958,40 @@ all 30 samples now start and hold (the four of note 76 squegged), but 3 and 4 of
 times the tt spread; the class-by-class study of note 78 ran at tt only, so its source at ss_cold
 is not known. The mixers' RF pairs sit in triode at the 1.62 V corners (design review D4), which
 the next piece of work budgets, and the item stays in `signoff/pending`.
+
+## 83. CI over 30 minutes on the redrawn core
+
+The `.ci/run` of commit bf4f251 took 36 min 10 s, against 26 min 41 s for the signed-off core
+with the same benches and time points. Two things added up. The redrawn receiver costs about
+9 % more a point: a 100 ns copy of the tt tune deck ran in 18.6 s alone against 17.0 s for the
+signed-off core's (`rusage all`: 12.8 s of device loading, 3.2 s of factoring and 0.9 s of
+solving). The rest is the machine under load: the whole 350 ns deck took 62.6 s alone and 88.9
+CPU-s in CI, and eight copies of the 100 ns deck at once took 25.8 CPU-s each, 24 copies 22.9
+CPU-s each, so CPU figures read in a CI run are 20 to 40 % above those of a run alone. The
+budget had no room for either. The tune searches (coarse and refine decks of the typical, wake
+and model benches and of the model fault, the edges search and refine) took 40 % of the
+receiver's CPU time, and the faults' phase ran 401 s after the rows with only the model fault's
+six corners on the 8 cores.
+
+The fixes keep every row, corner, sample and check (`doc/bench-speed.md`):
+- KLU in every transient deck: 17.2 s against 18.6 s on the 100 ns deck, with the same counts to
+  0.01 MHz and the start-up and model figures unchanged to every printed digit. `.option
+  bypass=1` gave 17.5 s and was not taken further.
+- The coarse tune searches at 15 ps (28,729 points against 63,810 for the 350 ns deck), each
+  count referred to the 5.9 ps step from the run's own steps in its window. The refine steps and
+  every run that a row judges keep 5.9 ps.
+- The model bench's three block sweeps side by side after the transistor reference, which
+  shortens the chain that the model fault's six corners run after the rows.
+- The drawn core's configuration runs the start-up bench's four start-up cases, which its only
+  row judges; the receiver's configuration keeps all ten.
+- The high band edge measured 120 ns after its tune step instead of 200 ns.
+
+The block sweeps were also tried at a 10 ps step. The LNA and pre-amp tanks then sit 0.13 %
+further from the 5.9 ps reference, their gains fell by 0.5 and 0.9 % at ss_cold and the model's
+gain moved by 0.12 dB (`signoff sim signoff/rx.toml model --corner tt,ss_cold`), so the sweeps
+stay at 5.9 ps.
+
+The `.ci/run` of commit 5e06dde then took 20 min 51 s with both configurations SIGNOFF PASS
+(rx rows 987 s, faults 223 s; 8,719 CPU-s of simulation against 15,333), and the faster benches
+agree with those of bf4f251 within 0.0003 dB of gain, 0.018 deg of phase and 0.016 % of band
+edge at tt and ss_cold (`doc/bench-speed.md`).

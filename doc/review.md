@@ -6,7 +6,7 @@ made in a fresh clone of commit 0aa1f98 on 2026-12-24: `signoff run signoff/qvco
 core alone) and `signoff run signoff/rx.toml` (the receiver with the extracted QVCO core and the
 other blocks on their schematics with estimated wire loads) at tt, ss_cold, ss_hot, ff_hot,
 ff_hot_lv and ss_cold_lo, with eight fixed-seed mismatch samples at tt for the mismatch rows,
-and the pytest run of the same `.ci/run`. That run simulated the signed-off core. Rows D1, D2,
+and the pytest run of the same `.ci/run`. That run simulated the signed-off core. Row D1 gives the `.ci/run` of commit 5e06dde; rows D2,
 D5, D6, D7 and L9 give the `.ci/run` of commit bf4f251 (both configurations SIGNOFF PASS), which
 simulated the redrawn core of design notes 78 to 81; the other rows were not re-read from it.
 
@@ -24,7 +24,7 @@ The table below lists each finding with its evidence and result.
 | R6 | wake bench, ready_margin_ns | Wake 375.6 to 375.8 ns at every corner, READY after I and Q are within 1 dB. |
 | R7 | startup bench, tail headroom | While oscillating, VDS less Vdsat is 320 mV at ss_cold and at least 320 mV everywhere. At the operating point that start-up begins from it is -33.1 mV at ss_cold and ss_cold_lo (finding L5). |
 | R8 | edges bench, rows band_low and band_high | f_min at most 2280.3 MHz (ss_cold_lo) and f_max at least 2572.9 MHz (ff_hot) on the extracted core, both with more than 1 % margin. |
-| R9 | bench run times (`doc/bench-speed.md`) | `.ci/run` took 26 min 41 s on 8 cores (1601 s from pytest to the last verdict; rx rows 1264 s, rx faults 297 s, qvco.toml alongside), against 108 min at commit 183335c (D1). |
+| R9 | bench run times (`doc/bench-speed.md`) | `.ci/run` took 20 min 51 s on 8 cores at commit 5e06dde (1250 s in `make test`; rx rows 987 s, rx faults 223 s, qvco.toml alongside), against 26 min 41 s at commit 0aa1f98 and 108 min at commit 183335c (D1). |
 | R10 | wake bench, row gain; noise bench, stage gains | 31.5 dB at ff_hot_lv and 38.9 dB at tt, 6.5 dB above the limit; the plan's 29 dB floor holds at every corner. |
 | S1 | `tests/test_iq.py`, negative-error case | A -8 deg error prints 8 deg; every phase row bounds a magnitude. |
 | S2 | rows band_gain_low and band_gain_high | Met: 32.3 dB at 2.400 GHz (ss_hot) and 29.7 dB at 2.4835 GHz (ff_hot_lv). |
@@ -40,7 +40,7 @@ The table below lists each finding with its evidence and result.
 | L10 | `tests/test_rx.py` | A tone settling with tau 100 ns is refused, a settled one is measured; every receiver window in the run passed the halves check. |
 | L11 | `tests/test_rx.py` | A half-IF ripple is refused in a one-period and in a two-period window; the held runs fit two IF periods. |
 | L12 | edges run folders | Each run keeps its own raw file (`edges_search.raw`, `edges_refine.raw`, `edges_hold.raw`, which holds both band edges). |
-| D1 | `.ci/run` wall time; `doc/bench-speed.md` | Met on the signed-off core (26 min 41 s on 8 cores at commit 0aa1f98, every row, corner, sample and validity check kept; the present benches agree with the earlier ones at tt and ss_cold within the tolerances: gain within 0.09 dB, phase within 0.045 deg, wake and start-up within 0.6 ns, band edges within 0.074 %; the step's own LO error is 0.06 %). Not met on the redrawn core: 36 min 10 s in the `.ci/run` of commit bf4f251, the same time points at about 23 % more CPU time a point; open in `signoff/pending` (ci_time). |
+| D1 | `.ci/run` wall time; `doc/bench-speed.md` | Met: 20 min 51 s on 8 cores in the `.ci/run` of commit 5e06dde on the redrawn core (both configurations SIGNOFF PASS, every row, corner, sample and validity check kept). The redrawn core first took 36 min 10 s (commit bf4f251); KLU, coarse tune searches at 15 ps referred to the run step, block sweeps side by side, the drawn core's start-up row on its own four cases and a shorter re-settling at the high band edge brought it back (design note 83). The faster benches agree with those of bf4f251 at tt and ss_cold within 0.0003 dB of gain, 0.018 deg of phase, 0 ns of wake and start-up time and 0.016 % of band edge, and those with the benches of 183335c within 0.09 dB, 0.045 deg, 0.6 ns and 0.074 %; the step's own LO error is 0.06 %. |
 | D2 | startup bench, row gate_oxide; `make crossings` | Met: 1.846 V at ff_hot and 1.596 to 1.846 V at the six corners in the `.ci/run` of commit bf4f251, and at most 1.947 V (ss_cold_hv) at the eleven crossings (`make crossings` on commit 98b47a9). Every gate node sits on its own 2.6 kohm resistor from a level shared by the four tank sides (VGA 0.72 VDD, VGB 0.45 VDD; design notes 78 to 81). The first repair (note 69, a divider on every gate node) was not kept. |
 | D3 | none yet | Open, for the next piece of work (`signoff/pending`, model_band). |
 | D4 | none yet | Open, for the next piece of work (`signoff/pending`, mixer_headroom). |
