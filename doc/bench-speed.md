@@ -16,14 +16,23 @@ The benches now work as follows.
 |---|---|---|
 | start-up noise | `trrandom`, 10 ps samples, whole run | seeded PWL, 25 ps samples, from 2 ns before EN_VCO's edge to 80 ns after it (50 ns until design note 80; 40 ns in decks started enabled), zero after |
 | noise seed | ngspice's generator, seeded by signoff | the run's own `.option seed`, in every bench that runs the QVCO |
-| maximum step | 5 ps (receiver), 2 ps (start-up) | 5.9 ps (receiver), 10 ps (start-up, which has no frequency figure) |
+| maximum step | 5 ps (receiver), 2 ps (start-up) | 5.9 ps (receiver runs and refine steps), 15 ps (coarse tune searches, each count referred to 5.9 ps), 10 ps (start-up, which has no frequency figure) |
+| linear solver | ngspice's default (Sparse 1.3) | KLU in every transient deck; the `.noise` and S11 decks keep the default |
 | LO frequency error of the step at 2.44 GHz | 0.04 % | 0.06 % (0.07 % at 2.6 GHz) |
 | tune, held and compression decks | every enable rising at t = 0 | started from the operating point with every block enabled and biased |
 | tune search, one target | 8 coarse steps of 60 ns, then 4 refine steps of 80 ns, each deck after 200 ns | 5 coarse steps of 50 ns, then 2 refine steps of 80 ns (a second round if the target lies outside them), each deck after 150 ns |
-| edges bench | search, refine, two held runs of 525 ns | search, refine, one held run of 850 ns with both band edges (the high edge 200 ns after the tune step) |
+| edges bench | search, refine, two held runs of 525 ns | search, refine, one held run of 770 ns with both band edges (the high edge 120 ns after the tune step; 200 ns until commit 5e06dde) |
 | held window | from 300 ns | from 200 ns |
 | wake window | 150 ns after READY | 100 ns after READY |
-| start-up bench | deck, four cases of 180 ns | command bench, ten cases (start-up, wrong-mode hold, gate oxide, pushing) |
+| start-up bench | deck, four cases of 180 ns | command bench, ten cases (start-up, wrong-mode hold, gate oxide, pushing) in `signoff/rx.toml`, its four start-up cases in `signoff/qvco.toml` |
+| model bench | block sweeps one after another | the LNA, pre-amp and mixer sweeps side by side, after the transistor reference whose LO swing they use |
+
+The coarse tune searches only place the refine steps and give the tune extremes, so they run at
+a 15 ps step, where the trapezoidal rule reads 0.31 % low at 2.27 GHz. Each count is referred to
+the 5.9 ps step of the runs that use it by f (1 + (2 pi f)^2 (h^2 - h_ref^2) / 12), with h^2 the
+mean square of the run's own steps in the counting window (`meas.signal.step_referred`). On the
+tt search the referred counts came within 0.1 to 0.6 MHz of a copy run at 5.9 ps, so the refine
+steps, which still run at 5.9 ps, set the LO as before.
 
 A run is refused when the noise stops before both tanks are within 1 dB of their settled
 amplitude, and when EN_VCO rises outside the noise window. Every other check stays: settled
@@ -72,6 +81,46 @@ The table below gives each figure at tt and ss_cold and the tolerance it is held
 
 The step's own frequency error is 0.06 % at 2.44 GHz and 0.07 % at 2.6 GHz, so the band figures
 read about that much lower than the earlier ones, whose median step was 2 ps.
+
+The searches at 15 ps, KLU, the 120 ns re-settling of the high band edge and the block sweeps
+side by side (commit 5e06dde) were held to the same tolerances against the benches of commit
+bf4f251. The earlier figures below are from the `.ci/run` of bf4f251, the present ones from
+`signoff sim signoff/rx.toml typical wake edges model startup --corner tt,ss_cold --samples 0`
+and `signoff sim signoff/qvco.toml startup --corner tt,ss_cold` on commit 5e06dde, both on the
+redrawn core.
+
+| Figure | Corner | Benches of bf4f251 | Benches of 5e06dde | Difference | Tolerance |
+|---|---|---|---|---|---|
+| Conversion gain, typical bench (dB) | tt | 38.9469 | 38.9471 | +0.0002 dB | 0.1 dB |
+| I/Q phase error, typical bench (deg) | tt | 0.1314 | 0.1321 | +0.0007 deg | 0.05 deg |
+| Active power (mW) | tt | 32.653 | 32.654 | +0.001 mW | - |
+| Conversion gain after wake-up (dB) | tt | 38.9470 | 38.9471 | +0.0001 dB | 0.1 dB |
+| Conversion gain after wake-up (dB) | ss_cold | 36.3803 | 36.3806 | +0.0003 dB | 0.1 dB |
+| I/Q phase error after wake-up (deg) | tt | 0.1307 | 0.1338 | +0.0031 deg | 0.05 deg |
+| I/Q phase error after wake-up (deg) | ss_cold | 0.7811 | 0.7770 | -0.0040 deg | 0.05 deg |
+| Wake-up time (ns) | tt | 375.661 | 375.661 | 0 ns | 5 ns |
+| Wake-up time (ns) | ss_cold | 375.814 | 375.814 | 0 ns | 5 ns |
+| Lowest LO frequency (MHz) | tt | 2217.76 | 2217.75 | -0.0005 % | 0.1 % |
+| Lowest LO frequency (MHz) | ss_cold | 2230.09 | 2230.06 | -0.0013 % | 0.1 % |
+| Highest LO frequency (MHz) | tt | 2618.44 | 2618.86 | +0.016 % | 0.1 % |
+| Highest LO frequency (MHz) | ss_cold | 2636.16 | 2636.26 | +0.004 % | 0.1 % |
+| I/Q phase error at 2.400 GHz (deg) | tt | 0.1094 | 0.1093 | -0.0001 deg | 0.05 deg |
+| I/Q phase error at 2.400 GHz (deg) | ss_cold | 0.4917 | 0.4893 | -0.0024 deg | 0.05 deg |
+| I/Q phase error at 2.4835 GHz (deg) | tt | 0.1109 | 0.1117 | +0.0008 deg | 0.05 deg |
+| I/Q phase error at 2.4835 GHz (deg) | ss_cold | 0.7803 | 0.7627 | -0.0176 deg | 0.05 deg |
+| Conversion gain at 2.400 GHz (dB) | tt | 38.6356 | 38.6355 | -0.0001 dB | 0.1 dB |
+| Conversion gain at 2.400 GHz (dB) | ss_cold | 37.7527 | 37.7524 | -0.0003 dB | 0.1 dB |
+| Conversion gain at 2.4835 GHz (dB) | tt | 38.4894 | 38.4895 | +0.0001 dB | 0.1 dB |
+| Conversion gain at 2.4835 GHz (dB) | ss_cold | 34.6437 | 34.6435 | -0.0002 dB | 0.1 dB |
+| QVCO start-up (ns) | tt | 7.893 | 7.893 | 0 ns | 5 ns |
+| QVCO start-up (ns) | ss_cold | 26.491 | 26.491 | 0 ns | 5 ns |
+| Model gain error (dB) | tt | 0.0140 | 0.0140 | 0.0000 dB | - |
+| Model gain error (dB) | ss_cold | 0.2657 | 0.2657 | 0.0000 dB | - |
+
+KLU alone left the start-up bench's figures (start-up, oxide, pushing, wrong-mode recovery, tail
+headroom, coupling lag) and the model bench's fits unchanged to every printed digit. The largest
+change is the phase at the high band edge at ss_cold, where the shorter re-settling reads the
+window 80 ns earlier.
 
 ## 3. Bench times
 
