@@ -8,7 +8,7 @@ JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
 CORNERS  := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv,ss_cold_lo
 
-.PHONY: all kit typical wake model iip3 flow layout layout-plot crossings compression mismatch bench-times datasheet test pytest signoff clean
+.PHONY: all kit typical wake model iip3 flow layout layout-plot crossings compression mismatch model-band bench-times datasheet test pytest signoff clean
 
 all: typical
 
@@ -93,6 +93,15 @@ mismatch: $(PYTHON) kit layout
 	    --samples $(MISMATCH_SAMPLES) -j $(JOBS) || status=1; \
 	$(PYTHON) -m meas.mismatch $(MISMATCH_RUN) $(MISMATCH_RECORD) \
 	    --corners $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) || status=1; \
+	exit $$status
+
+# model against transistors at both band edges and 2.44 GHz, recorded in doc/model-band.md, outside CI
+MODEL_BAND_RUN    := build/signoff/model_band.sim.band
+MODEL_BAND_RECORD ?= doc/model-band.md
+model-band: $(PYTHON) kit layout
+	@status=0; \
+	$(SIGNOFF) sim benches/model_band.toml band --corner $(CORNERS) -j $(JOBS) || status=1; \
+	$(PYTHON) -m meas.model band-record $(MODEL_BAND_RUN) $(MODEL_BAND_RECORD) || status=1; \
 	exit $$status
 
 # CPU and simulated time of every ngspice run in a signoff out folder

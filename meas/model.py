@@ -34,6 +34,10 @@ F_LO = rx.F_LO
 F_IF = rx.F_IF
 F_RF = F_LO + F_IF
 
+# the tone at each band edge, for the RF stages' band-pass
+F_RF_LOW = rx.BAND_LOW + F_IF
+F_RF_HIGH = rx.BAND_HIGH + F_IF
+
 # block sweeps: eight steps of EMF peak amplitude, 3 dB apart, chosen so that
 # the top step compresses each block by about 1 dB at tt
 STEP_DB = 3.0
@@ -97,6 +101,37 @@ def fit_cubic(amp_in, amp_out, name, compressive=True):
         raise InvalidRun(f"{name}: cubic term {a3:.4g} is not negative for a compressive stage")
     return {"a1": float(a1), "a3": float(a3), "points": int(used.sum()),
             "drop_db": float(drop_db[used][-1])}
+
+
+def fit_band(freqs, gains, name):
+    """Centre frequency and Q of a second-order band-pass through three gains.
+
+    For H = A / (1 + j Q (f/f0 - f0/f)), |H|^-2 = a + b f^2 + c / f^2, so
+    three gains give a, b and c, and then f0^4 = c / b, Q^2 / A^2 = sqrt(b c)
+    and 1 / A^2 = a + 2 sqrt(b c). Frequencies are scaled by the middle one.
+    Refuses a response with no peak.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if freqs.shape != (3,) or gains.shape != (3,):
+        raise InvalidRun(f"{name}: a band-pass needs three gains, got {gains.size}")
+    if not np.all(np.isfinite(gains)) or np.any(gains <= 0) or np.any(np.diff(freqs) <= 0):
+        raise InvalidRun(f"{name}: band gains or frequencies unusable: "
+                         + ", ".join(f"{g:.4g}" for g in gains))
+    scale = freqs[1]
+    x = freqs / scale
+    a, b, c = np.linalg.solve(np.column_stack([np.ones(3), x ** 2, x ** -2]), gains ** -2.0)
+    if not (b > 0 and c > 0) or a + 2 * math.sqrt(b * c) <= 0:
+        raise InvalidRun(f"{name}: gains " + ", ".join(f"{g:.4g}" for g in gains)
+                         + " have no band-pass peak")
+    peak = 1 / math.sqrt(a + 2 * math.sqrt(b * c))
+    return {"f0": float(scale * (c / b) ** 0.25), "q": float((b * c) ** 0.25 * peak),
+            "peak": float(peak)}
+
+
+def band_phase_deg(band, f):
+    """Phase of the band-pass at f."""
+    return -math.degrees(math.atan(band["q"] * (f / band["f0"] - band["f0"] / f)))
 
 
 def model_terms(fit, phase_deg):
@@ -166,8 +201,11 @@ def settled(t, v, f, t0, t1, name):
 
 
 def rf_sweep(run, lo, bench, top, t_step, node_in, node_out):
-    params = {f"a{k}": a for k, a in enumerate(levels(top))}
-    params |= {"t_start": T_START, "t_step": t_step, "frf": F_RF} | lo
+    """Cubic fit at F_RF, and the band-pass through the small-signal gains at the band edges."""
+    steps = levels(top)
+    params = {f"a{k}": a for k, a in enumerate(steps)}
+    params |= {"t_start": T_START, "t_step": t_step, "frf": F_RF, "frf_low": F_RF_LOW,
+               "frf_high": F_RF_HIGH, "a_band": steps[0]} | lo
     data = run.simulate(bench, bench, params, f"{bench}.raw")
     t = data["time"]
     vin, vout = node_in(data), node_out(data)
@@ -179,7 +217,18 @@ def rf_sweep(run, lo, bench, top, t_step, node_in, node_out):
         amp_out.append(a_out)
         phases.append(p_out - p_in)
     fit = fit_cubic(amp_in, amp_out, bench)
-    return fit, float(wrap_deg(phases[0])), amp_in
+
+    # band edges, one step each after the sweep
+    gains = {F_RF: amp_out[0] / amp_in[0]}
+    for k, f in ((8, F_RF_LOW), (9, F_RF_HIGH)):
+        t1 = T_START + (k + 1) * t_step - 0.5e-9
+        t0 = t1 - T_WINDOW_RF + 0.5e-9
+        a_in, _ = settled(t, vin, f, t0, t1, f"{bench} {f / 1e9:.4f} GHz input")
+        a_out, _ = settled(t, vout, f, t0, t1, f"{bench} {f / 1e9:.4f} GHz output")
+        gains[f] = a_out / a_in
+    band = fit_band(sorted(gains), [gains[f] for f in sorted(gains)], bench)
+    band |= {"gain_low": gains[F_RF_LOW] / gains[F_RF], "gain_high": gains[F_RF_HIGH] / gains[F_RF]}
+    return fit, float(wrap_deg(phases[0])), band
 
 
 def mixer_sweep(run, lo):
@@ -291,11 +340,21 @@ def fitted_terms(run, lo, lo_lag):
                   pool.submit(rf_sweep, run, lo, "model_preamp", PREAMP_TOP, T_STEP_PREAMP,
                               lambda d: d["v(lnaout)"], lambda d: d["v(rfp)"] - d["v(rfn)"]),
                   pool.submit(mixer_sweep, run, lo)]
-        (lna, lna_phase, _), (pre, pre_phase, _), mixers = [sweep.result() for sweep in sweeps]
+        (lna, lna_phase, lna_band), (pre, pre_phase, pre_band), mixers = \
+            [sweep.result() for sweep in sweeps]
+
+    # each RF stage's band-pass, and the rest of its phase at F_RF in the all-pass
+    for name, band, phase in (("lna", lna_band, lna_phase), ("pre", pre_band, pre_phase)):
+        terms |= {f"{name}_f0": band["f0"], f"{name}_q": band["q"]}
+        figures |= {f"{name}_f0_mhz": band["f0"] / 1e6, f"{name}_q": band["q"],
+                    f"{name}_band_low_db": 20 * math.log10(band["gain_low"]),
+                    f"{name}_band_high_db": 20 * math.log10(band["gain_high"])}
+    stage_phases = {"lna": lna_phase - band_phase_deg(lna_band, F_RF),
+                    "pre": pre_phase - band_phase_deg(pre_band, F_RF)}
 
     for name, (fit, phase) in (("lna", (lna, lna_phase)), ("pre", (pre, pre_phase)),
                                ("mxi", mixers["mxi"]), ("mxq", mixers["mxq"])):
-        a1, a3, folded = model_terms(fit, phase)
+        a1, a3, folded = model_terms(fit, stage_phases.get(name, phase))
         terms |= {f"{name}_a1": a1, f"{name}_a3": a3, f"{name}_phase": folded}
         figures |= {f"{name}_a1": fit["a1"], f"{name}_a3": fit["a3"], f"{name}_phase_deg": phase,
                     f"{name}_fit_points": fit["points"], f"{name}_fit_drop_db": fit["drop_db"]}
@@ -324,6 +383,120 @@ def bench(run):
     rx.show({"model_gain_db": gain["gain_db"], "model_phase_deg": gain["phase_err_deg"],
              "gain_error_db": abs(gain["gain_db"] - reference["gain_db"]),
              "iip3_dbm": tones["iip3_dbm"], "two_tone_p_in_dbm": tones["p_in_dbm"]})
+
+
+# ---- across the band, outside CI ----
+
+BAND_TARGETS = (("low", rx.BAND_LOW), ("mid", F_LO), ("high", rx.BAND_HIGH))
+
+
+def band(run):
+    """Transistor and model gain with the LO at both band edges and at 2.44 GHz."""
+    vtcs = rx.tune_for(run, [target for _, target in BAND_TARGETS])
+    figures, reference = {}, None
+    for (name, target), vtc in zip(BAND_TARGETS, vtcs):
+        data = rx.hold(run, f"reference_{name}", vtc, target + F_IF, emf_for(P_GAIN_DBM))
+        t = data["time"]
+        f_lo, sense, amp_i, amp_q = rx.lo_checks(data, rx.T_MEAS, t[-1], target)
+        result = rx.baseband(data, rx.T_MEAS, target + F_IF - f_lo, rx.HOLD_PERIODS, target + F_IF)
+        figures |= {f"transistor_{name}_db": result["gain_db"], f"lo_{name}_mhz": f_lo / 1e6,
+                    f"vtc_{name}_v": vtc}
+        if name == "mid":
+            window = t >= rx.T_MEAS
+            lo_cm = float(np.mean(np.concatenate([data[f"v(xrx.{n})"][window]
+                                                  for n in ("lip", "lin", "lqp", "lqn")])))
+            reference = ({"lo_amp": (amp_i + amp_q) / 4, "lo_cm": lo_cm, "f_lo": F_LO},
+                         sense["lag_deg"])
+
+    terms, fits = fitted_terms(run, *reference)
+    figures |= {key: fits[key] for key in fits if key.startswith(("lna_", "pre_"))}
+    build_model(run)
+    for name, target in BAND_TARGETS:
+        params = terms | {"f_lo": target, "arf": emf_for(P_GAIN_DBM), "frf": target + F_IF,
+                          "arf2": 0.0, "t_stop": T_MODEL_SETTLE + 2 / F_IF}
+        data = run.simulate("model_rx", f"model_{name}", params, "model_rx.raw")
+        gain = rx.baseband(data, T_MODEL_SETTLE, F_IF, 2, target + F_IF)["gain_db"]
+        figures |= {f"model_{name}_db": gain,
+                    f"error_{name}_db": gain - figures[f"transistor_{name}_db"]}
+    figures["band_error_db"] = max(abs(figures[f"error_{name}_db"]) for name, _ in BAND_TARGETS)
+    rx.show(figures)
+
+
+BAND_KEYS = ("transistor_low_db", "transistor_mid_db", "transistor_high_db", "model_low_db",
+             "model_mid_db", "model_high_db", "lna_f0_mhz", "lna_q", "pre_f0_mhz", "pre_q")
+
+
+def record_band(folder, record):
+    """doc/model-band.md from the band runs under folder, a missed aim included."""
+    folder = Path(folder)
+    logs = sorted(folder.glob("spec/band/*/command.log"))
+    if not logs:
+        raise SystemExit(f"model: no band runs under {folder}/spec/band")
+    rows = {}
+    for log in logs:
+        figures = read_band(log)
+        missing = [key for key in BAND_KEYS if key not in figures]
+        if missing:
+            raise SystemExit(f"model: {log} lacks {', '.join(missing)}")
+        rows[log.parent.name] = figures
+    stamp = subprocess.run(["date", "-u", "+%Y-%m-%d %H:%M UTC"], capture_output=True,
+                           text=True).stdout.strip()
+    worst = max(abs(row[f"model_{name}_db"] - row[f"transistor_{name}_db"])
+                for row in rows.values() for name, _ in BAND_TARGETS)
+    flat = max(abs(row["model_mid_db"] - row[f"transistor_{name}_db"])
+               for row in rows.values() for name in ("low", "high"))
+    lines = [
+        "# Model gain across the band",
+        "",
+        "Generated by `make model-band` (meas/model.py); do not edit.",
+        "",
+        f"Run: `make model-band` on {source_state()}, {stamp}, at "
+        f"{', '.join(rows)} (`signoff sim benches/model_band.toml band`).",
+        "",
+        "## 1. Test",
+        "",
+        "At each corner the transistor receiver, with the QVCO core extracted, is tuned to an LO "
+        "of 2.400, 2.44 and 2.4835 GHz in turn and its conversion gain is taken for a -50 dBm "
+        "tone at LO + 10 MHz, as in the model bench's reference run. The model is fitted from "
+        "the same corner's block sweeps, each RF stage a cubic into a band-pass whose centre and "
+        "Q come from small-signal steps at 2.410, 2.450 and 2.4935 GHz, and it is driven at "
+        "the same three LO frequencies. The aim is 1 dB at every point.",
+        "",
+        "## 2. Results",
+        "",
+        "The table gives the gain in dB, transistors against model, and the fitted tanks.",
+        "",
+        "| Corner | 2.400 GHz | 2.44 GHz | 2.4835 GHz | LNA f0 (MHz), Q | Pre-amp f0 (MHz), Q |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, row in rows.items():
+        cells = [f"{row[f'transistor_{name}_db']:.2f} / {row[f'model_{name}_db']:.2f}"
+                 for name, _ in BAND_TARGETS]
+        lines.append(f"| {corner} | " + " | ".join(cells)
+                     + f" | {row['lna_f0_mhz']:.0f}, {row['lna_q']:.2f}"
+                     + f" | {row['pre_f0_mhz']:.0f}, {row['pre_q']:.2f} |")
+    lines += [
+        "",
+        f"The largest difference between model and transistors is {worst:.2f} dB, "
+        + ("within" if worst <= 1.0 else "outside") + " the 1 dB aim. A model flat across the "
+        f"band, at its 2.44 GHz gain, would be up to {flat:.2f} dB off at a band edge.",
+        "",
+    ]
+    Path(record).write_text("\n".join(lines))
+    print("\n".join(lines))
+
+
+def read_band(path):
+    """The figures that a band run printed; other lines of its log are skipped."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SystemExit(f"model: cannot read {line!r} in {path}") from None
+    return figures
 
 
 # ---- records outside CI ----
@@ -465,8 +638,16 @@ def main():
         table(sys.argv[2])
     elif sys.argv[1:2] == ["iip3"] and len(sys.argv) == 5:
         record_iip3(*sys.argv[2:5])
+    elif sys.argv[1:] == ["band"]:
+        try:
+            band(rx.Run())
+        except (InvalidRun, ValueError) as error:
+            raise SystemExit(f"model band: run not valid: {error}") from None
+    elif sys.argv[1:2] == ["band-record"] and len(sys.argv) == 4:
+        record_band(*sys.argv[2:4])
     else:
-        raise SystemExit("usage: python -m meas.model [table FOLDER | iip3 FITTED_RUN OUT RECORD]")
+        raise SystemExit("usage: python -m meas.model [table FOLDER | iip3 FITTED_RUN OUT RECORD"
+                         " | band | band-record RUN RECORD]")
 
 
 if __name__ == "__main__":

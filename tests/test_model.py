@@ -6,8 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from meas.model import (dbm, emf_for, fit_cubic, iip3_dbm, levels, model_terms,
-                        pole_from_ratio, two_tone)
+from meas.model import (band_phase_deg, dbm, emf_for, fit_band, fit_cubic, iip3_dbm, levels,
+                        model_terms, pole_from_ratio, two_tone)
 from meas.valid import InvalidRun
 
 
@@ -66,6 +66,52 @@ def test_fit_refuses_a_missing_value():
 
 
 # ---- phase and pole ----
+
+# ---- band-pass ----
+
+BAND_TONES = (2.41e9, 2.45e9, 2.4935e9)
+
+
+def band_gains(peak, f0, q, freqs=BAND_TONES):
+    return [peak / abs(1 + 1j * q * (f / f0 - f0 / f)) for f in freqs]
+
+
+@pytest.mark.parametrize("f0, q", [(2.44e9, 6.0), (2.47e9, 3.5), (2.38e9, 9.0)])
+def test_band_recovers_a_known_tank(f0, q):
+    band = fit_band(BAND_TONES, band_gains(18.0, f0, q), "case")
+    assert band["f0"] == pytest.approx(f0, rel=1e-6)
+    assert band["q"] == pytest.approx(q, rel=1e-6)
+    assert band["peak"] == pytest.approx(18.0, rel=1e-6)
+
+
+def test_band_tilt_sets_the_side_of_the_centre():
+    low = fit_band(BAND_TONES, [20.0, 18.0, 15.0], "case")
+    high = fit_band(BAND_TONES, [15.0, 18.0, 20.0], "case")
+    assert low["f0"] < 2.41e9 < 2.4935e9 < high["f0"]
+
+
+def test_band_phase_of_a_known_tank():
+    band = {"f0": 2.45e9, "q": 5.0}
+    assert band_phase_deg(band, 2.45e9) == pytest.approx(0.0, abs=1e-9)
+    expected = -math.degrees(math.atan(5.0 * (2.5e9 / 2.45e9 - 2.45e9 / 2.5e9)))
+    assert band_phase_deg(band, 2.5e9) == pytest.approx(expected, rel=1e-9)
+    assert band_phase_deg(band, 2.4e9) > 0 > band_phase_deg(band, 2.5e9)
+
+
+def test_band_refuses_a_notch():
+    with pytest.raises(InvalidRun, match="no band-pass peak"):
+        fit_band(BAND_TONES, [10.0, 8.0, 10.0], "case")
+
+
+def test_band_refuses_two_gains():
+    with pytest.raises(InvalidRun, match="three gains"):
+        fit_band(BAND_TONES[:2], [10.0, 9.0], "case")
+
+
+def test_band_refuses_a_missing_gain():
+    with pytest.raises(InvalidRun, match="unusable"):
+        fit_band(BAND_TONES, [10.0, float("nan"), 9.0], "case")
+
 
 def test_phase_in_the_upper_half_flips_both_terms():
     a1, a3, phase = model_terms({"a1": 4.0, "a3": -10.0}, 30.0)
