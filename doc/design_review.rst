@@ -232,8 +232,12 @@ profiled the CPU time of the benches.
        tilts with the fixed LNA and pre-amp tanks by up to 2 dB between the band edges. Row
        model_gain compares them only at 2.44 GHz.
      - Medium
-     - Open, for the next piece of work.
-     - None yet.
+     - Each RF stage of the model is a cubic into a band-pass whose centre and Q are fitted
+       from small-signal steps at the band-edge tones and at 2.45 GHz, in the same block sweeps.
+       A CI row at the band edges would add three whole-receiver runs a corner, so the
+       comparison is a make target.
+     - ``make model-band``, ``doc/model-band.md``; row model_gain at 2.44 GHz; pytest cases
+       of the band-pass fit.
    * - D4
      - At 1.62 V the mixer's RF pair is in triode at the operating point (VDS 87 mV against
        a Vdsat of 118 mV at ss_cold). The gain rows hold, but the pair compresses early.

@@ -98,7 +98,7 @@ model fitted from block sweeps in the same run (`doc/model.md`). The input P1dB 
 The sequencer's slack and route figures come from the flow bench of the same run and are
 described in `doc/flow.md`. The model's gain lies within 0.01 to 0.32 dB of the transistors' at
 the six corners, and its two-tone intercept over 22.5 dB of input is recorded in `doc/iip3.md`
-(`make iip3`, -26.6 dBm). The stretch row `iip3` asks for -20 dBm and is printed as missed; it
+(`make iip3`, -26.6 dBm). Each RF stage of the model is a band-pass fitted in the same sweeps, and across the band the model is within 0.22 dB of the transistors at 2.400, 2.44 and 2.4835 GHz at every corner (`make model-band` on commit 5ac4012, `doc/model-band.md`). The stretch row `iip3` asks for -20 dBm and is printed as missed; it
 gates nothing. The four planted faults (mixer header polarity, LNA wire load, READY clear, a
 coupling finger in the layout) were each caught by their rows in the same run.
 
@@ -173,6 +173,7 @@ The commands and their run times on 8 cores are listed below.
 | `make compression` | gain against input level, -70 to -25 dBm, at tt and ff_hot_lv (`doc/compression.md`) | about 31 min with the earlier benches; not run with the present ones |
 | `make crossings` | block benches at the crossings of the ranges (`doc/crossings.md`) | noise, s11 and startup in about 12 min on commit 98b47a9 beside `make mismatch`; its qvco_tune runs hit signoff's 30 min time-out there and were run again alone (`signoff sim benches/crossings.toml qvco_tune`, about 17 min with 11 jobs) |
 | `make mismatch` | edges bench over 30 mismatch samples at tt and ss_cold (`doc/mismatch.md`) | 63 min (`make mismatch JOBS=30` on commit 824aa1c, beside `make crossings`) |
+| `make model-band` | model against transistor gain with the LO at 2.400, 2.44 and 2.4835 GHz, six corners (`doc/model-band.md`) | 8 min (commit 5ac4012, beside two other benches) |
 | `make bench-times` | the table of CPU, elapsed and simulated time of each ngspice run in a run folder | 1 s |
 | `make flow` | the sequencer through the stock OpenROAD flow, slack at slow and fast (`doc/flow.md`) | 52 s |
 | `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |

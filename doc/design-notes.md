@@ -995,3 +995,15 @@ The `.ci/run` of commit 5e06dde then took 20 min 51 s with both configurations S
 (rx rows 987 s, faults 223 s; 8,719 CPU-s of simulation against 15,333), and the faster benches
 agree with those of bf4f251 within 0.0003 dB of gain, 0.018 deg of phase and 0.016 % of band
 edge at tt and ss_cold (`doc/bench-speed.md`).
+
+## 84. Model flat across the band
+
+The model's RF stages were a cubic and an all-pass each, with unit gain at every frequency, while
+the transistor gain tilts by up to 1.9 dB between the band edges with the fixed LNA and pre-amp
+tanks (ss_hot 32.26, 34.21 and 36.06 dB at 2.400, 2.44 and 2.4835 GHz). Each RF stage now feeds
+a band-pass of unit gain at 2.45 GHz, a tank whose centre and Q come from three small-signal
+gains: the sweep's smallest step at 2.45 GHz and one more step at each band edge's tone (2.410
+and 2.4935 GHz) at the end of the LNA and pre-amp sweeps. `make model-band` on commit 5ac4012
+put the model within 0.22 dB of the transistors at the three LO frequencies at all six corners
+(`doc/model-band.md`), and the model bench's gain error at 2.44 GHz stayed 0.016 dB at tt and
+0.080 dB at ss_hot (`signoff sim signoff/rx.toml model --corner tt,ss_hot`).

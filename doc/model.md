@@ -7,13 +7,16 @@ figure in CI is its conversion gain against the transistors (row `model_gain`).
 
 ## 1. Equations
 
-Each RF stage (LNA, pre-amplifier) is a polynomial followed by a first-order all-pass, so that
-the stage has the fitted gain, cubic term and phase at the RF tone:
+Each RF stage (LNA, pre-amplifier) is a polynomial into a second-order band-pass, scaled to
+unity gain at the RF tone f_ref, followed by a first-order all-pass, so that the stage has the
+fitted gain, cubic term and phase at the RF tone and the fitted tilt across the band:
 
     y = a1 x + a3 x^3
+    T(f) = g / (1 + j Q (f/f0 - f0/f)),   g = sqrt(1 + Q^2 (f_ref/f0 - f0/f_ref)^2)
     H(s) = (1 - s/wc) / (1 + s/wc),   wc = 2 pi f_ref / tan(-phi/2)
 
-A phase in the upper half-plane is written as a negative a1 and a3 with phi - 180 deg, so that
+The band-pass is a tank of unit conductance (C = Q / w0, L = 1 / (w0 Q)) driven by g y, and phi
+is the stage's phase at f_ref less the band-pass's own. A phase in the upper half-plane is written as a negative a1 and a3 with phi - 180 deg, so that
 every all-pass phase lies in (-180, 0] deg. The input is a 50 ohm resistor to ground. Each mixer
 multiplies the pre-amplifier's output by its LO and feeds one baseband pole:
 
@@ -21,8 +24,8 @@ multiplies the pre-amplifier's output by its LO and feeds one baseband pole:
 
 with theta = 0 for I and the measured lag of LO_Q for Q. For a tone of amplitude A at the mixer's
 input the baseband tone is a1 A + 3/4 a3 A^3, and a1 and a3 are the mixer's conversion terms.
-The model is continuous-time Verilog-A with `ddt` on internal nodes for the all-pass and the
-pole, since OpenVAF mis-compiles the event functions (design note 58). The model bench builds it
+The model is continuous-time Verilog-A with `ddt` on internal nodes for the band-passes, the
+all-passes and the pole, since OpenVAF mis-compiles the event functions (design note 58). The model bench builds it
 in its run folder with `openvaf --target_cpu generic`.
 
 ## 2. Fit
@@ -39,6 +42,11 @@ the table shows.
 | LNA | `model_lna.sp` | 50 ohm port | pre-amplifier, both mixers | 2.45 GHz | 0.28 V |
 | Pre-amplifier | `model_preamp.sp` | 50 ohm at its input | both mixers | 2.45 GHz | 0.30 V |
 | Mixers | `model_mixer.sp` | 50 ohm a side | baseband pins, 10 kohm and 1 pF | LO + 20 MHz | 0.60 V |
+
+After the eight steps the LNA and pre-amplifier decks hold the smallest level for one step at
+each band edge's tone, 2.410 and 2.4935 GHz. With the smallest step at 2.45 GHz these give three
+small-signal gains, and since |T|^-2 = a + b f^2 + c / f^2 they fix f0^4 = c / b and the Q of the
+stage's band-pass. A set of gains without a peak (b or c not positive) is refused.
 
 The fit takes the steps whose gain is within 1.5 dB of the smallest step's and fits the gain
 y/A as a line in A^2, which gives a1 and 3/4 a3. It refuses fewer than four such steps, an
@@ -79,5 +87,6 @@ The mixers' Q terms agree with I's within 0.1 % at every corner. The two-tone in
 The model holds a cubic term only, so it is valid up to moderate compression: the fits stop
 1.5 dB into compression, and above about -40 dBm per tone the fifth- and higher-order terms that
 the cascade of cubics makes start to bend the two-tone slopes. It has no noise, no DC offset and no
-LO leakage, and the tanks' selectivity is reduced to their phase at one frequency, so it serves
-gain and linearity records at the band centre only.
+LO leakage. Each tank is a second-order band-pass fitted from three tones inside the band, so the
+model serves gain and linearity records across the band (`make model-band`, `doc/model-band.md`)
+but not far outside it, where the real tanks and the LNA's match depart from a single resonance.
