@@ -141,6 +141,30 @@ and its noise added back at 290 K. The crossings of the ranges are recorded in
 `doc/crossings.md` and the gain against input level in `doc/compression.md`. What is not met or
 not built is listed in `signoff/pending`.
 
+### 3.1 Channel-select filter
+
+`spice/bbf.spice` holds the baseband channel-select filter, subcircuit `bbf` (VDD, VSS, INP, INN,
+OUTP, OUTN, IB, EN), of which two will sit behind the I and Q pins. It is a fourth-order
+Butterworth low-pass of 1.0 MHz: an NMOS transconductor with its gates on the pins, then a
+multiple-feedback biquad of Q 1.31 and one of Q 0.54, each around a two-stage amplifier with its
+own common-mode loop to 0.55 VDD. It has 50 MOS and sinks a 20 uA IB. EN low turns every tail
+off and pulls both outputs to VSS. The rows below were run with `signoff sim signoff/rx.toml
+BENCH --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_lv,ss_cold_lo -j 2` on the schematic, driven
+from the I mixer at each corner's operating point (`benches/bbf_bench.inc`).
+
+| Row | Limit | Result | Worst corner |
+|---|---|---|---|
+| bbf_f3db | 0.7 to 1.4 MHz | 0.731 to 1.330 MHz | ff_hot_lv, ss_cold_lo |
+| bbf_flatness (to 500 kHz) | <= 1 dB | 0.30 dB | ff_hot_lv |
+| bbf_reject_2mhz, 3mhz, 4mhz | >= 12, 25, 35 dB | 15.0, 28.8, 38.7 dB | ss_cold_lo |
+| bbf_current | <= 0.6 mA at tt | 0.592 mA | tt |
+| bbf_phase_margin (4 loops) | >= 60 deg | 66.7 deg | ss_cold |
+| bbf_noise (500 kHz) | <= 10 nV/sqrt(Hz) | 9.28 nV/sqrt(Hz) | ff_hot_lv |
+| bbf_iq_gain, bbf_iq_phase (8 samples) | <= 0.2 dB, 1 deg | missed in 3 samples | tt (design note 88) |
+
+The passband gain is 27.2 to 30.7 dB. The I/Q match misses because the mixer's DC offset is
+amplified by the DC-coupled filter, and stays in `signoff/pending`.
+
 ## 4. Commands
 
 `make typical` runs the whole receiver at tt and prints gain, I/Q phase error and supply current.
@@ -202,7 +226,7 @@ netlist would draw one a finger.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file: `coil`, `lna`, `preamp`, `mixer`, `qvco_core`, `qvco`, `bias`, `rx`, and the macro's top `pudu_rx` |
+| `spice/` | one block a file: `coil`, `lna`, `preamp`, `mixer`, `qvco_core`, `qvco`, `bias`, `rx`, the macro's top `pudu_rx`, and the channel-select filter `bbf` (not yet placed in `rx`) |
 | `rtl/` | `seq.sv`, its `d_cosim` wrapper, the Verilator bench and the Icarus reset test |
 | `benches/` | plain ngspice decks, their shared includes, and the configurations run outside CI: `crossings.toml` (`make crossings`, `make compression`) and `mismatch.toml` (`make mismatch`) |
 | `flow/` | the stock OpenROAD flow's settings and constraints for `seq`, its script and the slack query |

@@ -958,3 +958,81 @@ all 30 samples now start and hold (the four of note 76 squegged), but 3 and 4 of
 times the tt spread; the class-by-class study of note 78 ran at tt only, so its source at ss_cold
 is not known. The mixers' RF pairs sit in triode at the 1.62 V corners (design review D4), which
 the next piece of work budgets, and the item stays in `signoff/pending`.
+
+## 83. Filter input stage at 0.52 V with PMOS common-mode loads
+
+The first netlist of the channel-select filter had PMOS current loads on the input pair, held
+as diodes for the common mode through sense resistors, and both amplifiers referred to that
+level. At tt the operating point settled with the pair's drains at 0.52 V and the first
+amplifier's tail at 7 mV. A diode sweep gave the cause: `pfet_01v8` needs a VSG of 1.16 V at
+tt and 1.24 V at ss_cold for 10 uA in a 10/1 device (1.01 V at l = 0.35, 0.73 V at l = 0.15),
+so a PMOS diode load puts the drains near 0.6 V at 1.8 V and 0.3 V at 1.62 V. The loads became
+32.5 k resistors to VDD in parallel with l = 2 PMOS sources from their own line (90 of the
+110 uA a side), which hold the drains 0.65 V below VDD. Both amplifiers got an NMOS pair, a
+short-channel PMOS output device and an output level VCM of 0.55 VDD from a divider. The pins
+sit at 0.96 to 1.44 V with the receiver bench's loads and the drains at 0.88 to 1.32 V.
+
+## 84. Filter input noise of 33 nV/sqrt(Hz)
+
+The first working netlist (input pair 40/0.5 at 75 uA, biquads of 30 k and 15 k, low-Q
+section first, 20 dB of gain) gave 33 nV/sqrt(Hz) at 500 kHz at tt against 10. The `.noise`
+contributions showed the input pair's flicker noise at 14 nV a device and the amplifier pairs'
+flicker, multiplied by the second biquad's noise gain, at 12 nV. The sky130 channel noise also
+reads about 1.8 times 4kT/gm. The fixes, each run at the six corners:
+
+- Input pair 400/2 (800 um2) at 100 uA a side, amplifier pairs 40/1: 12 to 22 nV.
+- The high-Q section moved first, behind the largest gain, and the PMOS sources added so that
+  the load resistors give gm R about 70: 6.8 to 9.4 nV.
+- The final netlist, with the changes of notes 85 to 88: 6.7 to 9.3 nV.
+
+The figures came from development copies of `benches/bbf_noise.sp` and its post; the final ones
+are `signoff sim signoff/rx.toml bbf_noise --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_lv,ss_cold_lo -j 2`.
+The filter's passband gain is 27.2 to 30.7 dB as a result, so its outputs clip for tones above
+about 30 mV at the pins.
+
+## 85. Filter operating point latched with its outputs low
+
+At ss_cold the operating point of the second amplifier settled with its outputs at 47 mV: its
+inputs, halfway between the first amplifier's outputs and its own, sat at 0.34 V, the pair was
+cut off and the load held the output device's gate high. The state is stable, since the error
+amplifier of the common-mode loop also turns the loads off. Each amplifier got a 0.7 uA bleed on
+both first-stage outputs, which pulls the output gate down whenever the pair is cut off. The
+filter alone now starts from its enable at every corner (bbf_tran: within 0.51 dB of the settled
+250 kHz tone from 2 us after EN).
+
+## 86. Filter sleep current through its load resistors
+
+With EN low the load resistors to VDD drove 24 uA through both biquads into the grounded
+outputs, and without pull-ups on the output devices' gates those gates floated low at the hot
+corners, giving 0.9 to 1.6 mA asleep (operating point with EN low, filter alone). A PMOS header
+(12 mV at 40 uA) now opens the load resistors, and the four gate pull-ups stay. Asleep the
+filter draws only the IB current its switch sinks, and the outputs sit below 0.41 mV.
+
+## 87. Filter phase margins of 58 and 34 deg
+
+The double-injection bench (`bbf_loop`) read 58 deg on the first amplifier's differential loop
+at tt and 34 to 40 deg on the second amplifier's common-mode loop, whose error amplifier (a 2/0.5
+pair in weak inversion) gave it 2.3 times the differential loop gain. The first amplifier's
+Miller capacitor became 1.4 pF with 3 k and the second's 1.3 pF with 1.5 k, and the error pairs
+2/2. The same bench showed the common-mode outputs 0.15 to 0.25 V off VCM: the error diode's
+width ignored the bleed current and, in the second amplifier, was half the tail ratio. With the
+widths corrected the margins are 66.7 to 91.3 deg at the six corners and the outputs sit within
+0.12 V of VCM.
+
+## 88. Filter gain and phase match over mismatch
+
+`signoff sim signoff/rx.toml bbf_iq --corner tt --samples 8 -j 2` drives two filters from the I
+mixer's pins. Three attempts:
+
+| Attempt | Change | Samples over the limits |
+|---|---|---|
+| 1 | netlist of note 87 | 6 of 8, up to 29 dB and 120 deg |
+| 2 | first amplifier's sinks doubled, bleeds cut to 0.7 uA | 4 of 8, up to 14 dB and 47 deg |
+| 3 | NMOS unit devices 4/2 instead of 2/1 | 3 of 8, up to 35 dB and 29 deg |
+
+The samples that miss are those in which the mixer's DC offset at the pins is large (+24, -17
+and +18 mV; the others lie within 11 mV). The filter is DC-coupled with 29 dB of gain, so its
+first amplifier must carry about 0.6 V of differential offset into its 15 k loads, and runs out
+of range. In the five linear samples the match is 0.05 to 0.12 dB and 0.01 to 0.80 deg. The
+fix is an offset path of its own (a DC servo around the filter or an input high-pass), which
+this first cut does not have; the rows stay in `signoff/pending`.
