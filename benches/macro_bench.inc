@@ -9,7 +9,7 @@
 VDD    vdd       0         {vdd}
 
 * macro
-XMACRO vdd 0 rfin ip in qp qn vtc vtf iref clk pd ready                     pudu_rx vdd={vdd}
+XMACRO vdd 0 rfin ip in qp qn vtc vtf iref clk pd ready ready_bb            pudu_rx vdd={vdd}
 
 * pin loads
 RLIP   ip        0         10k
@@ -21,6 +21,7 @@ CLQP   qp        0         1p
 RLQN   qn        0         10k
 CLQN   qn        0         1p
 CWRDY  ready     0         20f
+CWRBB  ready_bb  0         20f
 
 * RF port: 50 ohm, -50 dBm available (2 mV EMF peak), tone from t_rf
 VRF    rfsrc     0         DC 0 SIN(0 {arf} {frf} {t_rf})

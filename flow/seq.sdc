@@ -19,15 +19,15 @@ set_input_transition 1.0 [all_inputs]
 set_input_delay [expr {0.2 * $period}] -clock clk [get_ports pd]
 set_false_path -from [get_ports pd]
 
-# The host captures READY on the next CLK edge. A fifth of the period is left
-# for the pin, its wire and the host's setup. The enables get the same budget,
-# which bounds their skew at the analog blocks.
+# The host captures READY and READY_BB on the next CLK edge. A fifth of the
+# period is left for the pin, its wire and the host's setup. The enables get
+# the same budget, which bounds their skew at the analog blocks.
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
 
 # Each enable drives a kit inverter pair (inv_2, 4.5 fF) and its wire. READY
-# drives the macro's pin, taken as 50 fF.
+# and READY_BB each drive a pin of the macro, taken as 50 fF.
 set_load 0.010 [get_ports {en_bias en_vco en_mix}]
-set_load 0.050 [get_ports ready]
+set_load 0.050 [get_ports {ready ready_bb}]
 
 # 5 % on every delay, early and late
 set_timing_derate -early 0.95

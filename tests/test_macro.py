@@ -14,7 +14,7 @@ SHARED = ("VDD", "RLIP", "CLIP", "RLIN", "CLIN", "RLQP", "CLQP", "RLQN", "CLQN",
 def readme_pins():
     text = (ROOT / "README.md").read_text()
     section = text[text.index("## 2. Pins"):text.index("## 3.")]
-    rows = re.findall(r"^\| ([A-Z, ]+) \| (?:supply|input|output) \|", section, re.M)
+    rows = re.findall(r"^\| ([A-Z_, ]+) \| (?:supply|input|output) \|", section, re.M)
     return {pin for row in rows for pin in row.split(", ")}
 
 

@@ -15,7 +15,8 @@ PINS = (
     ("IREF", "input", "20 uA reference current, sunk by the macro"),
     ("CLK", "input", "32 MHz sequencer clock"),
     ("PD", "input", "power-down, high asleep"),
-    ("READY", "output", "high once the receiver is settled"),
+    ("READY", "output", "high once I and Q at IP to QN are settled"),
+    ("READY_BB", "output", "high once the filtered baseband outputs are settled"),
     ("VDD", "supply", "1.62 to 1.98 V"),
     ("VSS", "supply", "ground"),
 )

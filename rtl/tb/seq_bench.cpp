@@ -26,8 +26,14 @@
 #ifndef REF_N3
 #define REF_N3 10   // READY after EN_BIAS
 #endif
+#ifndef REF_N4
+#define REF_N4 48   // READY_BB after EN_BIAS
+#endif
 #ifndef REF_READY_MAX
 #define REF_READY_MAX 12   // READY at most this many clocks after PD falls
+#endif
+#ifndef REF_READY_BB_MAX
+#define REF_READY_BB_MAX 50   // READY_BB at most this many clocks after PD falls
 #endif
 
 namespace {
@@ -35,6 +41,7 @@ namespace {
 constexpr uint64_t PERIOD = 31250;   // ps, 32 MHz
 constexpr uint64_t HALF   = PERIOD / 2;
 constexpr int      SYNC   = 2;       // synchroniser stages
+constexpr int      AWAKE  = SYNC + REF_N4 + 4;   // clocks from PD's fall to every output high
 constexpr int      SEEDS  = 4;       // power-ups with different random state
 constexpr int      RANDOM_STEPS = 3000;
 
@@ -61,6 +68,7 @@ struct Reference {
     bool en_vco() const { return edges >= SYNC + REF_N1; }
     bool en_mix() const { return edges >= SYNC + REF_N2; }
     bool ready() const { return edges >= SYNC + REF_N3; }
+    bool ready_bb() const { return edges >= SYNC + REF_N4; }
 };
 
 struct Bench {
@@ -72,6 +80,7 @@ struct Bench {
     uint64_t next_edge = 0;     // time of the next clock edge when running
     uint64_t started_at = 0;    // ps, last clock start
     bool     ready_seen = false;
+    bool     ready_bb_seen = false;
     const char* scenario = "";
     int      seed = 0;
 
@@ -110,16 +119,23 @@ struct Bench {
         compare("en_vco", dut->en_vco, model.en_vco());
         compare("en_mix", dut->en_mix, model.en_mix());
         compare("ready", dut->ready, model.ready());
-        // READY's deadline from PD's fall, or from the clock's start if later
-        if (model.ready() && !ready_seen) {
-            ready_seen = true;
+        compare("ready_bb", dut->ready_bb, model.ready_bb());
+
+        // deadlines from PD's fall, or from the clock's start if later
+        deadline("ready delay in ps", model.ready(), ready_seen, REF_READY_MAX);
+        deadline("ready_bb delay in ps", model.ready_bb(), ready_bb_seen, REF_READY_BB_MAX);
+    }
+
+    void deadline(const char* name, bool high, bool& seen, int clocks) {
+        if (high && !seen) {
+            seen = true;
             ++checks;
             uint64_t delay = now - std::max(model.fell_at, started_at);
-            if (delay > uint64_t(REF_READY_MAX) * PERIOD) {
-                fail("ready delay in ps", int(delay), int(REF_READY_MAX * PERIOD));
+            if (delay > uint64_t(clocks) * PERIOD) {
+                fail(name, int(delay), int(clocks * PERIOD));
             }
         }
-        if (!model.ready()) ready_seen = false;
+        if (!high) seen = false;
     }
 
     // clock edges up to and including time t, then PD may change at t
@@ -177,7 +193,7 @@ void stopped_clock(Bench& b) {
     b.wait(1000000);                // 1 us awake, no clock: nothing advances
     b.check();
     b.start_clock(7000);
-    b.wait_clocks(40);              // full sequence, then saturation
+    b.wait_clocks(AWAKE);           // full sequence, then saturation
     b.wait_clocks(100);
     b.stop_clock();
     b.wait(500000);                 // awake, clock stopped: outputs hold
@@ -191,7 +207,7 @@ void second_wake(Bench& b) {
     b.start_clock(3000);
     b.wait_clocks(2);
     b.set_pd(false);
-    b.wait_clocks(20);              // READY high
+    b.wait_clocks(AWAKE);           // READY_BB high
     b.stop_clock();
     b.wait(100000);
     b.set_pd(true);
@@ -199,7 +215,7 @@ void second_wake(Bench& b) {
     b.set_pd(false);
     b.wait(200000);
     b.start_clock(1000);
-    b.wait_clocks(20);
+    b.wait_clocks(AWAKE);
     // PD high with the clock stopped, clock restarts while PD high
     b.scenario = "second wake, clock restarts asleep";
     b.stop_clock();
@@ -209,7 +225,7 @@ void second_wake(Bench& b) {
     b.wait_clocks(3);
     b.align_after_rise(1000);       // PD falls 1 ns after a CLK edge
     b.set_pd(false);
-    b.wait_clocks(20);
+    b.wait_clocks(AWAKE);
 }
 
 void short_pulses(Bench& b) {
@@ -221,7 +237,7 @@ void short_pulses(Bench& b) {
     b.set_pd(false);
     for (uint64_t width : widths) {
         for (uint64_t offset = 0; offset < PERIOD; offset += PERIOD / 8) {
-            b.wait_clocks(16);          // awake and READY
+            b.wait_clocks(AWAKE);       // awake and READY_BB
             b.align_after_rise(offset);
             b.set_pd(true);
             b.wait(width);
@@ -229,7 +245,7 @@ void short_pulses(Bench& b) {
         }
     }
     // pulses while the clock is stopped
-    b.wait_clocks(16);
+    b.wait_clocks(AWAKE);
     b.stop_clock();
     for (uint64_t width : widths) {
         b.wait(10000);
@@ -238,14 +254,14 @@ void short_pulses(Bench& b) {
         b.set_pd(false);
     }
     b.start_clock(500);
-    b.wait_clocks(16);
+    b.wait_clocks(AWAKE);
 }
 
 void mid_count(Bench& b) {
     b.scenario = "PD re-asserted mid-count";
     b.set_pd(true);
     b.start_clock(4000);
-    for (int clocks = 0; clocks <= SYNC + REF_N3 + 2; ++clocks) {
+    for (int clocks = 0; clocks <= SYNC + REF_N4 + 2; ++clocks) {
         for (uint64_t offset : {uint64_t(0), uint64_t(3000), HALF, PERIOD - 1}) {
             b.wait_clocks(2);
             b.align_after_rise(2500);
@@ -257,7 +273,7 @@ void mid_count(Bench& b) {
         }
     }
     b.set_pd(false);
-    b.wait_clocks(16);
+    b.wait_clocks(AWAKE);
 }
 
 void phase_sweep(Bench& b) {
@@ -268,7 +284,7 @@ void phase_sweep(Bench& b) {
         b.wait_clocks(2);
         b.align_after_rise(phase * PERIOD / 64);
         b.set_pd(false);
-        b.wait_clocks(SYNC + REF_N3 + 3);
+        b.wait_clocks(SYNC + REF_N4 + 3);
         b.set_pd(true);
     }
 }
@@ -278,6 +294,7 @@ void random_sequence(Bench& b, std::mt19937& rng) {
     std::uniform_int_distribution<int> choice(0, 99);
     std::uniform_int_distribution<uint64_t> short_time(1, PERIOD);
     std::uniform_int_distribution<uint64_t> long_time(1, 20 * PERIOD);
+    std::uniform_int_distribution<uint64_t> awake_time(1, 2 * AWAKE * PERIOD);
     for (int step = 0; step < RANDOM_STEPS; ++step) {
         int pick = choice(rng);
         if (pick < 40) {
@@ -291,7 +308,8 @@ void random_sequence(Bench& b, std::mt19937& rng) {
         } else if (pick < 65) {
             b.start_clock(short_time(rng));
         }
-        b.wait(choice(rng) < 50 ? short_time(rng) : long_time(rng));
+        int pause = choice(rng);
+        b.wait(pause < 45 ? short_time(rng) : pause < 90 ? long_time(rng) : awake_time(rng));
     }
 }
 

@@ -14,7 +14,7 @@ module seq_reset_tb;
 
     logic clk;
     logic pd;
-    logic en_bias, en_vco, en_mix, ready;
+    logic en_bias, en_vco, en_mix, ready, ready_bb;
     logic clock_on;
     logic armed;        // set at PD's first rise
     int   unknown;
@@ -22,21 +22,22 @@ module seq_reset_tb;
     int   seed;
 
     seq dut (
-        .clk     (clk),
-        .pd      (pd),
-        .en_bias (en_bias),
-        .en_vco  (en_vco),
-        .en_mix  (en_mix),
-        .ready   (ready)
+        .clk      (clk),
+        .pd       (pd),
+        .en_bias  (en_bias),
+        .en_vco   (en_vco),
+        .en_mix   (en_mix),
+        .ready    (ready),
+        .ready_bb (ready_bb)
     );
 
     // one sample
     task automatic sample(input string where);
-        logic [3:0] outs;
-        outs = {en_bias, en_vco, en_mix, ready};
+        logic [4:0] outs;
+        outs = {en_bias, en_vco, en_mix, ready, ready_bb};
         if (armed) begin
             samples++;
-            if ($isunknown(outs) || (pd === 1'b1 && outs !== 4'b0000)) begin
+            if ($isunknown(outs) || (pd === 1'b1 && outs !== 5'b00000)) begin
                 unknown++;
                 if (unknown <= 20)
                     $display("UNKNOWN at %0.3f ns (%s): pd=%b outputs=%b", $realtime, where, pd, outs);
@@ -61,7 +62,7 @@ module seq_reset_tb;
         end
     end
     always @(pd or clk) fork #0.001 sample("input change"); join_none
-    always @(en_bias or en_vco or en_mix or ready) fork #0.001 sample("output change"); join_none
+    always @(en_bias or en_vco or en_mix or ready or ready_bb) fork #0.001 sample("output change"); join_none
 
     // stimulus
     initial begin
@@ -81,9 +82,9 @@ module seq_reset_tb;
         clock_on = 1'b1;
         #(10 * PERIOD);
 
-        // wake, READY, sleep again
+        // wake, READY and READY_BB, sleep again
         pd = 1'b0;
-        #(20 * PERIOD);
+        #(60 * PERIOD);
         pd = 1'b1;
         #(3 * PERIOD);
 
@@ -97,7 +98,7 @@ module seq_reset_tb;
         pd = 1'b0;
         #100;
         clock_on = 1'b1;
-        #(20 * PERIOD);
+        #(60 * PERIOD);
 
         // pulses shorter than a clock
         repeat (20) begin

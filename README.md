@@ -22,12 +22,12 @@ RFIN --||--Lg--M1/M2 cascode--||--M1   M2 (gate AC ground)--+==||== degenerated 
                   from two levels shared by the four tank sides; tail and tail capacitor. One
                   2.75 nH coil per tank outside the core
 IREF --> bias: mirrors --> a bias line into each block
-PD, CLK --> seq (d_cosim) --> two kit inverters each --> EN_BIAS, EN_VCO, EN_MIX to the blocks, READY
+PD, CLK --> seq (d_cosim) --> two kit inverters each --> EN_BIAS, EN_VCO, EN_MIX to the blocks, READY, READY_BB
 ```
 
 The macro's top is subcircuit `pudu_rx` in `spice/pudu_rx.spice`. It holds the receiver `rx`
 (`spice/rx.spice`), the sequencer as a `d_cosim` instance between an input and an output bridge,
-and two kit inverters (`sky130_fd_sc_hd__inv_2`) on each enable and on READY.
+and two kit inverters (`sky130_fd_sc_hd__inv_2`) on each enable, on READY and on READY_BB.
 
 The QVCO core is drawn by `layout/qvco_core.py` and simulated from its extraction in every row
 that the specification marks as extracted; the other blocks are simulated from their schematics
@@ -38,7 +38,7 @@ with estimated wire loads. The layout is described in `doc/qvco-layout.md`.
 ## 2. Pins
 
 The macro's pins are listed in the table below. They are the ports of `pudu_rx`, in the order
-VDD, VSS, RFIN, IP, IN, QP, QN, VTC, VTF, IREF, CLK, PD, READY.
+VDD, VSS, RFIN, IP, IN, QP, QN, VTC, VTF, IREF, CLK, PD, READY, READY_BB.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -49,7 +49,26 @@ VDD, VSS, RFIN, IP, IN, QP, QN, VTC, VTF, IREF, CLK, PD, READY.
 | IREF | input | 20 uA reference current, sunk by the macro |
 | CLK | input | 32 MHz sequencer clock |
 | PD | input | power-down, high asleep |
-| READY | output | high once the receiver is settled |
+| READY | output | high once I and Q at IP to QN are settled |
+| READY_BB | output | high once the filtered baseband outputs are settled |
+
+PD high clears every output of the sequencer at once, with or without a clock. After PD falls,
+EN_BIAS rises on the first or second CLK edge, once the release has passed a two-flop
+synchroniser. The later outputs follow at the counts of `rtl/seq.sv` listed below.
+
+| Output | Count | Clocks after EN_BIAS | Time after EN_BIAS at 32 MHz | Meaning |
+|---|---|---|---|---|
+| EN_BIAS | | 0 | 0 | bias on |
+| EN_VCO | N1 | 2 | 62.5 ns | QVCO on while the gate bias settles |
+| EN_MIX | N2 | 6 | 187.5 ns | mixers on, QVCO started |
+| READY | N3 | 10 | 312.5 ns | I and Q at IP to QN settled |
+| READY_BB | N4 | 48 | 1.5 us | filtered baseband outputs settled |
+
+READY_BB is provided for the channel-select filter that will follow IP to QN. The filter will be
+enabled by EN_BIAS, so it settles from the first step of the sequence. N4 covers READY's 10
+clocks plus a first estimate of 0.6 us for the filter (1 dB settling of a 250 kHz tone at a
+0.7 MHz corner), with margin for the slowest RC corner. The filter is not built yet, and its
+settling must still be shown on the model (`model_filter` in `signoff/pending`).
 
 ## 3. Results
 
