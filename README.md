@@ -194,7 +194,7 @@ The commands and their run times on 8 cores are listed below.
 | `make mismatch` | edges bench over 30 mismatch samples at tt and ss_cold (`doc/mismatch.md`) | 63 min (`make mismatch JOBS=30` on commit 824aa1c, beside `make crossings`) |
 | `make model-band` | model against transistor gain with the LO at 2.400, 2.44 and 2.4835 GHz, six corners (`doc/model-band.md`) | 8 min (commit 5ac4012, beside two other benches) |
 | `make bench-times` | the table of CPU, elapsed and simulated time of each ngspice run in a run folder | 1 s |
-| `make flow` | the sequencer through the stock OpenROAD flow, slack at slow and fast (`doc/flow.md`) | 52 s |
+| `make flow` | the sequencer through the stock OpenROAD flow, slack at slow and fast (`doc/flow.md`) | 76 s (commit 0c1d61d, beside other work) |
 | `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |
 | `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml`, both at once | 21 min (the `.ci/run` of commit 5e06dde, `doc/bench-speed.md`) |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` (runs `make signoff` first when there is none) | 2 s |

@@ -45,50 +45,52 @@ The constraints in `flow/seq.sdc` are listed below.
 | Clock uncertainty | 0.25 ns | |
 | Input transition | 1.0 ns | CLK and PD arrive with 1 ns edges |
 | PD | false path, input delay 6.25 ns | PD is asynchronous. The synchroniser takes its release, and the other flops hold their cleared value until EN_BIAS rises. |
-| Output delay | 6.25 ns on every output | The host captures READY on the next CLK edge. The enables get the same budget, which bounds their skew at the analog blocks. |
+| Output delay | 6.25 ns on every output | The host captures READY and READY_BB on the next CLK edge. The enables get the same budget, which bounds their skew at the analog blocks. |
 | Load on EN_BIAS, EN_VCO, EN_MIX | 10 fF | a kit inverter pair (`inv_2`, 4.5 fF) and its wire |
-| Load on READY | 50 fF | the macro's pin, assumed |
+| Load on READY, READY_BB | 50 fF each | a pin of the macro, assumed |
 | Derate | 0.95 early, 1.05 late | 5 % on every delay, carried into the final SDC |
 
 ## 3. Results
 
-The figures below come from `make flow` on commit 0020046, which ran in 52 s on 8 cores.
-Repeated runs gave the same figures.
+The figures below come from `make flow` on commit 0c1d61d, with READY_BB and the six-bit count
+for N4, which ran in 76 s on 8 cores beside other work. A run of `flow/run.sh` on the same tree
+gave the same figures.
 
 | Figure | Slow (ss, 100 C, 1.60 V) | Fast (ff, -40 C, 1.95 V) | Limit |
 |---|---|---|---|
-| Worst setup slack | 22.274 ns | 23.935 ns | >= 0 |
-| Worst hold slack | 0.853 ns | 0.101 ns | >= 0 |
+| Worst setup slack | 22.114 ns | 23.895 ns | >= 0 |
+| Worst hold slack | 0.843 ns | 0.104 ns | >= 0 |
 | Route violations | 0 | | 0 |
 
-The worst setup path runs from the READY flop to its port, and the worst hold path runs from the
-count register back to itself. The fast hold slack is the flow's 0.1 ns repair margin. Without
-the derate, the fast hold slack is 0.118 ns.
+The worst setup path runs from the EN_BIAS flop to its port, and the worst hold path runs from
+the count register back to itself. READY and READY_BB have 22.25 and 22.24 ns of setup slack at
+the slow corner. The fast hold slack is the flow's 0.1 ns repair margin. Without the derate, the
+fast hold slack is 0.121 ns.
 
 The routed block is listed below (from the final step's `6_report.json`).
 
 | Item | Value |
 |---|---|
-| Cells, without fill | 76 |
-| Flip-flops | 9 (`dfrtp_1`) |
-| Clock buffers | 4 |
-| Buffers from repair and at the ports | 11 |
+| Cells, without fill | 87 |
+| Flip-flops | 12 (`dfrtp_1`) |
+| Clock buffers and inverters | 3 and 1 |
+| Buffers from repair and at the ports | 13 |
 | Tap cells | 27 |
-| Cell area | 586.8 um^2 (28.5 % of the core) |
+| Cell area | 742.0 um^2 (36.0 % of the core) |
 
-The flow's own final report gives 0.094 ns as the worst hold slack over both corners. It reads
+The flow's own final report gives 0.1005 ns as the worst hold slack over both corners. It reads
 the SPEF once, without a corner, and a read of that kind in `flow/slack.tcl` gives the same
-0.094 ns at the fast corner. The bench reads the SPEF for each corner, so both corners are timed
+0.1005 ns at the fast corner. The bench reads the SPEF for each corner, so both corners are timed
 with the routed wiring.
 
 ## 4. Planted fault
 
 `tests/faults/ready_clear.patch` leaves READY out of the power-down clear of the enables' flops.
-It is applied with `patch -p1` to a copy of the project. In the copy, `bash rtl/run_seq.sh`
-builds without a warning and exits 0 with 97206 failures in 487358 checks (and 85193 unknown
-outputs in the reset test). The first failure is READY high with PD asserted and the clock
-stopped. `signoff run signoff/rx.toml --only =spec --items=seq_bench` in the copy fails row
-seq_bench with the same count, and passes it on the unpatched design.
+It is applied with `patch -p1` to a copy of the project. In a copy of commit 0c1d61d,
+`bash rtl/run_seq.sh` builds without a warning and exits 0 with 154366 failures in 1464575
+checks (and 85193 unknown outputs in the reset test). The first failure is READY high with PD
+asserted and the clock stopped. `signoff sim signoff/rx.toml seq --corner tt` in the copy misses
+rows seq_bench and seq_reset with the same counts, and meets both on the unpatched design.
 
 A synchronous clear of READY is refused by the Verilator build (`SYNCASYNCNET`, PD used as an
 asynchronous and a synchronous reset), so it is not usable as a fault that the bench counts.
