@@ -9,7 +9,9 @@ handled in the benches and measurements. Results of the tests and runs named her
 ``doc/review.md``. L1 to L12 came from a design review of the first cut, which ran its benches at
 the crossings of the ranges and fed the measurements synthetic cases. D1 to D7 came from a design
 review of the signed-off receiver, which read the netlists, layout, model and run folders and
-profiled the CPU time of the benches.
+profiled the CPU time of the benches. F1 to F5 came from a review of the channel-select filter's
+plan, which worked its noise, levels, settling, stability and CI time from the kit's models and
+the measured pin levels.
 
 .. list-table:: Findings, fixes and the tests that cover them
    :header-rows: 1
@@ -270,3 +272,42 @@ profiled the CPU time of the benches.
      - Low
      - The LO's pushing in MHz/V printed at tt and at the extremes.
      - startup bench, pushing figure, given in the datasheet and the README.
+   * - F1
+     - A first section of input resistors of 100 kohm or more at 0 dB gives about 81 nV/sqrt(Hz)
+       at its input, while the filter may add only about 10 nV/sqrt(Hz) at 500 kHz to keep the
+       receiver's noise figure within 0.5 dB at ff_hot_lv at both band edges.
+     - High
+     - A first section with MOS-gate inputs and gain (a transconductor into the first biquad),
+       so that the pins see only gates and the later resistors' noise is divided; a budget of
+       10 nV/sqrt(Hz) input-referred.
+     - bbf_noise bench, row bbf_noise at every corner, with the poly resistors' noise listed.
+   * - F2
+     - Filters started at EN_MIX need 0.4 to 2.4 us to settle after it, and READY at 376 ns
+       says nothing about the filtered outputs.
+     - Medium
+     - The filters enabled with EN_BIAS; a second ready output, READY_BB, counted by the
+       sequencer (48 clocks after EN_BIAS); a row on the model with the filter at every corner.
+     - Sequencer bench and reset test (READY_BB); the settling row on the model is not built
+       (``signoff/pending``, bbf_settling).
+   * - F3
+     - The pins sit at 0.99 to 1.44 V over the corners, beyond the plan's 0.8 to 1.3 V, and a
+       resistive input would move the first amplifier's input level with them.
+     - Medium
+     - Gate inputs take the pins' level as it comes, with the input pair sized for it; every
+       filter bench drives the filter from the mixer netlist at its corner's operating point.
+     - bbf_ac, bbf_loop, bbf_noise and bbf_iq benches (``benches/bbf_bench.inc``).
+   * - F4
+     - Breaking one side of a fully differential loop reads a blend of the differential and
+       common-mode loop gains, so an unstable common-mode loop can pass.
+     - Medium
+     - Each loop broken on both halves at once and driven in differential and in common mode
+       (Middlebrook's double injection), with the mixer and the output loads in place.
+     - bbf_loop bench, row bbf_phase_margin (four loops) at every corner.
+   * - F5
+     - The model's agreement at the band edges in the model bench would need transistor
+       references at three LO frequencies, and the model fault reruns it at six corners: over
+       30 minutes on its own.
+     - Medium
+     - Row model_gain stays at 2.44 GHz; the band-edge agreement is the make target
+       ``make model-band``; the filter's rows are ``.ac`` and ``.noise`` benches of seconds.
+     - ``make model-band``, ``doc/model-band.md``; ``.ci/run`` wall time.
