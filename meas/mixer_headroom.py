@@ -23,7 +23,7 @@ from meas.valid import InvalidRun
 
 BENCH = "mixer_headroom"
 MIXERS = {"xmxi": ("lip", "lin"), "xmxq": ("lqp", "lqn")}
-STACK = ("xm3", "xm4", "xm5", "xm6", "xm1", "xm2", "xmtp", "xmtn")
+STACK = ("xm3", "xm4", "xm5", "xm6", "xm1", "xm2")
 SWITCHES = ("xmh", "xmen")
 PFETS = ("xmh",)
 PARAMS = ("vds", "vdsat", "vgs")
@@ -198,7 +198,7 @@ def main():
         print(f"headroom set by {op_path} at the operating point")
     else:
         print(f"headroom set by {peak_path} at {instant * 1e9:.3f} ns, "
-              f"its LO at {phase:.0f} deg (90 at the positive peak)")
+              f"the mixer's LO at {phase:.0f} deg (90 at the peak of LOP)")
 
     show("headroom_op_mv", op_mv)
     show("headroom_peak_mv", peak_mv)

@@ -34,9 +34,9 @@ XMP1   PD1  PG    VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=100 nf=25 ad=14.5 as=15.
 XMP1C  IBLNA PG   PD1 VDD sky130_fd_pr__pfet_01v8 l=0.25 w=400 nf=25 ad=58 as=60.32 pd=407.2 ps=423.5 $ upper device, as XMP0C
 XMP2   PD2  PG    VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=40 nf=10 ad=5.8 as=6.4 pd=45 ps=50            $ 50 uA in 10 fingers
 XMP2C  IBPRE PG   PD2 VDD sky130_fd_pr__pfet_01v8 l=0.25 w=160 nf=10 ad=23.2 as=25.52 pd=162.9 ps=179.2 $ upper device, as XMP0C
-XMP3   PD3  PG    VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2      $ 200 uA in 40 fingers: the mixer's tail diode has four fingers
+XMP3   PD3  PG    VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2      $ 200 uA in 40 fingers into the mixer's RF bias diode
 XMP3C  IBMXI PG   PD3 VDD sky130_fd_pr__pfet_01v8 l=0.25 w=640 nf=40 ad=92.8 as=97.44 pd=651.6 ps=684.2 $ upper device, as XMP0C
-XMP4   PD4  PG    VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2      $ 200 uA in 40 fingers: the mixer's tail diode has four fingers
+XMP4   PD4  PG    VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2      $ 200 uA in 40 fingers into the mixer's RF bias diode
 XMP4C  IBMXQ PG   PD4 VDD sky130_fd_pr__pfet_01v8 l=0.25 w=640 nf=40 ad=92.8 as=97.44 pd=651.6 ps=684.2 $ upper device, as XMP0C
 XMP5   PD5  PG    VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=64 nf=16 ad=9.28 as=9.86 pd=68.64 ps=72.93    $ 80 uA in 16 fingers: the QVCO's bias diode has eight fingers
 XMP5C  IBVCO PG   PD5 VDD sky130_fd_pr__pfet_01v8 l=0.25 w=256 nf=16 ad=37.12 as=39.44 pd=260.6 ps=276.9 $ upper device, as XMP0C

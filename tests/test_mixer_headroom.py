@@ -68,9 +68,9 @@ def test_worst_instant_and_its_lo_phase():
 def test_a_drifting_window_is_refused():
     t = _time()
     data = _run(t)
-    key = vector_name("xmxi", "xmtp", "vds").lower()
+    key = vector_name("xmxi", "xm5", "vds").lower()
     data[key] = data[key] - 0.01 * (t - T0) / (T1 - T0)
-    with pytest.raises(InvalidRun, match="xmxi.xmtp not settled"):
+    with pytest.raises(InvalidRun, match="xmxi.xm5 not settled"):
         over_cycles(data, T0, T1)
 
 

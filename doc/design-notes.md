@@ -958,3 +958,80 @@ all 30 samples now start and hold (the four of note 76 squegged), but 3 and 4 of
 times the tt spread; the class-by-class study of note 78 ran at tt only, so its source at ss_cold
 is not known. The mixers' RF pairs sit in triode at the 1.62 V corners (design review D4), which
 the next piece of work budgets, and the item stays in `signoff/pending`.
+
+## 83. Mixer RF pair in triode at 1.62 V
+
+The mixer headroom bench (`meas/mixer_headroom.py`, row mixer_headroom, at least 50 mV) drives
+both mixers with a 0.56 V differential LO a side at 2.44 GHz and a 2 mV tone through 50 ohm a
+side, the bias block and the baseband loads as in the receiver. It prints VDS less Vdsat of the
+quad and the RF pair at the operating point and at the worst instant of the last eight LO
+cycles of a 33 ns transient. The header XMH and the enable XMEN are switches that must work in
+triode (55 to 85 mV and 13 to 19 mV of drop), so their drop is printed and not judged. On the
+mixer of commit 35c0351 the RF pair had 88.5 mV of VDS against a Vdsat of 116.8 mV at ss_cold and
+123.6 against 157.0 mV at ff_hot_lv, and the tails had 6.1 mV to spare at ss_hot
+(`signoff sim signoff/rx.toml mixer_headroom --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_lv,ss_cold_lo -j 2`,
+the tails then counted in the stack).
+
+The tails could not be sized out of it. The RF gates sat 0.27 V above the tail diode through
+XRRF, and that drop moved from 227 mV (ss_cold_lo) to 319 mV (ff_hot_lv) with the resistor corner
+and temperature. The tails' VDS followed it, so the corner with the least tail headroom (ss_hot,
+resistors low) and the corners with the least RF pair headroom (ss_cold and ff_hot_lv, resistors
+high) wanted the RF bias moved in opposite directions. Tails of twice and three times the width
+gave back about 30 mV to the RF pair but left the tails' spread of about 75 mV, and at ff_hot_lv
+the quad at the LO peak, the RF pair and the tails together had 205 mV for 150 mV of need.
+The baseband level cannot rise to make room, because it already spans 0.96 to 1.44 V over the
+corners.
+
+The tails are now resistors. Each side of the RF pair is degenerated to the enable node by
+XRSP or XRSN (0.24 kohm), and the RF gates are biased from a diode of three RF fingers (XMD) over
+XRRF, which is XRSP's length at half its width, so the pair copies the 200 uA line at XMD's current density over every resistor corner, 0.49 mA
+a side at tt against 0.64 mA before. The source drop is 0.12 V with no Vdsat to keep. XMREP, a fourth finger beside XMD, is the LO bias replica, and XRREP was shortened
+to hold the LO gates 0.15 V above the baseband level. The loads grew to keep the baseband level
+for the lower current. The changed devices are listed below.
+
+| Device | Before | After |
+|---|---|---|
+| XMD | tail diode, l = 0.3, w = 20, nf = 4, gate and drain TB | RF bias diode, l = 0.15, w = 15, nf = 3, gate and drain IB, source SB |
+| XRRF | IB to TB, w = 2.85, l = 10.85 (1.38 kohm) | SB to TE, w = 2.85, l = 3 (0.49 kohm) |
+| XMREP | l = 0.3, w = 5, gate TB, source VSS | l = 0.15, w = 5, gate IB, source SB |
+| XRREP | w = 0.69, l = 15.4 (7.8 kohm) | w = 0.69, l = 9.9 (5.2 kohm) |
+| XRLP, XRLN | w = 2.85, l = 5 (0.71 kohm) | w = 2.85, l = 6.35 (0.86 kohm) |
+| XMTP, XMTN | tails, l = 0.3, w = 100, nf = 20 | removed; XRSP, XRSN, w = 5.73, l = 3 (0.24 kohm) |
+| XRDEG | SP to SN, w = 2.85, l = 2.4 (0.42 kohm) | removed |
+
+The quad, its coupling capacitors and gate resistors, the RF pair, its coupling capacitors and
+the header are unchanged. The headroom bench gives the figures below before and after, in mV, with
+the device and instant that sets the smallest (same command).
+
+| Corner | Before | Set by | After | Set by |
+|---|---|---|---|---|
+| tt | 70.9 | XMTP, operating point | 176.8 | XM6 at its LO peak |
+| ss_cold | -28.3 | XM1, operating point | 93.2 | XM2, operating point |
+| ss_hot | 6.1 | XMTN, operating point | 143.4 | XM6 at its LO peak |
+| ff_hot | 57.0 | XMTN, operating point | 197.7 | XM6 at its LO peak |
+| ff_hot_lv | -33.4 | XM2, operating point | 107.1 | XM1, operating point |
+| ss_cold_lo | 37.5 | XMTP, operating point | 197.2 | XM1, operating point |
+
+The baseband level now spans 1.008 V (ss_cold) to 1.411 V (ff_hot), against 0.963 V
+(ff_hot_lv) to 1.438 V before. The two mixers draw 2.63 mA at tt against 3.13 mA, 0.9 mW less,
+from the same bench; the typical bench was not run. The largest gate-to-source, gate-to-drain or
+drain-to-source voltage of the quad and RF pair in the bench's transient is 1.29 V at ss_cold,
+against 1.30 V before.
+
+The model bench (`signoff sim signoff/rx.toml model --corner tt,ss_cold -j 1`) gives the mixer's
+fit and the model's intercept below before and after. The cubic term fell by 38 and 35 %, and
+the model's IIP3 rose by 1.7 and 1.1 dB, still short of the -20 dBm stretch row. The baseband pole
+fell from 234 to 194 MHz at tt with the larger loads.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| Mixer a1 | 1.058 | 1.001 | 1.103 | 1.046 |
+| Mixer a3 (1/V^2) | -0.748 | -0.464 | -0.899 | -0.581 |
+| Transistor gain (dB) | 38.95 | 38.34 | 36.39 | 35.97 |
+| Gain error (dB) | 0.014 | 0.026 | 0.266 | 0.316 |
+| Model IIP3 (dBm) | -26.74 | -25.02 | -25.40 | -24.31 |
+
+The edges bench after the change (`signoff sim signoff/rx.toml edges --corner ff_hot_lv,ss_hot
+--samples 0 -j 2`) gives 29.64 dB at 2.4835 GHz at ff_hot_lv and 31.35 dB at 2.400 GHz at
+ss_hot, against 29.8 and 32.3 dB in the `.ci/run` of commit bf4f251. The wake, typical, startup,
+sleep and noise benches and the mismatch run were not run on this mixer.

@@ -43,7 +43,7 @@ The table below lists each finding with its evidence and result.
 | D1 | `.ci/run` wall time; `doc/bench-speed.md` | Met on the signed-off core (26 min 41 s on 8 cores at commit 0aa1f98, every row, corner, sample and validity check kept; the present benches agree with the earlier ones at tt and ss_cold within the tolerances: gain within 0.09 dB, phase within 0.045 deg, wake and start-up within 0.6 ns, band edges within 0.074 %; the step's own LO error is 0.06 %). Not met on the redrawn core: 36 min 10 s in the `.ci/run` of commit bf4f251, the same time points at about 23 % more CPU time a point; open in `signoff/pending` (ci_time). |
 | D2 | startup bench, row gate_oxide; `make crossings` | Met: 1.846 V at ff_hot and 1.596 to 1.846 V at the six corners in the `.ci/run` of commit bf4f251, and at most 1.947 V (ss_cold_hv) at the eleven crossings (`make crossings` on commit 98b47a9). Every gate node sits on its own 2.6 kohm resistor from a level shared by the four tank sides (VGA 0.72 VDD, VGB 0.45 VDD; design notes 78 to 81). The first repair (note 69, a divider on every gate node) was not kept. |
 | D3 | none yet | Open, for the next piece of work (`signoff/pending`, model_band). |
-| D4 | none yet | Open, for the next piece of work (`signoff/pending`, mixer_headroom). |
+| D4 | mixer_headroom bench, row mixer_headroom, every corner | Met on the schematic mixer: at least 93.2 mV (ss_cold, RF pair at the operating point) against -28.3 mV before, with resistors in place of the tails (`signoff sim signoff/rx.toml mixer_headroom`, design note 83, not from a `.ci/run`). The model's IIP3 is -25.0 dBm at tt against -26.7 dBm. |
 | D5 | `make mismatch`, `doc/mismatch.md` | Not met at ss_cold. On the redrawn core (commit 824aa1c) the 30 tt samples give mean 0.56 and 0.59 deg, standard deviation 0.38 and 0.39 deg, worst 1.49 and 1.61 deg (2.400 and 2.4835 GHz), estimated yield to 3 deg 99.999 and 99.998 %. At ss_cold all 30 samples start and hold (four squegged on the signed-off core), mean 1.46 and 1.75 deg, worst 4.69 and 5.61 deg, 3 and 4 samples over 3 deg, estimated yield 90 and 84 % (design note 82). The tt spread's sources were found device class by device class (note 78). Open in `signoff/pending`. |
 | D6 | startup bench, wrong-mode hold case | The Q-leading mode, held at full amplitude by a 6 mA drive for 30 ns and released with the start-up noise on, returns to the intended sense at every corner in 0.6 to 6.1 ns. |
 | D7 | startup bench, pushing_mhz_per_v | -160 (ss_cold_lo) to -223 MHz/V (tt); in the datasheet and the README. |
