@@ -20,7 +20,9 @@ def section(sheet):
             "mixers driven in quadrature by a MOS-coupled QVCO, which deliver differential I "
             "and Q baseband. Bias mirrors take the 20 uA reference, and a synthesised wake-up "
             "sequencer enables bias, QVCO and mixers in turn after PD falls and then asserts "
-            "READY.", "",
+            "READY, which covers I and Q at IP, IN, QP and QN. READY_BB follows 48 clocks after "
+            "the bias for the channel-select filters, which are a block of their own and not yet "
+            "inside the macro.", "",
             "Every figure below names its source. Extracted means the whole receiver with the "
             "QVCO core simulated from its drawn and extracted layout and every other block "
             "from its schematic with estimated wire loads. Schematic means blocks from their "
