@@ -67,7 +67,12 @@ def spec_rows(run, config_name, config, report):
             rows.append(line)
             continue
 
-        where, value = worst(found, bound_of(spec))
+        if "min" in spec and "max" in spec:
+            # a window row: the value nearest either edge
+            where, value = min(found, key=lambda item: min(item[1] - spec["min"],
+                                                            spec["max"] - item[1]))
+        else:
+            where, value = worst(found, bound_of(spec))
         recorded = report["figures"].get(f"spec.{name}")
         if recorded is not None and not np.isclose(recorded, value, rtol=1e-4, atol=1e-9):
             raise DatasheetError(f"row {name}: worst of values.csv is {value:g} at {where}, "

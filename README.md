@@ -74,7 +74,7 @@ settling must still be shown on the model (`model_filter` in `signoff/pending`).
 
 The table below gives every row of the specification at its worst corner, from
 `signoff run signoff/rx.toml` and `signoff run signoff/qvco.toml` as `.ci/run` ran them in a fresh
-clone of commit 5e06dde on 2026-12-24 (corners tt, ss_cold, ss_hot, ff_hot, ff_hot_lv and the
+clone of commit 4f082b2 on 2026-12-24 (corners tt, ss_cold, ss_hot, ff_hot, ff_hot_lv and the
 project's ss_cold_lo; eight fixed-seed mismatch samples at tt for the mismatch rows). The source
 column says what each figure was simulated from: "extracted" means the receiver with the QVCO
 core from its extracted layout and every other block from its schematic with estimated wire
@@ -84,40 +84,40 @@ model fitted from block sweeps in the same run (`doc/model.md`). The input P1dB 
 
 | Row | Limit | Result | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
-| Conversion gain, typical | >= 25 dB | 38.9 dB | tt | typical | extracted |
-| I/Q phase error, typical | <= 3 deg | 0.13 deg | tt | typical | extracted |
-| Active power, typical | <= 36 mW | 32.7 mW | tt | typical | extracted |
-| Conversion gain after wake-up | >= 25 dB | 31.6 dB | ff_hot_lv | wake | extracted |
-| I/Q phase error after wake-up | <= 3 deg | 0.78 deg | ss_cold | wake | extracted |
+| Conversion gain, typical | >= 25 dB | 38.3 dB | tt | typical | extracted |
+| I/Q phase error, typical | <= 3 deg | 0.11 deg | tt | typical | extracted |
+| Active power, typical | <= 36 mW | 31.9 mW | tt | typical | extracted |
+| Conversion gain after wake-up | >= 25 dB | 31.4 dB | ff_hot_lv | wake | extracted |
+| I/Q phase error after wake-up | <= 3 deg | 0.62 deg | ss_cold | wake | extracted |
 | Wake-up time | <= 500 ns | 375.8 ns | ss_cold | wake | extracted |
-| Lowest LO frequency | <= 2400 MHz | 2264.2 MHz | ss_cold_lo | edges | extracted |
-| Highest LO frequency | >= 2483.5 MHz | 2582.3 MHz | ff_hot_lv | edges | extracted |
-| I/Q phase error at 2.400 GHz | <= 3 deg | 0.49 deg | ss_cold | edges | extracted |
-| I/Q phase error at 2.4835 GHz | <= 3 deg | 0.76 deg | ss_cold | edges | extracted |
-| Phase error at 2.400 GHz, mismatch | <= 3 deg | 1.14 deg | tt, sample 1 | edges | extracted |
-| Phase error at 2.4835 GHz, mismatch | <= 3 deg | 1.16 deg | tt, sample 1 | edges | extracted |
-| Gain at 2.400 GHz (own row) | >= 25 dB | 32.3 dB | ss_hot | edges | extracted |
-| Gain at 2.4835 GHz (own row) | >= 25 dB | 29.8 dB | ff_hot_lv | edges | extracted |
+| Lowest LO frequency | <= 2400 MHz | 2264.3 MHz | ss_cold_lo | edges | extracted |
+| Highest LO frequency | >= 2483.5 MHz | 2582.6 MHz | ff_hot_lv | edges | extracted |
+| I/Q phase error at 2.400 GHz | <= 3 deg | 0.38 deg | ss_cold | edges | extracted |
+| I/Q phase error at 2.4835 GHz | <= 3 deg | 0.60 deg | ss_cold | edges | extracted |
+| Phase error at 2.400 GHz, mismatch | <= 3 deg | 0.74 deg | tt, sample 6 | edges | extracted |
+| Phase error at 2.4835 GHz, mismatch | <= 3 deg | 0.75 deg | tt, sample 6 | edges | extracted |
+| Gain at 2.400 GHz (own row) | >= 25 dB | 31.4 dB | ss_hot | edges | extracted |
+| Gain at 2.4835 GHz (own row) | >= 25 dB | 29.6 dB | ff_hot_lv | edges | extracted |
 | Input P1dB (make compression, not a CI row) | >= -40 dBm (plan) | -36.6 dBm | tt | compression | extracted |
 | Gate-to-channel voltage, varactors and tank devices (own row) | <= 1.98 V | 1.85 V | ff_hot | startup | extracted |
 | Noise figure, LNA and pre-amp | <= 5 dB | 3.48 dB | ff_hot_lv | noise | schematic |
-| Sleep current | <= 5 uA | 0.37 uA | ff_hot | sleep | extracted |
+| Sleep current | <= 5 uA | 0.45 uA | ff_hot | sleep | extracted |
 | QVCO start-up, receiver configuration | <= 200 ns | 26.5 ns | ss_cold | startup | extracted |
 | QVCO start-up, drawn core alone | <= 200 ns | 26.5 ns | ss_cold | startup | extracted |
 | DRC (KLayout and Magic decks), LVS | 0 errors, match | 0, match | - | qvco.toml | layout |
 | S11 across the band (stretch) | <= -10 dB | -13.5 dB | ss_cold_lo | s11 | schematic |
-| Sequencer bench failures | 0 | 0 of 487,358 checks | - | seq | logic |
+| Sequencer bench failures | 0 | 0 of 1,464,575 checks | - | seq | logic |
 | Unknown outputs after reset | 0 | 0 | - | seq | logic |
-| Model gain against transistors | <= 1 dB | 0.27 dB | ss_cold | model | model and extracted |
-| IIP3 on the model (stretch, not met) | >= -20 dBm | -26.7 dBm | tt | model | model |
-| Sequencer setup slack, routed, 5 % derate | >= 0 ns | 22.27 ns | slow | flow | layout |
-| Sequencer hold slack, routed, 5 % derate | >= 0 ns | 0.101 ns | fast | flow | layout |
+| Model gain against transistors | <= 1 dB | 0.25 dB | ss_cold | model | model and extracted |
+| IIP3 on the model (stretch, not met) | >= -20 dBm | -25.1 dBm | tt | model | model |
+| Sequencer setup slack, routed, 5 % derate | >= 0 ns | 22.11 ns | slow | flow | layout |
+| Sequencer hold slack, routed, 5 % derate | >= 0 ns | 0.104 ns | fast | flow | layout |
 | Sequencer route violations | 0 | 0 | - | flow | layout |
 
 The sequencer's slack and route figures come from the flow bench of the same run and are
 described in `doc/flow.md`. The model's gain lies within 0.01 to 0.32 dB of the transistors' at
 the six corners, and its two-tone intercept over 22.5 dB of input is recorded in `doc/iip3.md`
-(`make iip3`, -26.6 dBm). Each RF stage of the model is a band-pass fitted in the same sweeps, and across the band the model is within 0.22 dB of the transistors at 2.400, 2.44 and 2.4835 GHz at every corner (`make model-band` on commit 5ac4012, `doc/model-band.md`). The stretch row `iip3` asks for -20 dBm and is printed as missed; it
+(`make iip3` on commit 4f082b2, -25.0 dBm). Each RF stage of the model is a band-pass fitted in the same sweeps, and across the band the model is within 0.22 dB of the transistors at 2.400, 2.44 and 2.4835 GHz at every corner (`make model-band` on commit 5ac4012, `doc/model-band.md`). The stretch row `iip3` asks for -20 dBm and is printed as missed; it
 gates nothing. The four planted faults (mixer header polarity, LNA wire load, READY clear, a
 coupling finger in the layout) were each caught by their rows in the same run.
 
@@ -147,14 +147,17 @@ full amplitude and then released returns to the intended sense, in 0.6 to 6.1 ns
 |---|---|---|---|---|---|---|
 | Pushing (MHz/V) | -223 | -194 | -175 | -216 | -202 | -160 |
 
-`.ci/run` took 20 min 51 s on 8 cores in that run (1250 s in `make test`: rx rows
-987 s, rx faults 223 s, qvco rows 236 s). The coarse tune searches run at a 15 ps step with each
+`.ci/run` took 27 min 8 s on 8 cores in that run (1628 s in `make test`: rx rows 1241 s, rx
+faults 339 s, qvco rows 261 s), against 20 min 51 s for commit 5e06dde with the same time points; a
+copy of the tt edges deck ran 5 % faster alone on the later receiver, so the difference lies in the
+machine's load (`doc/bench-speed.md`). The receiver's configuration ends SIGNOFF OPEN, with only the
+filter's I/Q match rows open. The coarse tune searches run at a 15 ps step with each
 count referred to the 5.9 ps step of the runs that use it, every transient deck uses KLU, and the
 model bench's block sweeps run side by side (design note 83); `doc/bench-speed.md` gives each
 bench's time and the figures of the faster benches against the earlier ones.
 
 Every receiver bench that runs the QVCO simulated the extracted core: each run folder's cell list
-names it as extracted by the project. The sleep current is 0.10 uA simulated plus 0.26 uA of
+names it as extracted by the project. The sleep current is 0.11 uA simulated plus 0.34 uA of
 sequencer leakage estimated from the kit's Liberty at ff, 100 C, since the `d_cosim` model draws
 no current. The noise figure is a schematic `.noise` result with the source resistor noiseless
 and its noise added back at 290 K. The crossings of the ranges are recorded in
@@ -183,7 +186,7 @@ from the I mixer at each corner's operating point (`benches/bbf_bench.inc`).
 | bbf_iq_gain, bbf_iq_phase (8 samples) | <= 0.2 dB, 1 deg | missed in 3 samples | tt (design note 90) |
 
 The passband gain is 27.2 to 30.7 dB. The I/Q match misses because the mixer's DC offset is
-amplified by the DC-coupled filter, and stays in `signoff/pending`.
+amplified by the DC-coupled filter, and stays in `signoff/pending`. The filters are not yet inside the macro, and their 27 to 31 dB of gain would clip the -50 dBm test tone's 90 mV at the pins; both are open in `signoff/pending` (bbf_macro, bbf_headroom), as are the settling row on the model, `make filter-record` and the datasheet's filter section.
 
 ## 4. Commands
 
@@ -220,7 +223,7 @@ The commands and their run times on 8 cores are listed below.
 | `make bench-times` | the table of CPU, elapsed and simulated time of each ngspice run in a run folder | 1 s |
 | `make flow` | the sequencer through the stock OpenROAD flow, slack at slow and fast (`doc/flow.md`) | 76 s (commit 0c1d61d, beside other work) |
 | `make layout-plot` | the layout picture `doc/plots/qvco_core.png` | 5 s |
-| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml`, both at once | 21 min (the `.ci/run` of commit 5e06dde, `doc/bench-speed.md`) |
+| `make test` | pytest, then `signoff run` on `signoff/qvco.toml` and `signoff/rx.toml`, both at once | 21 to 27 min (the `.ci/run` of commits 5e06dde and 4f082b2, `doc/bench-speed.md`) |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` (runs `make signoff` first when there is none) | 2 s |
 
 Example: `make wake`, then `signoff run signoff/rx.toml`.

@@ -211,3 +211,15 @@ nothing else running) ended SIGNOFF PASS for both configurations in 20 min 51 s 
 
 Its simulations took 8,719 CPU-s, about 18 min of one core's time for each of the 8 cores, so a
 machine with 4 cores would need about 40 min and one with 2 cores about 75 min.
+
+The `.ci/run` of commit 4f082b2 (the mixer with source resistors of design note 91, the
+channel-select filter's block benches and READY_BB; `git clone . ../ci-13` beside `../shared`, an
+empty HOME, nothing else running) took 27 min 8 s (1628 s in `make test`: rx rows 1241 s, rx
+faults 339 s, qvco rows 261 s, layout fault 94 s). `signoff/qvco.toml` ended SIGNOFF PASS and
+`signoff/rx.toml` SIGNOFF OPEN, open only on the filter's I/Q match rows. Its simulations used
+11,483 CPU-s against 8,719 for commit 5e06dde, with the same time points in every receiver run
+(134,977 in the tt edges hold run of both). A 100 ns copy of that deck ran alone in 18.7 s on
+4f082b2 against 19.7 s on 5e06dde (`rusage all`, 66,282 and 66,448 iterations), so the later
+receiver is not dearer a point, and the extra CPU time is the machine's under load, as in
+design note 83. The filter's benches (`.ac`, loop, `.noise`, I/Q) add under 1 CPU-s each.
+

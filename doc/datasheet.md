@@ -4,7 +4,7 @@
 
 ## 1. Description
 
-pudu-rx is a 2.4 GHz direct-conversion receive front-end, placed as a hard macro on SKY130 at 1.8 V. RF from a 50 ohm port passes an inductively degenerated cascode LNA and a differential pre-amplifier, then two double-balanced Gilbert mixers driven in quadrature by a MOS-coupled QVCO, which deliver differential I and Q baseband. Bias mirrors take the 20 uA reference, and a synthesised wake-up sequencer enables bias, QVCO and mixers in turn after PD falls and then asserts READY.
+pudu-rx is a 2.4 GHz direct-conversion receive front-end, placed as a hard macro on SKY130 at 1.8 V. RF from a 50 ohm port passes an inductively degenerated cascode LNA and a differential pre-amplifier, then two double-balanced Gilbert mixers driven in quadrature by a MOS-coupled QVCO, which deliver differential I and Q baseband. Bias mirrors take the 20 uA reference, and a synthesised wake-up sequencer enables bias, QVCO and mixers in turn after PD falls and then asserts READY, which covers I and Q at IP, IN, QP and QN. READY_BB follows 48 clocks after the bias for the channel-select filters, which are a block of their own and not yet inside the macro.
 
 Every figure below names its source. Extracted means the whole receiver with the QVCO core simulated from its drawn and extracted layout and every other block from its schematic with estimated wire loads. Schematic means blocks from their schematics alone, RTL means the sequencer in Verilator and Icarus, routed layout means the sequencer after the stock flow timed with the slow and fast Liberty, and model means the Verilog-A model fitted from block sweeps at the same corner.
 
@@ -22,7 +22,8 @@ The pins of the macro are listed in the table below.
 | IREF | input | 20 uA reference current, sunk by the macro |
 | CLK | input | 32 MHz sequencer clock |
 | PD | input | power-down, high asleep |
-| READY | output | high once the receiver is settled |
+| READY | output | high once I and Q at IP to QN are settled |
+| READY_BB | output | high once the filtered baseband outputs are settled |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
 
@@ -57,35 +58,46 @@ The table below gives every row of `signoff/rx.toml` (with its locked limits) an
 
 | Row | Description | Limit | Typical | Worst | Worst at | Source | Status |
 |---|---|---|---|---|---|---|---|
-| rx:typical_gain | Conversion gain at typical, LO 2.44 GHz, tone at LO + 10 MHz, -50 dBm | >= 25 dB | 38.95 | 38.95 | tt | extracted | met |
-| rx:typical_phase | I/Q phase error at typical, LO 2.44 GHz | <= 3 deg | 0.1334 | 0.1334 | tt | extracted | met |
-| rx:active_power | Active power, all blocks on, at typical | <= 36 mW | 32.65 | 32.65 | tt | extracted | met |
-| rx:gain | Conversion gain, LO 2.44 GHz, differential baseband over RF port amplitude | >= 25 dB | 38.95 | 31.6 | ff_hot_lv | extracted | met |
-| rx:wake_phase | I/Q phase error after wake-up, LO 2.44 GHz | <= 3 deg | 0.1338 | 0.777 | ss_cold | extracted | met |
+| rx:typical_gain | Conversion gain at typical, LO 2.44 GHz, tone at LO + 10 MHz, -50 dBm | >= 25 dB | 38.34 | 38.34 | tt | extracted | met |
+| rx:typical_phase | I/Q phase error at typical, LO 2.44 GHz | <= 3 deg | 0.1122 | 0.1122 | tt | extracted | met |
+| rx:active_power | Active power, all blocks on, at typical | <= 36 mW | 31.93 | 31.93 | tt | extracted | met |
+| rx:gain | Conversion gain, LO 2.44 GHz, differential baseband over RF port amplitude | >= 25 dB | 38.34 | 31.42 | ff_hot_lv | extracted | met |
+| rx:wake_phase | I/Q phase error after wake-up, LO 2.44 GHz | <= 3 deg | 0.1127 | 0.6178 | ss_cold | extracted | met |
 | rx:wake | Wake-up: PD falling to I and Q within 1 dB of settled amplitude with READY high | <= 500 ns | 375.7 | 375.8 | ss_cold | extracted | met |
 | rx:band_low | Lowest LO frequency with both tune pins within 0 to 1.8 V | <= 2400 MHz | 2218 | 2264 | ss_cold_lo | extracted | met |
-| rx:band_high | Highest LO frequency with both tune pins within 0 to 1.8 V | >= 2483.5 MHz | 2619 | 2582 | ff_hot_lv | extracted | met |
-| rx:phase_low | I/Q phase error, LO at 2.400 GHz | <= 3 deg | 0.1093 | 0.4893 | ss_cold | extracted | met |
-| rx:phase_high | I/Q phase error, LO at 2.4835 GHz | <= 3 deg | 0.1117 | 0.7627 | ss_cold | extracted | met |
-| rx:phase_low_mismatch | I/Q phase error, LO at 2.400 GHz, every mismatch sample | <= 3 deg | 0.5145 | 1.144 | tt, sample 1 | extracted | met |
-| rx:phase_high_mismatch | I/Q phase error, LO at 2.4835 GHz, every mismatch sample | <= 3 deg | 0.5383 | 1.159 | tt, sample 1 | extracted | met |
-| rx:noise_figure | Noise figure of LNA and pre-amplifier at 2.44 GHz, source at 290 K | <= 5 dB | 2.54 | 3.482 | ff_hot_lv | schematic | met |
-| rx:sleep_current | Supply current asleep: PD high, clock stopped, reference gated off | <= 5 uA | - | 0.3726 | ff_hot | extracted | met |
-| rx:qvco_startup | QVCO start-up: enable to both tanks within 1 dB of settled amplitude, device-noise stimulus only | <= 200 ns | 7.893 | 26.49 | ss_cold | extracted | met |
-| rx:model_gain | Model conversion gain against the transistors, LO 2.44 GHz, magnitude of the difference | <= 1 dB | 0.01396 | 0.2657 | ss_cold | model and extracted | met |
-| rx:iip3 | IIP3 from a two-tone test on the model, cubic terms fitted from single-tone sweeps of each block | >= -20 dBm | -26.74 | -26.74 | tt | model | not met (stretch) |
-| rx:s11 | Worst S11 across 2.400 to 2.4835 GHz | <= -10 dB | -22.82 | -13.48 | ss_cold_lo | schematic | met (stretch) |
+| rx:band_high | Highest LO frequency with both tune pins within 0 to 1.8 V | >= 2483.5 MHz | 2619 | 2583 | ff_hot_lv | extracted | met |
+| rx:phase_low | I/Q phase error, LO at 2.400 GHz | <= 3 deg | 0.09518 | 0.3817 | ss_cold | extracted | met |
+| rx:phase_high | I/Q phase error, LO at 2.4835 GHz | <= 3 deg | 0.09432 | 0.5988 | ss_cold | extracted | met |
+| rx:phase_low_mismatch | I/Q phase error, LO at 2.400 GHz, every mismatch sample | <= 3 deg | 0.4304 | 0.7416 | tt, sample 6 | extracted | met |
+| rx:phase_high_mismatch | I/Q phase error, LO at 2.4835 GHz, every mismatch sample | <= 3 deg | 0.4639 | 0.7519 | tt, sample 6 | extracted | met |
+| rx:noise_figure | Noise figure of LNA and pre-amplifier at 2.44 GHz, source at 290 K | <= 5 dB | 2.539 | 3.481 | ff_hot_lv | schematic | met |
+| rx:sleep_current | Supply current asleep: PD high, clock stopped, reference gated off | <= 5 uA | - | 0.4528 | ff_hot | extracted | met |
+| rx:qvco_startup | QVCO start-up: enable to both tanks within 1 dB of settled amplitude, device-noise stimulus only | <= 200 ns | 20.49 | 26.49 | ss_cold | extracted | met |
+| rx:model_gain | Model conversion gain against the transistors, LO 2.44 GHz, magnitude of the difference | <= 1 dB | 0.02595 | 0.2524 | ss_cold | model and extracted | met |
+| rx:iip3 | IIP3 from a two-tone test on the model, cubic terms fitted from single-tone sweeps of each block | >= -20 dBm | -25.07 | -25.07 | tt | model | not met (stretch) |
+| rx:s11 | Worst S11 across 2.400 to 2.4835 GHz | <= -10 dB | -22.81 | -13.48 | ss_cold_lo | schematic | met (stretch) |
 | rx:seq_bench | Failed checks of the self-checking bench around the sequencer | <= 0 count | 0 | 0 | tt | RTL | met |
 | rx:seq_reset | Outputs unknown after reset in the Icarus reset test | <= 0 count | 0 | 0 | tt | RTL | met |
-| rx:flow_setup_slow | Worst setup slack at the slow Liberty corner, 5% derate, routed | >= 0 ns | 22.27 | 22.27 | tt | routed layout | met |
-| rx:flow_hold_slow | Worst hold slack at the slow Liberty corner, 5% derate, routed | >= 0 ns | 0.8529 | 0.8529 | tt | routed layout | met |
-| rx:flow_setup_fast | Worst setup slack at the fast Liberty corner, 5% derate, routed | >= 0 ns | 23.93 | 23.93 | tt | routed layout | met |
-| rx:flow_hold_fast | Worst hold slack at the fast Liberty corner, 5% derate, routed | >= 0 ns | 0.1008 | 0.1008 | tt | routed layout | met |
+| rx:flow_setup_slow | Worst setup slack at the slow Liberty corner, 5% derate, routed | >= 0 ns | 22.11 | 22.11 | tt | routed layout | met |
+| rx:flow_hold_slow | Worst hold slack at the slow Liberty corner, 5% derate, routed | >= 0 ns | 0.8426 | 0.8426 | tt | routed layout | met |
+| rx:flow_setup_fast | Worst setup slack at the fast Liberty corner, 5% derate, routed | >= 0 ns | 23.89 | 23.89 | tt | routed layout | met |
+| rx:flow_hold_fast | Worst hold slack at the fast Liberty corner, 5% derate, routed | >= 0 ns | 0.1036 | 0.1036 | tt | routed layout | met |
 | rx:flow_route | Violations left after detailed routing of the sequencer | <= 0 count | 0 | 0 | tt | routed layout | met |
-| rx:band_gain_low | Conversion gain with LO at 2.400 GHz, tone at LO + 10 MHz | >= 25 dB | 38.64 | 32.26 | ss_hot | extracted | met |
-| rx:band_gain_high | Conversion gain with LO at 2.4835 GHz, tone at LO + 10 MHz | >= 25 dB | 38.49 | 29.8 | ff_hot_lv | extracted | met |
-| rx:gate_oxide | Peak gate-to-source and gate-to-drain voltage of every varactor and tank-connected device (cross-coupled and coupling pairs, mixer LO quads), tune pins at 0/0, 1.8/1.8, 0/1.8 and 1.8/0 V, settled oscillation, extracted core | <= 1.98 V | 1.76 | 1.846 | ff_hot | extracted | met |
-| qvco:qvco_startup | QVCO start-up from EN to both tanks within 1 dB of settled amplitude in the intended sense, extracted core with its two coils and both mixers as LO load | <= 200 ns | 7.893 | 26.49 | ss_cold | extracted | met |
+| rx:band_gain_low | Conversion gain with LO at 2.400 GHz, tone at LO + 10 MHz | >= 25 dB | 38 | 31.35 | ss_hot | extracted | met |
+| rx:band_gain_high | Conversion gain with LO at 2.4835 GHz, tone at LO + 10 MHz | >= 25 dB | 37.93 | 29.64 | ff_hot_lv | extracted | met |
+| rx:gate_oxide | Peak gate-to-source and gate-to-drain voltage of every varactor and tank-connected device (cross-coupled and coupling pairs, mixer LO quads), tune pins at 0/0, 1.8/1.8, 0/1.8 and 1.8/0 V, settled oscillation, extracted core | <= 1.98 V | 1.761 | 1.846 | ff_hot | extracted | met |
+| rx:bbf_f3db | Filter -3 dB frequency, gain from the mixer's pins to the filter's outputs, untrimmed | >= 0.7 and <= 1.4 MHz | 0.9749 | 0.7301 | ff_hot_lv | schematic | met |
+| rx:bbf_flatness | Filter gain within this of its 10 kHz gain up to 500 kHz | <= 1 dB | 0.2991 | 0.2991 | tt | schematic | met |
+| rx:bbf_reject_2mhz | Filter attenuation at 2 MHz below its 10 kHz gain | >= 12 dB | 25.44 | 15 | ss_cold_lo | schematic | met |
+| rx:bbf_reject_3mhz | Filter attenuation at 3 MHz below its 10 kHz gain | >= 25 dB | 39.33 | 28.82 | ss_cold_lo | schematic | met |
+| rx:bbf_reject_4mhz | Filter attenuation at 4 MHz below its 10 kHz gain | >= 35 dB | 49.12 | 38.66 | ss_cold_lo | schematic | met |
+| rx:bbf_current | Supply current of one filter with its bias current, at typical | <= 0.6 mA | 0.5927 | 0.5927 | tt | schematic | met |
+| rx:bbf_phase_margin | Phase margin of both amplifiers' differential and common-mode loops, Middlebrook double injection, mixer and loads in place | >= 60 deg | 69.74 | 66.74 | ss_cold | schematic | met |
+| rx:bbf_noise | Filter input-referred noise at 500 kHz, devices of the filter only, mixer as source | <= 10 nV/sqrt(Hz) | 7.674 | 9.248 | ff_hot_lv | schematic | met |
+| rx:bbf_iq_gain | Gain difference of two filters driven identically at 500 kHz, every mismatch sample | <= 0.2 dB | 4.157 | 29 | tt, sample 5 | schematic | not met |
+| rx:bbf_iq_phase | Phase difference of two filters driven identically at 500 kHz, every mismatch sample | <= 1 deg | 5.152 | 28.24 | tt, sample 5 | schematic | not met |
+| rx:mixer_headroom | Smallest VDS less Vdsat of the mixers' quad and RF pair, at the operating point and over the LO cycle at the tank swing | >= 50 mV | 176.8 | 93.2 | ss_cold | schematic | met |
+| qvco:qvco_startup | QVCO start-up from EN to both tanks within 1 dB of settled amplitude in the intended sense, extracted core with its two coils and both mixers as LO load | <= 200 ns | 20.49 | 26.49 | ss_cold | extracted | met |
 
 The layout checks of the drawn QVCO core in `signoff/qvco.toml` are given below.
 
@@ -95,7 +107,7 @@ The layout checks of the drawn QVCO core in `signoff/qvco.toml` are given below.
 | LVS against the schematic | 81 devices and 10 ports match; as the configuration's ports | met |
 | capacitance extraction | 6943 fF and 0 resistors of wiring in build/signoff/qvco/netlists/qvco_core.spice | met |
 
-The receiver's verdict is PASS and the drawn core's is PASS.
+The receiver's verdict is OPEN and the drawn core's is PASS. OPEN means that every row not met or not run is on `signoff/pending`.
 
 ## 5. Mismatch
 
@@ -103,12 +115,12 @@ The edges bench ran 8 fixed-seed mismatch samples at tt on the extracted core. T
 
 | Figure | tt, no mismatch | Mean | Standard deviation | Worst | Worst sample |
 |---|---|---|---|---|---|
-| I/Q phase error at 2.400 GHz (deg) | 0.1093 | 0.5145 | 0.385 | 1.144 | 1 |
-| I/Q phase error at 2.4835 GHz (deg) | 0.1117 | 0.5383 | 0.384 | 1.159 | 1 |
-| conversion gain at 2.400 GHz (dB) | 38.64 | 38.57 | 0.19 | 38.22 | 5 |
-| conversion gain at 2.4835 GHz (dB) | 38.49 | 38.43 | 0.185 | 38.09 | 5 |
-| lowest LO frequency (MHz) | 2218 | 2218 | 0.754 | 2219 | 2 |
-| highest LO frequency (MHz) | 2619 | 2618 | 1.26 | 2616 | 7 |
+| I/Q phase error at 2.400 GHz (deg) | 0.09518 | 0.4304 | 0.23 | 0.7416 | 6 |
+| I/Q phase error at 2.4835 GHz (deg) | 0.09432 | 0.4639 | 0.214 | 0.7519 | 6 |
+| conversion gain at 2.400 GHz (dB) | 38 | 37.95 | 0.173 | 37.66 | 5 |
+| conversion gain at 2.4835 GHz (dB) | 37.93 | 37.88 | 0.167 | 37.6 | 5 |
+| lowest LO frequency (MHz) | 2218 | 2218 | 0.751 | 2219 | 2 |
+| highest LO frequency (MHz) | 2619 | 2618 | 1.25 | 2617 | 7 |
 
 ## 6. Conversion gain across the band
 
@@ -116,14 +128,14 @@ Conversion gain is the lesser of I and Q, differential baseband amplitude over t
 
 | Corner | 2.400 GHz (dB) | 2.44 GHz (dB) | 2.4835 GHz (dB) |
 |---|---|---|---|
-| tt | 38.64 | 38.95 | 38.49 |
-| ss_cold | 37.75 | 36.38 | 34.64 |
-| ss_hot | 32.26 | 34.21 | 36.06 |
-| ff_hot | 32.56 | 34.36 | 35.98 |
-| ff_hot_lv | 33.04 | 31.6 | 29.8 |
-| ss_cold_lo | 33.82 | 35.69 | 37.45 |
+| tt | 38 | 38.34 | 37.93 |
+| ss_cold | 37.34 | 35.97 | 34.22 |
+| ss_hot | 31.35 | 33.27 | 35.12 |
+| ff_hot | 32.36 | 34.14 | 35.75 |
+| ff_hot_lv | 32.85 | 31.42 | 29.64 |
+| ss_cold_lo | 33.1 | 34.93 | 36.68 |
 
-The typical bench, which starts the receiver enabled rather than from sleep, gives 38.95 dB at tt and 2.44 GHz.
+The typical bench, which starts the receiver enabled rather than from sleep, gives 38.34 dB at tt and 2.44 GHz.
 
 ![Conversion gain across the band](plots/gain_band.png)
 
@@ -133,12 +145,12 @@ The LO frequency is counted on each held step of the edges bench's tune search (
 
 | Corner | VTC = VTF = 0 (MHz) | VTC = 0, VTF = 0.9 (MHz) | VTC = 1.8, VTF = 0.9 (MHz) | VTC = VTF = 1.8 (MHz) |
 |---|---|---|---|---|
-| tt | 2217.7 | 2266.6 | 2554.1 | 2618.9 |
-| ss_cold | 2230.1 | 2294.2 | 2584.7 | 2636.3 |
-| ss_hot | 2237.6 | 2291.9 | 2564.5 | 2619.6 |
-| ff_hot | 2212.8 | 2250.2 | 2530.0 | 2597.0 |
-| ff_hot_lv | 2191.4 | 2242.9 | 2524.8 | 2582.3 |
-| ss_cold_lo | 2264.2 | 2328.0 | 2609.4 | 2660.4 |
+| tt | 2217.9 | 2266.8 | 2554.3 | 2619.0 |
+| ss_cold | 2230.2 | 2294.3 | 2584.9 | 2636.5 |
+| ss_hot | 2237.7 | 2292.0 | 2564.6 | 2619.7 |
+| ff_hot | 2212.9 | 2250.2 | 2530.0 | 2597.1 |
+| ff_hot_lv | 2191.6 | 2243.1 | 2525.1 | 2582.6 |
+| ss_cold_lo | 2264.3 | 2328.1 | 2609.5 | 2660.5 |
 
 No qvco_tune record of `make crossings` was found.
 
@@ -152,12 +164,12 @@ The start-up bench (QVCO core extracted, both mixers as its load, VTC = VTF = 0.
 | ss_cold | -194 | yes | 0.6 |
 | ss_hot | -175 | yes | 3.8 |
 | ff_hot | -216 | yes | 6.1 |
-| ff_hot_lv | -202 | yes | 5.9 |
-| ss_cold_lo | -160 | yes | 0.7 |
+| ff_hot_lv | -203 | yes | 5.9 |
+| ss_cold_lo | -161 | yes | 0.7 |
 
 ## 8. Wake-up
 
-The wake-up below is the one at ss_cold, the corner with the longest wake (375.8 ns, extracted). The receiver sleeps with the clock stopped, the clock starts two cycles before PD falls, the sequencer enables bias, QVCO and mixers in turn, and READY rises 375.8 ns after PD falls. I and Q are within 1 dB of their settled amplitude 332.3 ns after PD falls, 43.5 ns before READY. The wake time is the later of the two.
+The wake-up below is the one at ss_cold, the corner with the longest wake (375.8 ns, extracted). The receiver sleeps with the clock stopped, the clock starts two cycles before PD falls, the sequencer enables bias, QVCO and mixers in turn, and READY rises 375.8 ns after PD falls. I and Q are within 1 dB of their settled amplitude 334.2 ns after PD falls, 41.7 ns before READY. The wake time is the later of the two.
 
 ![Wake-up at ss_cold](plots/wake.png)
 
@@ -168,7 +180,7 @@ The noise bench runs `.noise` on the LNA and pre-amplifier schematics, loaded by
 | Corner | NF 2.40 GHz (dB) | NF 2.44 GHz (dB) | NF 2.48 GHz (dB) | worst S11 in band (dB) | S11 at 2.44 GHz (dB) |
 |---|---|---|---|---|---|
 | tt | 2.54 | 2.54 | 2.56 | -22.8 | -28.4 |
-| ss_cold | 2.38 | 2.43 | 2.50 | -20.1 | -23.2 |
+| ss_cold | 2.37 | 2.43 | 2.50 | -20.1 | -23.2 |
 | ss_hot | 3.34 | 3.27 | 3.23 | -14.2 | -16.1 |
 | ff_hot | 2.90 | 2.85 | 2.82 | -14.6 | -17.1 |
 | ff_hot_lv | 3.41 | 3.48 | 3.58 | -15.1 | -16.6 |
@@ -190,4 +202,4 @@ The QVCO core is drawn by `layout/qvco_core.py` and extracted with Magic (capaci
 
 ## 12. Run
 
-Every figure above comes from the `signoff run` of commit 5e06dde that finished at 2026-12-24 07:54 UTC, read from a build folder outside this clone. The run records no commit of its own. Commit 5e06dde was checked out in the run's own clone, and the 17 tracked inputs whose hashes the run records match that commit.
+Every figure above comes from the `signoff run` of commit 4f082b2 that finished at 2026-12-24 11:11 UTC, read from a build folder outside this clone. The run records no commit of its own. Commit 4f082b2 was checked out in the run's own clone, and the 23 tracked inputs whose hashes the run records match that commit.
