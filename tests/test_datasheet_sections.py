@@ -4,7 +4,7 @@
 import pytest
 
 from doc.datasheet import ROOT, DatasheetError
-from doc.datasheet.characteristics import worst
+from doc.datasheet.characteristics import nearest_edge, worst
 from doc.datasheet.compression import compression_from_record
 from doc.datasheet.tuning import deck_params
 
@@ -55,3 +55,21 @@ def test_compression_record_table():
     levels, gains, _ = curves["tt"]
     assert levels[0] == -70 and levels[-1] == -25
     assert len(gains) == len(levels)
+
+
+def test_window_row_takes_the_value_nearest_either_edge():
+    values = [("tt", 0.975), ("ss_hot", 1.33), ("ff_hot_lv", 0.731)]
+    assert nearest_edge(values, 0.7, 1.4) == ("ff_hot_lv", 0.731)
+    assert nearest_edge(list(reversed(values)), 0.7, 1.4) == ("ff_hot_lv", 0.731)
+    assert nearest_edge([("tt", 0.975), ("ss_hot", 1.38), ("ff_hot_lv", 0.731)], 0.7, 1.4) \
+        == ("ss_hot", 1.38)
+
+
+def test_window_row_outside_its_limits_is_worst():
+    assert nearest_edge([("tt", 1.0), ("ss_cold", 1.5)], 0.7, 1.4) == ("ss_cold", 1.5)
+
+
+def test_window_row_with_no_values_fails():
+    with pytest.raises(DatasheetError):
+        nearest_edge([], 0.7, 1.4)
+

@@ -21,6 +21,13 @@ def worst(values, bound):
     raise ValueError(f"bound must be 'max' or 'min', not {bound!r}")
 
 
+def nearest_edge(values, low, high):
+    """(where, value) nearest either edge of a window row's limits."""
+    if not values:
+        raise DatasheetError("no values to take the worst of")
+    return min(values, key=lambda item: min(item[1] - low, high - item[1]))
+
+
 def bound_of(spec):
     if "max" in spec:
         return "max"
@@ -68,9 +75,7 @@ def spec_rows(run, config_name, config, report):
             continue
 
         if "min" in spec and "max" in spec:
-            # a window row: the value nearest either edge
-            where, value = min(found, key=lambda item: min(item[1] - spec["min"],
-                                                            spec["max"] - item[1]))
+            where, value = nearest_edge(found, spec["min"], spec["max"])
         else:
             where, value = worst(found, bound_of(spec))
         recorded = report["figures"].get(f"spec.{name}")
