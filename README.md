@@ -171,19 +171,20 @@ OUTP, OUTN, IB, EN), of which two will sit behind the I and Q pins. It is a four
 Butterworth low-pass of 1.0 MHz: an NMOS transconductor with its gates on the pins, then a
 multiple-feedback biquad of Q 1.31 and one of Q 0.54, each around a two-stage amplifier with its
 own common-mode loop to 0.55 VDD. It has 50 MOS and sinks a 20 uA IB. EN low turns every tail
-off and pulls both outputs to VSS. The rows below were run with `signoff sim signoff/rx.toml
-BENCH --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_lv,ss_cold_lo -j 2` on the schematic, driven
-from the I mixer at each corner's operating point (`benches/bbf_bench.inc`).
+off and pulls both outputs to VSS. The rows below are from the same `.ci/run` of commit 4f082b2,
+on the schematic, with the filter driven from the I mixer at each corner's operating point and
+its 20 uA IB from the bench (`benches/bbf_bench.inc`), since the bias block has no line for it
+yet.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| bbf_f3db | 0.7 to 1.4 MHz | 0.731 to 1.330 MHz | ff_hot_lv, ss_cold_lo |
-| bbf_flatness (to 500 kHz) | <= 1 dB | 0.30 dB | ff_hot_lv |
+| bbf_f3db | 0.7 to 1.4 MHz | 0.730 to 1.330 MHz | ff_hot_lv, ss_cold_lo |
+| bbf_flatness (to 500 kHz) | <= 1 dB | 0.30 dB | tt |
 | bbf_reject_2mhz, 3mhz, 4mhz | >= 12, 25, 35 dB | 15.0, 28.8, 38.7 dB | ss_cold_lo |
-| bbf_current | <= 0.6 mA at tt | 0.592 mA | tt |
+| bbf_current | <= 0.6 mA at tt | 0.593 mA | tt |
 | bbf_phase_margin (4 loops) | >= 60 deg | 66.7 deg | ss_cold |
-| bbf_noise (500 kHz) | <= 10 nV/sqrt(Hz) | 9.28 nV/sqrt(Hz) | ff_hot_lv |
-| bbf_iq_gain, bbf_iq_phase (8 samples) | <= 0.2 dB, 1 deg | missed in 3 samples | tt (design note 90) |
+| bbf_noise (500 kHz) | <= 10 nV/sqrt(Hz) | 9.25 nV/sqrt(Hz) | ff_hot_lv |
+| bbf_iq_gain, bbf_iq_phase (8 samples) | <= 0.2 dB, 1 deg | 29.0 dB, 28.2 deg (3 and 4 of 8 samples missed) | tt, sample 5 (design note 90) |
 
 The passband gain is 27.2 to 30.7 dB. The I/Q match misses because the mixer's DC offset is
 amplified by the DC-coupled filter, and stays in `signoff/pending`. The filters are not yet inside the macro, and their 27 to 31 dB of gain would clip the -50 dBm test tone's 90 mV at the pins; both are open in `signoff/pending` (bbf_macro, bbf_headroom), as are the settling row on the model, `make filter-record` and the datasheet's filter section.
