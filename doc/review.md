@@ -43,7 +43,7 @@ The table below lists each finding with its evidence and result.
 | D1 | `.ci/run` wall time; `doc/bench-speed.md` | Met: 20 min 51 s on 8 cores in the `.ci/run` of commit 5e06dde on the redrawn core (both configurations SIGNOFF PASS, every row, corner, sample and validity check kept). The redrawn core first took 36 min 10 s (commit bf4f251); KLU, coarse tune searches at 15 ps referred to the run step, block sweeps side by side, the drawn core's start-up row on its own four cases and a shorter re-settling at the high band edge brought it back (design note 83). The faster benches agree with those of bf4f251 at tt and ss_cold within 0.0003 dB of gain, 0.018 deg of phase, 0 ns of wake and start-up time and 0.016 % of band edge, and those with the benches of 183335c within 0.09 dB, 0.045 deg, 0.6 ns and 0.074 %; the step's own LO error is 0.06 %. |
 | D2 | startup bench, row gate_oxide; `make crossings` | Met: 1.846 V at ff_hot and 1.596 to 1.846 V at the six corners in the `.ci/run` of commit bf4f251, and at most 1.947 V (ss_cold_hv) at the eleven crossings (`make crossings` on commit 98b47a9). Every gate node sits on its own 2.6 kohm resistor from a level shared by the four tank sides (VGA 0.72 VDD, VGB 0.45 VDD; design notes 78 to 81). The first repair (note 69, a divider on every gate node) was not kept. |
 | D3 | `make model-band`, `doc/model-band.md` | Met on the model with band-pass RF stages (commit 5ac4012): within 0.22 dB of the transistors at 2.400, 2.44 and 2.4835 GHz at all six corners, where a flat model would be up to 1.94 dB off. The fitted tanks lie at 2308 to 2583 MHz with Q of 5.4 to 7.6. The filter is not yet a block of the model. |
-| D4 | mixer_headroom bench, row mixer_headroom, every corner | Met on the schematic mixer: at least 93.2 mV (ss_cold, RF pair at the operating point) against -28.3 mV before, with resistors in place of the tails (`signoff sim signoff/rx.toml mixer_headroom`, design note 91, not from a `.ci/run`). The model's IIP3 is -25.0 dBm at tt against -26.7 dBm. |
+| D4 | mixer_headroom bench, row mixer_headroom, every corner | Met on the schematic mixer: at least 93.2 mV (ss_cold, RF pair at the operating point) against -28.3 mV before, with resistors in place of the tails (row mixer_headroom at every corner in the `.ci/run` of commit 4f082b2, design note 91). The model's IIP3 is -25.0 dBm at tt against -26.7 dBm (`make iip3` on 4f082b2). |
 | D5 | `make mismatch`, `doc/mismatch.md` | Not met at ss_cold. On the redrawn core (commit 824aa1c) the 30 tt samples give mean 0.56 and 0.59 deg, standard deviation 0.38 and 0.39 deg, worst 1.49 and 1.61 deg (2.400 and 2.4835 GHz), estimated yield to 3 deg 99.999 and 99.998 %. At ss_cold all 30 samples start and hold (four squegged on the signed-off core), mean 1.46 and 1.75 deg, worst 4.69 and 5.61 deg, 3 and 4 samples over 3 deg, estimated yield 90 and 84 % (design note 82). The tt spread's sources were found device class by device class (note 78). Open in `signoff/pending`. |
 | D6 | startup bench, wrong-mode hold case | The Q-leading mode, held at full amplitude by a 6 mA drive for 30 ns and released with the start-up noise on, returns to the intended sense at every corner in 0.6 to 6.1 ns. |
 | D7 | startup bench, pushing_mhz_per_v | -160 (ss_cold_lo) to -223 MHz/V (tt); in the datasheet and the README. |
