@@ -11,7 +11,7 @@ the crossings of the ranges and fed the measurements synthetic cases. D1 to D7 c
 review of the signed-off receiver, which read the netlists, layout, model and run folders and
 profiled the CPU time of the benches. F1 to F5 came from a review of the channel-select filter's
 plan, which worked its noise, levels, settling, stability and CI time from the kit's models and
-the measured pin levels.
+the measured pin levels. W1 came from runs of the QVCO waking from sleep.
 
 .. list-table:: Findings, fixes and the tests that cover them
    :header-rows: 1
@@ -311,3 +311,9 @@ the measured pin levels.
      - Row model_gain stays at 2.44 GHz; the band-edge agreement is the make target
        ``make model-band``; the filter's rows are ``.ac`` and ``.noise`` benches of seconds.
      - ``make model-band``, ``doc/model-band.md``; ``.ci/run`` wall time.
+   * - W1
+     - Starting from sleep with a tune pin low, varactor gates still at VDD see the start-up
+       swing: over 1.98 V gate-to-channel.
+     - High
+     - Open.
+     - None yet (``signoff/pending``, oxide_wake).

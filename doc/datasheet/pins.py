@@ -14,7 +14,7 @@ PINS = (
     ("VTF", "input", "fine tune, 0 to 1.8 V"),
     ("IREF", "input", "20 uA reference current, sunk by the macro"),
     ("CLK", "input", "32 MHz sequencer clock"),
-    ("PD", "input", "power-down, high asleep"),
+    ("PD", "input", "power-down, high asleep; high while VDD comes up (no power-on reset)"),
     ("READY", "output", "high once I and Q at IP to QN are settled"),
     ("READY_BB", "output", "high once the filtered baseband outputs are settled"),
     ("VDD", "supply", "1.62 to 1.98 V"),

@@ -48,13 +48,14 @@ VDD, VSS, RFIN, IP, IN, QP, QN, VTC, VTF, IREF, CLK, PD, READY, READY_BB.
 | VTC, VTF | input | coarse and fine tune, 0 to 1.8 V |
 | IREF | input | 20 uA reference current, sunk by the macro |
 | CLK | input | 32 MHz sequencer clock |
-| PD | input | power-down, high asleep |
+| PD | input | power-down, high asleep; high while VDD comes up (no power-on reset) |
 | READY | output | high once I and Q at IP to QN are settled |
 | READY_BB | output | high once the filtered baseband outputs are settled |
 
-PD high clears every output of the sequencer at once, with or without a clock. After PD falls,
-EN_BIAS rises on the first or second CLK edge, once the release has passed a two-flop
-synchroniser. The later outputs follow at the counts of `rtl/seq.sv` listed below.
+PD high clears every output of the sequencer at once, with or without a clock. The sequencer has
+no power-on reset, so PD must be high while VDD comes up. After PD falls, EN_BIAS rises on the
+first or second CLK edge, once the release has passed a two-flop synchroniser. The later outputs
+follow at the counts of `rtl/seq.sv` listed below.
 
 | Output | Count | Clocks after EN_BIAS | Time after EN_BIAS at 32 MHz | Meaning |
 |---|---|---|---|---|
@@ -99,7 +100,7 @@ model fitted from block sweeps in the same run (`doc/model.md`). The input P1dB 
 | Gain at 2.400 GHz (own row) | >= 25 dB | 31.4 dB | ss_hot | edges | extracted |
 | Gain at 2.4835 GHz (own row) | >= 25 dB | 29.6 dB | ff_hot_lv | edges | extracted |
 | Input P1dB (make compression, not a CI row) | >= -40 dBm (plan) | -36.6 dBm | tt | compression | extracted |
-| Gate-to-channel voltage, varactors and tank devices (own row) | <= 1.98 V | 1.85 V | ff_hot | startup | extracted |
+| Gate-to-channel voltage, varactors and tank devices, settled oscillation (own row; over 1.98 V while starting from sleep with a tune pin low, open) | <= 1.98 V | 1.85 V | ff_hot | startup | extracted |
 | Noise figure, LNA and pre-amp | <= 5 dB | 3.48 dB | ff_hot_lv | noise | schematic |
 | Sleep current | <= 5 uA | 0.45 uA | ff_hot | sleep | extracted |
 | QVCO start-up, receiver configuration | <= 200 ns | 26.5 ns | ss_cold | startup | extracted |
@@ -133,11 +134,15 @@ were enlarged (design note 78).
 
 The varactor gates sit on two levels shared by the four tank sides, VGA at 0.72 VDD for bank A
 and bank A's fine node and VGB at 0.45 VDD for bank B, each gate node on its own 2.6 kohm
-resistor, and bank A's fine varactor has its channel on 0.65 VTF. The peak gate-to-channel
-voltage of any varactor or tank-connected device is 1.85 V at ff_hot (row gate_oxide, printed by
-the start-up bench at four tune settings) and 1.947 V at the ss_cold_hv crossing (`make
-crossings`, `doc/crossings.md`), within the 1.98 V of the 1.8 V devices (design notes 69 and 78
-to 81).
+resistor, and bank A's fine varactor has its channel on 0.65 VTF. In settled oscillation the peak
+gate-to-channel voltage of any varactor or tank-connected device is 1.85 V at ff_hot (row
+gate_oxide, printed by the start-up bench at four tune settings from the enabled operating point)
+and 1.947 V at the ss_cold_hv crossing (`make crossings`, `doc/crossings.md`), within the 1.98 V
+of the 1.8 V devices (design notes 69 and 78 to 81). While the QVCO starts from sleep with a tune
+pin low, the varactors' gate-to-channel voltage exceeds 1.98 V: asleep the level dividers are off
+and every gate node rests at VDD, and the tank swing builds before the gate nodes have settled to
+VGA and VGB through their 2.6 kohm. No row covers the start from sleep yet; it is open in
+`signoff/pending` (oxide_wake).
 
 The LO's supply pushing, from the start-up bench with both supplies stepped down by 50 mV at
 VTC = VTF = 0.9 V, is given below. At every corner the QVCO held in the wrong quadrature mode at
